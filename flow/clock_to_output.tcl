@@ -1,0 +1,82 @@
+# ==============================================================================
+# clock_to_output.tcl      sequencer clock to output at every corner
+# ==============================================================================
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set lib_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+set netlist $root/build/sequencer/cirhold_sequencer.v
+set report  $root/build/sequencer/clock_to_output.txt
+
+# ------------------------------------------------------------------------------
+# Corners and libraries
+# ------------------------------------------------------------------------------
+# The kit ships no skewed Liberty, so fs_cold is timed with the slow cold one.
+# Each library is read once, for one analysis corner named after it, because
+# OpenSTA skips a library that it has already read.
+set corner_library {
+    ss_cold  ss_n40C_1v60
+    fs_cold  ss_n40C_1v60
+    ss_hot   ss_100C_1v60
+    tt       tt_025C_1v80
+    ff_hot   ff_100C_1v95
+}
+set libraries [lsort -unique [dict values $corner_library]]
+
+define_corners {*}$libraries
+foreach library $libraries {
+    read_liberty -corner $library $lib_dir/sky130_fd_sc_hd__$library.lib
+}
+
+foreach library $libraries {
+    set name sky130_fd_sc_hd__$library
+    set found [get_libs -quiet $name]
+    if {[llength $found] != 1} {
+        error "Liberty $name was not read"
+    }
+    if {[file tail [get_property $found filename]] ne "$name.lib"} {
+        error "Liberty $name came from [get_property $found filename]"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Design and constraints
+# ------------------------------------------------------------------------------
+read_verilog $netlist
+link_design cirhold_sequencer
+
+create_clock -name clk -period 10 [get_ports clk]
+set_input_transition 0.1 [all_inputs]
+set_load 0.01 [all_outputs]
+set_output_delay 0 -clock clk [all_outputs]
+
+# ------------------------------------------------------------------------------
+# Worst clock to output
+# ------------------------------------------------------------------------------
+set outputs [get_ports {wordline_enable address[*] write_enable precharge_n tap_long}]
+
+foreach library $libraries {
+    set path [lindex [find_timing_paths -corner $library -to $outputs \
+                          -path_delay max -sort_by_slack] 0]
+    set points [get_property $path points]
+    set delay($library) [get_property [lindex $points end] arrival]
+    puts [format "%-14s %.3f ns  %s" $library $delay($library) \
+              [get_full_name [get_property $path endpoint]]]
+}
+
+# Sanity of the corners
+set values [lmap library $libraries {set delay($library)}]
+if {[llength [lsort -unique $values]] != [llength $libraries]} {
+    error "two libraries gave the same clock to output: $values"
+}
+if {!($delay(ff_100C_1v95) < $delay(tt_025C_1v80)
+      && $delay(tt_025C_1v80) < $delay(ss_100C_1v60)
+      && $delay(tt_025C_1v80) < $delay(ss_n40C_1v60))} {
+    error "clock to output does not order ff < tt < ss"
+}
+
+set file [open $report w]
+dict for {corner library} $corner_library {
+    puts $file [format "%s %.3f" $corner $delay($library)]
+}
+close $file
+puts "wrote $report"

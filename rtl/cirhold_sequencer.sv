@@ -1,0 +1,75 @@
+// ==============================================================================
+// cirhold_sequencer.sv      access sequencer of the cirhold macro
+// ==============================================================================
+
+module cirhold_sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cs,
+    input  logic        we,
+    input  logic        robust,
+    input  logic [3:0]  addr,
+    input  logic [15:0] din,
+    input  logic        done,
+    output logic        precharge_n,
+    output logic        wordline_enable,
+    output logic        write_enable,
+    output logic        tap_long,
+    output logic [3:0]  address,
+    output logic [15:0] data
+);
+
+    logic        release_q;
+    logic        wordline_q;
+    logic        write_q;
+    logic        tap_q;
+    logic [3:0]  address_q;
+    logic [15:0] data_q;
+    logic        start;
+    logic        clear_n;
+
+    // Access start
+    // A clock edge that meets done still high belongs to no access, so it is
+    // ignored to keep the address and data registers in step with the word line.
+    assign start = cs & ~release_q & ~done;
+
+    // done clears the access asynchronously, timed as recovery and removal.
+    assign clear_n = rst_n & ~done;
+
+    // Access registers
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
+            release_q  <= 1'b0;
+            wordline_q <= 1'b0;
+            write_q    <= 1'b0;
+        end else if (start) begin
+            release_q  <= 1'b1;
+            wordline_q <= 1'b1;
+            write_q    <= we;
+        end
+    end
+
+    // Address, data and tap registers
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tap_q     <= 1'b0;
+            address_q <= '0;
+            data_q    <= '0;
+        end else if (start) begin
+            tap_q     <= we | robust;
+            address_q <= addr;
+            data_q    <= din;
+        end
+    end
+
+    // Outputs
+    always_comb begin
+        precharge_n     = release_q;
+        wordline_enable = wordline_q;
+        write_enable    = write_q;
+        tap_long        = tap_q;
+        address         = address_q;
+        data            = data_q;
+    end
+
+endmodule
