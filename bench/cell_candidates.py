@@ -149,7 +149,10 @@ run
 
 
 def forced(cell, sides, corner, value, node, beyond, folder):
-    """One node held at the opposite rail (and beyond) for 10 ns through a stiff source, then released."""
+    """One node held at the opposite rail (and beyond) for 10 ns through a stiff source, then released.
+
+    The bench's own switch connects the source; it is test equipment, not part of the cell.
+    """
     high, guesses = initial(sides, value)
     vdd = CORNERS[corner][1]
     target = -beyond if high[node] else vdd + beyond
@@ -161,17 +164,13 @@ vblb blb 0 {{vdd}}
 vwl wl 0 0
 x1 bl blb wl vdd 0 candidate
 vforce force 0 {target}
-rforce force x1.{node} 1e12
+vcontrol control 0 pwl(0 0 1n 0 1.05n 1 11n 1 11.05n 0)
+sforce force x1.{node} control 0 forcing
+.model forcing sw vt=0.5 vh=0.1 ron=10 roff=1e12
 .ic {guesses}
 .tran 10p 25n uic
 .control
-stop when time=1n
 run
-alter rforce resistance=10
-stop when time=11n
-resume
-alter rforce resistance=1e12
-resume
 meas tran end_q find v(x1.q) at=24.9n
 meas tran end_qb find v(x1.qb) at=24.9n
 """ + (f"meas tran drag when v(x1.{twin})={{vdd/2}} cross=1\n" if twin else "") + ".endc\n.end\n"

@@ -119,40 +119,41 @@ xload15 wl15 far15 bitline wordline_load
 .meas tran rise_late    trig v(wordline_enable) val={vdd/2} rise=3 targ v(far5)  val={vdd/2} rise=2
 .meas tran fall_late    trig v(wordline_enable) val={vdd/2} fall=3 targ v(far5)  val={vdd/2} fall=2
 
-* Full swing of the selected line
-.meas tran high_same    max v(far10) from=6n  to=8n
-.meas tran low_after    max v(far10) from=9n  to=9.9n
+* Settled levels of the selected line
+.meas tran high_same    min v(far10) from=7n    to=8n
+.meas tran low_after    max v(far10) from=9n    to=9.9n
 
 * Previous row while the next is accessed
-.meas tran old5  max v(wl5)  from=5.9n  to=9n
-.meas tran old10 max v(wl10) from=9.9n  to=13.5n
+.meas tran old5         max v(wl5)   from=5.9n  to=9n
+.meas tran old10        max v(wl10)  from=9.9n  to=13.5n
 
-* Rows never selected, and each selected row outside its own access
-.meas tran idle5  max v(wl5)  from=0 to=1.9n
-.meas tran idle10 max v(wl10) from=0 to=5.9n
-.meas tran idle0  max v(wl0)
-.meas tran idle1  max v(wl1)
-.meas tran idle2  max v(wl2)
-.meas tran idle3  max v(wl3)
-.meas tran idle4  max v(wl4)
-.meas tran idle6  max v(wl6)
-.meas tran idle7  max v(wl7)
-.meas tran idle8  max v(wl8)
-.meas tran idle9  max v(wl9)
-.meas tran idle11 max v(wl11)
-.meas tran idle12 max v(wl12)
-.meas tran idle13 max v(wl13)
-.meas tran idle14 max v(wl14)
-.meas tran idle15 max v(wl15)
+* Rows never selected, and each selected row before its first access
+.meas tran idle5        max v(wl5)   from=0     to=1.9n
+.meas tran idle10       max v(wl10)  from=0     to=5.9n
+.meas tran idle0        max v(wl0)
+.meas tran idle1        max v(wl1)
+.meas tran idle2        max v(wl2)
+.meas tran idle3        max v(wl3)
+.meas tran idle4        max v(wl4)
+.meas tran idle6        max v(wl6)
+.meas tran idle7        max v(wl7)
+.meas tran idle8        max v(wl8)
+.meas tran idle9        max v(wl9)
+.meas tran idle11       max v(wl11)
+.meas tran idle12       max v(wl12)
+.meas tran idle13       max v(wl13)
+.meas tran idle14       max v(wl14)
+.meas tran idle15       max v(wl15)
 
-.meas tran wl_rise_ns      param='rise_same*1e9'
-.meas tran wl_fall_ns      param='fall_same*1e9'
-.meas tran wl_rise_late_ns param='rise_late*1e9'
-.meas tran wl_fall_late_ns param='fall_late*1e9'
+.meas tran wl_rise_ns         param='rise_same*1e9'
+.meas tran wl_fall_ns         param='fall_same*1e9'
+.meas tran wl_rise_late_ns    param='rise_late*1e9'
+.meas tran wl_fall_late_ns    param='fall_late*1e9'
 .meas tran wl_rise_settled_ns param='rise_settled*1e9'
-.meas tran wl_high_v       param='high_same'
-.meas tran old_row_mv      param='max(old5, old10)*1e3'
-.meas tran idle_row_mv     param='max(max(max(max(idle0, idle1), max(idle2, idle3)), max(max(idle4, idle6), max(idle7, idle8))), max(max(max(idle9, idle11), max(idle12, idle13)), max(max(idle14, idle15), max(idle5, idle10))))*1e3'
-.meas tran glitch_mv       param='max(old_row_mv, idle_row_mv)'
+.meas tran wl_high_v          param='high_same'
+.meas tran wl_low_mv          param='low_after*1e3'
+.meas tran old_row_mv         param='max(old5, old10)*1e3'
+.meas tran idle_row_mv        param='max(max(max(max(idle0, idle1), max(idle2, idle3)), max(max(idle4, idle6), max(idle7, idle8))), max(max(max(idle9, idle11), max(idle12, idle13)), max(max(idle14, idle15), max(idle5, idle10))))*1e3'
+.meas tran glitch_mv          param='max(old_row_mv, idle_row_mv)'
 
 .end

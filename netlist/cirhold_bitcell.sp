@@ -5,36 +5,38 @@
 * Each storage node is split into an access copy (q, qb) and a twin (qc, qbc)
 * joined by an always-on transmission gate. The eight drivers form a ring in
 * which every node takes its pull-up and pull-down gates from two different
-* nodes of the other side, so one struck node cannot turn both drivers of any
-* other node against it.
+* nodes of the other side, so a struck node never turns both drivers of
+* another node against it.
 *
-* The links are long on purpose. A strike on an access copy drags its twin
-* through the same link as a write does, so the link sets the drag time that
-* a strike must outlast and a write must exceed.
+* A strike on an access copy drags its twin through the same links as a write
+* does, so the links and the charge on the twins set a race. The link channels
+* carry most of each node's capacitance, which sets the drag time that a strike
+* must outlast, and the drivers are wide so that the charge a strike removes is
+* put back within the recovery time.
 
 .subckt cirhold_bitcell bl blb wl vdd vss
 
 * access devices
-xax   bl  wl  q   vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.0825 pd=1.68 ps=1.40  $ read current 15 uA at ss cold
-xaxb  blb wl  qb  vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.0825 pd=1.68 ps=1.40
+xax    bl  wl  q   vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58  $ passes the write, sets read current
+xaxb   blb wl  qb  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * core drivers
-xpu   q   qbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L 0.35 for hot leakage
-xpd   q   qb  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 1.5x access, read stability
-xpub  qb  q   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdb  qb  qc  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpu    q   qbc vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ restores 100 fC in 1.4 ns at ss
+xpd    q   qb  vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ as wide as the pull-up it fights
+xpub   qb  q   vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpdb   qb  qc  vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * restoring pair on the twins
-xru   qc  qb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.70 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weaker than core pull-up, lets a write drag the twin
-xrd   qc  qbc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ stronger than the series link
-xrub  qbc qc  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.70 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrdb  qbc q   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xru    qc  qb  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ two thirds of the core pull-up, so a write drags the twin
+xrd    qc  qbc vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ stronger than the series link
+xrub   qbc qc  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrdb   qbc q   vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * split links, gates at the rails
-xln   q   vdd qc  vss sky130_fd_pr__nfet_01v8 w=0.84 l=8.00 ad=0.1260 as=0.1260 pd=1.98 ps=1.98  $ long and wide: channel charge sets the drag time
-xlp   q   vss qc  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=8.00 ad=0.1260 as=0.1260 pd=1.98 ps=1.98  $ passes the high that the NMOS link cannot
-xlnb  qb  vdd qbc vss sky130_fd_pr__nfet_01v8 w=0.84 l=8.00 ad=0.1260 as=0.1260 pd=1.98 ps=1.98
-xlpb  qb  vss qbc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=8.00 ad=0.1260 as=0.1260 pd=1.98 ps=1.98
+xln    q   vdd qc  vss sky130_fd_pr__nfet_01v8 w=2.86 l=5.1  ad=0.8294 as=0.8294 pd=6.30 ps=6.30  $ long channel, drag time against a strike
+xlp    q   vss qc  vdd sky130_fd_pr__pfet_01v8 w=3.57 l=3.4  ad=1.0353 as=1.0353 pd=7.72 ps=7.72  $ passes the high that the NMOS link cannot
+xlnb   qb  vdd qbc vss sky130_fd_pr__nfet_01v8 w=2.86 l=5.1  ad=0.8294 as=0.8294 pd=6.30 ps=6.30
+xlpb   qb  vss qbc vdd sky130_fd_pr__pfet_01v8 w=3.57 l=3.4  ad=1.0353 as=1.0353 pd=7.72 ps=7.72
 
 * wire estimate until drawn
 cbl   bl  vss 0.5f
