@@ -8,7 +8,43 @@ SEQUENCER_DIR := build/sequencer
 COSIM_DIR     := build/cosim
 COSIM_LIBRARY := build/cirhold_sequencer.so
 
-.PHONY: cosim clock-to-output logic-reset
+PYTHON        := python3
+SIGNOFF       := signoff
+CONFIG        := signoff/cirhold.toml
+
+.PHONY: all sim test pytest signoff netlists cell cosim clock-to-output logic-reset
+
+all: cosim clock-to-output
+
+# ------------------------------------------------------------------------------
+# Typical-corner column runs
+# ------------------------------------------------------------------------------
+sim: cosim clock-to-output
+	$(SIGNOFF) sim $(CONFIG) column --corner tt --at robust=0 --samples 0
+	$(SIGNOFF) sim $(CONFIG) column --corner tt --at robust=1 --samples 0
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test: netlists cosim clock-to-output pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim clock-to-output
+	$(SIGNOFF) run $(CONFIG)
+
+# The instance lists and generated decks must match their scripts
+netlists:
+	$(PYTHON) netlist/make_netlists.py
+	$(PYTHON) bench/make_decks.py
+	git diff --exit-code -- netlist bench
+
+# ------------------------------------------------------------------------------
+# Bit cell candidates, outside CI
+# ------------------------------------------------------------------------------
+cell:
+	$(PYTHON) bench/cell_candidates.py --folder build/cell
 
 # ------------------------------------------------------------------------------
 # Sequencer d_cosim library

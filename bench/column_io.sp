@@ -43,8 +43,8 @@ cbl     bl   0  25f
 cblb    blb  0  25f
 
 * access device of the cell being written, its high node held at vdd
-xcell_t vdd  wl  bl   vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xcell_c vdd  wl  blb  vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xcell_t vdd  wl  bl   vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xcell_c vdd  wl  blb  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Measurements

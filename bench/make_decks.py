@@ -163,7 +163,7 @@ def macro_deck():
                   "* " + "-" * 78, f".{'else' if robust else 'if (robust == 0)'}"]
         lines += pin_block(stimulus)
         lines += [""] + checks(stimulus, "f" if not robust else "r")
-        lines += [f".tran 50p {stimulus.stop():.1f}n", ""]
+        lines += [f".tran 100p {stimulus.stop():.1f}n", ""]
     lines += [".endif", "", ".save " + " ".join(f"v(dout{b})" for b in range(BITS)), "", ".end", ""]
     return "\n".join(lines)
 
@@ -194,7 +194,7 @@ def supply_deck():
               "* the transistors alone.",
               f".meas tran supply_average avg i(vsupply) from={start:.1f}n to={stop:.1f}n",
               ".meas tran current_ma param='-supply_average*1e3'",
-              f".tran 50p {stop + 1:.1f}n", ".save i(vsupply)", "", ".end", ""]
+              f".tran 100p {stop + 1:.1f}n", ".save i(vsupply)", "", ".end", ""]
     return "\n".join(lines)
 
 
@@ -303,7 +303,7 @@ def column_deck():
     lines.append(f".meas tran sense_margin_ns param='{nested('min', sense)}'")
     lines.append(f".meas tran precharge_margin_ns param='{nested('min', precharge)}'")
     lines.append(f".meas tran failures param='{' + '.join(failures)}'")
-    lines += [f".tran 20p {stimulus.stop():.1f}n",
+    lines += [f".tran 100p {stimulus.stop():.1f}n",
               ".save v(clk) v(dout0) v(bl0) v(blb0) v(sense_enable) v(done) v(column_precharge_n) "
               f"v(wl{ROW_A}) v(wl{ROW_B}) v(xsense0.set) v(xsense0.reset) "
               + " ".join(f"v(x{t}0.{n})" for t in "ab" for n in ("q", "qc", "qb", "qbc")), "", ".end", ""]
@@ -335,12 +335,15 @@ def leakage_deck():
                 for column in range(4):
                     high = (2 * pair + row + 4 * quad + column) % 2 == 0
                     cell = f"xarray.xt{pair}_{quad}.xc{row}{column}"
-                    guesses.append(f"v({cell}.q)={'{vdd}' if high else 0} v({cell}.qb)={0 if high else '{vdd}'}")
-    for start in range(0, len(guesses), 8):
-        lines.append(".nodeset " + " ".join(guesses[start:start + 8]))
-    lines += ["", ".meas tran supply_average avg i(vcells) from=15n to=20n",
+                    one, zero = ("{vdd}", 0) if high else (0, "{vdd}")
+                    guesses.append(f"v({cell}.q)={one} v({cell}.qc)={one} v({cell}.qb)={zero} v({cell}.qbc)={zero}")
+    for start in range(0, len(guesses), 4):
+        lines.append(".ic " + " ".join(guesses[start:start + 4]))
+    lines += ["", "* Each cell starts from its state, because an operating point can leave a",
+              "* hardened cell balanced at mid-supply, where it draws 170 uA.",
+              ".meas tran supply_average avg i(vcells) from=15n to=20n",
               f".meas tran bit_na param='-supply_average*1e9/{WORDS * BITS}'",
-              ".tran 100p 20n", ".save i(vcells)", "", ".end", ""]
+              ".tran 100p 20n uic", ".save i(vcells)", "", ".end", ""]
     return "\n".join(lines)
 
 

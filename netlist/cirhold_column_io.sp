@@ -14,19 +14,39 @@ xpre_c  blb      precharge_n  vdd      vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15
 xequ    bl       precharge_n  blb      vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 
 * ------------------------------------------------------------------------------
-* Write driver
+* Write enable
 * ------------------------------------------------------------------------------
 
-* data inverter, drives two stack gates
-xdinv_p data_b   data         vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xdinv_n data_b   data         vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* The drivers are enabled only once precharge is released, because the
+* sequencer raises write_enable on the same edge and a driver fighting the
+* equalizer drags both bitlines down.
+xenp_a  enable_b write_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xenp_b  enable_b precharge_n  vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xenn_a  enable_b write_enable enable_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126  pd=2.26  ps=1.98
+xenn_b  enable_s precharge_n  vss      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126  as=0.2436 pd=1.98  ps=2.26
+xeninvp enable   enable_b     vdd      vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.35 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ off in hold, L 0.35 for hot leakage
+xeninvn enable   enable_b     vss      vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* Pull-down stacks, write_enable on top so that a settled data input leaves
-* the inner node at vss. Sized to hold the bitline below 0.15 V against one
-* cell access device.
-xwen_t  bl       write_enable stack_t  vss sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=1.015  as=0.525  pd=7.58  ps=7.3
-xwdn_t  stack_t  data_b       vss      vss sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=0.525  as=1.015  pd=7.3   ps=7.58
-xwen_c  blb      write_enable stack_c  vss sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=1.015  as=0.525  pd=7.58  ps=7.3
-xwdn_c  stack_c  data         vss      vss sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=0.525  as=1.015  pd=7.3   ps=7.58
+* data inverter, drives two stack pairs
+xdinv_p data_b   data         vdd      vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.35 ad=0.725  as=0.725  pd=5.58  ps=5.58  $ off while data is high
+xdinv_n data_b   data         vss      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+
+* ------------------------------------------------------------------------------
+* Write drivers
+* ------------------------------------------------------------------------------
+
+* Each bitline is driven to its level from both sides, because a floating high
+* bitline is drained by the cell's low node and the write then stalls. The
+* pull-down stacks hold the bitline near 0.15 V against one access device.
+xwen_t  bl       enable       stack_t  vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=1.45   as=0.75   pd=10.58 ps=10.3
+xwdn_t  stack_t  data_b       vss      vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=0.75   as=1.45   pd=10.3  ps=10.58
+xwen_c  blb      enable       stack_c  vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=1.45   as=0.75   pd=10.58 ps=10.3
+xwdn_c  stack_c  data         vss      vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=0.75   as=1.45   pd=10.3  ps=10.58
+
+* pull-up stacks, hold the high bitline at vdd
+xwup_t  bl       enable_b     rise_t   vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.3    pd=4.58  ps=4.3
+xwdp_t  rise_t   data_b       vdd      vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.3    as=0.58   pd=4.3   ps=4.58
+xwup_c  blb      enable_b     rise_c   vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.3    pd=4.58  ps=4.3
+xwdp_c  rise_c   data         vdd      vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.3    as=0.58   pd=4.3   ps=4.58
 
 .ends cirhold_column_io

@@ -1,0 +1,112 @@
+=======================
+cirhold design failures
+=======================
+
+Each note gives the failure as it was met in simulation, its cause and the fix
+that the design carries now. Figures are schematic figures from the run named
+in the note.
+
+1. Bit cell
+===========
+
+1.1 Short links let a strike drag the twin
+------------------------------------------
+
+The first transmission-gate split used links of 0.42/0.15 um and core devices
+of 6T size. The strike bench found a critical charge of 23 fC at tt, barely
+twice the plain 6T cell. A strike on an access copy pushes it to -0.7 V, which
+overdrives the NMOS link, and the twin followed within 0.1 ns. The links are
+now long and wide, so their channel charge holds the twin for longer than the
+strike lasts.
+
+1.2 Mirrored driver connection loses every rising strike
+--------------------------------------------------------
+
+With the pull-ups cross-coupled to the access copies and the pull-downs to the
+twins, a strike that lifts a low access copy turns on the twin's restoring
+NMOS, which overpowers the twin's restoring PMOS in 0.1 ns. The critical
+charge was 75 fC at ff_hot with 4 um links. The drivers now form a ring in
+which every node takes its two gates from two different nodes of the other
+side.
+
+1.3 The cold slow corner drags the twin faster than it restores
+---------------------------------------------------------------
+
+The ring with 0.42/4 um links held 270 fC at ff_hot but only 42 fC at ss_cold.
+At -40 C the restoring PMOS is weak while the strike still overdrives the NMOS
+link. Raising the twins' capacitance through wider and longer links (same W/L)
+fixed the critical charge.
+
+1.4 Recovery after 100 fC took up to 5 ns
+-----------------------------------------
+
+With 0.84/8 um links the critical charge exceeded 260 fC at every corner, but
+a 100 fC strike removed charge from a node of about 60 fF, which narrow PMOS
+devices put back in 3 to 5 ns against a 2 ns limit (ss_hot was worst).
+Recovery is about the struck charge over the restoring current, so every
+driver was widened by two and the links kept their W/L.
+
+1.5 Writes took 4 ns at fs_cold
+-------------------------------
+
+The first sizing that met both strike rows wrote in 4.2 ns at fs_cold,
+because the written twin is dragged through the links. The links were
+shortened by 15% and the access devices widened to 1.0 um, which gave 1.8 ns
+with a critical charge still above 200 fC at every corner.
+
+1.6 A DC operating point balances the cell
+------------------------------------------
+
+With only q and qb given as node guesses, the operating point of a hardened
+cell converged with all four storage nodes near 0.75 V, drawing 170 uA at
+ff_hot. This is an artefact of the solver, not a state the cell reaches in a
+transient. Benches that start a cell in a state give all four nodes with .ic
+and start the transient from those values.
+
+2. Column I/O
+=============
+
+2.1 Hot leakage of the write enable inverter
+--------------------------------------------
+
+The leakage bench gave 25.6 nA per bit at ff_hot, over the 25 nA limit. The
+array itself drew 1.9 nA per bit. The write enable inverter's PMOS
+(2.0/0.15 um), off in hold, leaked 381 nA in each column. It and the data
+inverter's PMOS now use L = 0.35 um, and the array with its precharge draws
+2.2 nA per bit.
+
+2.2 A floating high bitline stalls the write
+--------------------------------------------
+
+The first write driver only pulled one bitline down. The other bitline,
+released from precharge, floated, and the written cell's low node drained it
+to 0.1 V within 0.4 ns, after which the cell stayed split. Each bitline is now
+driven to its level from both sides.
+
+2.3 The write driver fought the equalizer
+-----------------------------------------
+
+The sequencer raises write_enable on the same edge as it releases precharge.
+A driver that turns on before the equalizer is off pulls both bitlines to
+about 0.8 V. The drivers are now enabled by write_enable and precharge_n
+together.
+
+3. Sense amplifier
+==================
+
+3.1 Output latch loading set the offset
+---------------------------------------
+
+A NAND latch placed directly on the StrongARM outputs loaded them unequally
+and added 15 mV of offset that followed the stored data. Equal inverters now
+buffer both outputs before the latch.
+
+4. Sequencer
+============
+
+4.1 Merged flip-flops slowed wordline_enable
+--------------------------------------------
+
+Synthesis merged the word-line and precharge registers, which hold the same
+value, and the merged flop drove 25 fF, 0.44 ns at tt. The synthesis script
+keeps both and fails if the flop count changes.
