@@ -37,6 +37,8 @@ signoff: cosim clock-to-output
 # The instance lists and generated decks must match their scripts
 netlists:
 	$(PYTHON) netlist/make_netlists.py
+	$(PYTHON) netlist/make_rowdec.py
+	$(PYTHON) netlist/make_buffers.py
 	$(PYTHON) bench/make_decks.py
 	git diff --exit-code -- netlist bench
 

@@ -92,7 +92,7 @@ CANDIDATES = {
 
 def header(corner):
     process, vdd, temp = CORNERS[corner]
-    return f"* cell bench at {corner}\n.lib {LIBRARY} {process}\n.temp {temp}\n.param vdd={vdd}\n.option reltol=1e-4\n"
+    return f"* cell bench at {corner}\n.lib {LIBRARY} {process}\n.temp {temp}\n.param vdd={vdd}\n"
 
 
 def initial(sides, value):

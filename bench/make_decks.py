@@ -202,6 +202,39 @@ def supply_deck():
 # Column deck
 # ------------------------------------------------------------------------------
 
+IDLE_LOADS = """* ------------------------------------------------------------------------------
+* Idle loads
+* ------------------------------------------------------------------------------
+* Only column 0 is simulated in full. A cell elsewhere on a measured word line
+* is its two access gates with the bitlines high and its share of wire; a
+* column elsewhere is the gates that its column I/O and sense amplifier hang
+* on the shared control lines. The sizes follow cirhold_column_io and
+* cirhold_sense.
+.subckt idle_cell wl vdd vss
+xaccess_t vdd wl vdd vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xaccess_c vdd wl vdd vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire wl vss 0.6f
+.ends idle_cell
+
+.subckt idle_column precharge_n write_enable data sense_enable vdd vss
+xpre_t   vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpre_c   vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xequ     vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xenp_a   vdd write_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenp_b   vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenn_a   vss write_enable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenn_b   vss precharge_n  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdinv_p  vdd data         vdd vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdinv_n  vss data         vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtail    vss sense_enable vss vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrst_t   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrst_c   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrsd_t   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrsd_c   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends idle_column
+""".split("\n")
+
+
 def column_patterns():
     stimulus = Stimulus(10.0)
     ones, zeros = 0xFFFF, 0x0000
@@ -221,6 +254,7 @@ def column_deck():
     lines = [banner("column.sp", "critical path of one column, both taps", "column bench, critical read and write path"), ""]
     lines += [".param robust = 0", "",
               ".include ../rtl/cirhold_sequencer.spice", ""]
+    lines += IDLE_LOADS
     lines += ["* " + "-" * 78, "* Critical path", "* " + "-" * 78,
               "vsupply vdd 0 {vdd}"]
     bus = lambda name, width=BITS: " ".join(f"{name}{b}" for b in range(width))
@@ -233,24 +267,20 @@ def column_deck():
                  f"{bus('seq_data')} vdd 0 cirhold_sequencer_view")
     lines.append("xtimer wordline_enable precharge_n write_enable tap_long sense_enable column_precharge_n done vdd 0 cirhold_timer")
     lines.append(f"xrowdec {bus('address', 4)} wordline_enable {bus('wl', WORDS)} vdd 0 cirhold_rowdec")
-    lines += ["", "* two loaded word lines"]
-    for row, tag in ((ROW_A, "a"), (ROW_B, "b")):
-        for bit in range(BITS):
-            lines.append(f"x{tag}{bit} bl{bit} blb{bit} wl{row} vdd 0 cirhold_bitcell")
-    lines += ["", "* the rest of column 0"]
+    lines += ["", "* column 0, all 16 cells"]
     for row in range(WORDS):
-        if row not in (ROW_A, ROW_B):
-            lines.append(f"xr{row} bl0 blb0 wl{row} vdd 0 cirhold_bitcell")
-    lines += ["", "* bitlines of columns 1 to 15 carry 14 more cells each"]
+        tag = {ROW_A: "a", ROW_B: "b"}.get(row, f"r{row}")
+        lines.append(f"x{tag}0 bl0 blb0 wl{row} vdd 0 cirhold_bitcell")
+    lines += ["", "* the other 15 cells on the two measured word lines"]
+    for row in (ROW_A, ROW_B):
+        for bit in range(1, BITS):
+            lines.append(f"xidle{row}_{bit} wl{row} vdd 0 idle_cell")
+    lines += ["", "* column 0 I/O and sense amplifier, gate loads for the other columns"]
+    lines.append("xcolumn0 bl0 blb0 column_precharge_n write_enable data0 vdd 0 cirhold_column_io")
+    lines.append("xsense0 bl0 blb0 sense_enable dout0 vdd 0 cirhold_sense")
+    lines.append("cdout0 dout0 0 20f")
     for bit in range(1, BITS):
-        lines.append(f"cidle{bit} bl{bit} 0 14f")
-        lines.append(f"cidleb{bit} blb{bit} 0 14f")
-    lines += ["", "* column I/O and sense amplifiers"]
-    for bit in range(BITS):
-        lines.append(f"xcolumn{bit} bl{bit} blb{bit} column_precharge_n write_enable data{bit} vdd 0 cirhold_column_io")
-    for bit in range(BITS):
-        lines.append(f"xsense{bit} bl{bit} blb{bit} sense_enable dout{bit} vdd 0 cirhold_sense")
-        lines.append(f"cdout{bit} dout{bit} 0 20f")
+        lines.append(f"xload{bit} column_precharge_n write_enable data{bit} sense_enable vdd 0 idle_column")
     lines += [""] + pin_block(stimulus) + [""]
 
     # Cells start in the opposite of their first written value
