@@ -173,7 +173,7 @@ sforce force x1.{node} control 0 forcing
 run
 meas tran end_q find v(x1.q) at=24.9n
 meas tran end_qb find v(x1.qb) at=24.9n
-""" + (f"meas tran drag when v(x1.{twin})={{vdd/2}} cross=1\n" if twin else "") + ".endc\n.end\n"
+""" + (f"meas tran drag when v(x1.{twin})={{vdd/2}} cross=1 td=1.05n\n" if twin else "") + ".endc\n.end\n"
     log = simulate(text, Path(folder, f"forced_{node}_{int(value)}_{beyond}_{corner}.sp"))
     ends = measured(log, ["end_q", "end_qb"])
     flipped = (ends["end_q"] > ends["end_qb"]) != value

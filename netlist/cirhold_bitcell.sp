@@ -17,8 +17,8 @@
 .subckt cirhold_bitcell bl blb wl vdd vss
 
 * access devices
-xax    bl  wl  q   vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58  $ passes the write, sets read current
-xaxb   blb wl  qb  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+xax    bl  wl  q   vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58  $ writes the twins through the links within 2.7 ns at every corner
+xaxb   blb wl  qb  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
 * core drivers
 xpu    q   qbc vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ restores 100 fC in 1.4 ns at ss
@@ -27,9 +27,9 @@ xpub   qb  q   vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 ad=0.7308 as=0.7308
 xpdb   qb  qc  vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * restoring pair on the twins
-xru    qc  qb  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ two thirds of the core pull-up, so a write drags the twin
+xru    qc  qb  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5  ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ weaker than the core pull-up, so a write drags the twin
 xrd    qc  qbc vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ stronger than the series link
-xrub   qbc qc  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrub   qbc qc  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xrdb   qbc q   vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * split links, gates at the rails
