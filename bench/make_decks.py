@@ -48,7 +48,7 @@ class Stimulus:
         return self.edge(len(self.accesses)) + 2.0
 
     def levels(self):
-        """Level of every pin in each cycle; inputs change half a period before their edge."""
+        """Level of every pin in each cycle; inputs change 5 ns or half a period before their edge."""
         pins = {"cs": [], "we": []} | {f"addr{b}": [] for b in range(4)} | {f"din{b}": [] for b in range(BITS)}
         for kind, address, data in self.accesses:
             pins["cs"].append(1)
@@ -59,11 +59,13 @@ class Stimulus:
                 pins[f"din{bit}"].append((data >> bit) & 1 if data is not None else 0)
         return pins
 
+    high = "{vdd}"
+
     def pwl(self, levels):
         points, level = ["0 0"], 0
         for index, new in enumerate(levels + [0]):
             if new != level:
-                start = self.edge(index) - self.period / 2
+                start = self.edge(index) - min(self.period / 2, 5.0)
                 points.append(f"{start:.2f}n {level}")
                 points.append(f"{start + EDGE:.2f}n {new}")
                 level = new
@@ -72,7 +74,7 @@ class Stimulus:
     @staticmethod
     def scale(point):
         time, level = point.split()
-        return f"{time} {'{vdd}' if level == '1' else 0}"
+        return f"{time} {Stimulus.high if level == '1' else 0}"
 
     def sources(self, pins=None):
         lines = [f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.2f}n {EDGE}n {EDGE}n "
@@ -141,7 +143,27 @@ def checks(stimulus, prefix):
     for start in range(0, len(terms), 16):
         sums.append(f"{prefix}sum{start}")
         lines.append(f".meas tran {prefix}sum{start} param='{' + '.join(terms[start:start + 16])}'")
-    lines.append(f".meas tran errors param='{' + '.join(sums)}'")
+    lines.append(f".meas tran {prefix}errors param='{' + '.join(sums)}'")
+    return lines
+
+
+def mode_sources(stimulus, robust):
+    """Pin sources of one mode, scaled to zero in the other mode.
+
+    The two modes' sources sit in series on every pin, so one deck serves both
+    without .if, which breaks the kit's parameter files in ngspice.
+    """
+    level = "{vdd*robust}" if robust else "{vdd*(1-robust)}"
+    Stimulus.high = level
+    lines = []
+    for line in stimulus.sources():
+        name, plus, minus, *rest = line.split()
+        node = plus.removesuffix("_source")
+        top = f"{node}_source" if robust else f"{node}_mid"
+        bottom = f"{node}_mid" if robust else "0"
+        text = " ".join(rest).replace("{vdd}", level)
+        lines.append(f"{name}_{'robust' if robust else 'fast'} {top} {bottom} {text}")
+    Stimulus.high = "{vdd}"
     return lines
 
 
@@ -155,16 +177,20 @@ def macro_deck():
               "xmacro clk rst_n cs we robust " + " ".join(f"addr{b}" for b in range(4)) + " "
               + " ".join(f"din{b}" for b in range(BITS)) + " " + " ".join(f"dout{b}" for b in range(BITS)) + " vdd 0 cirhold"]
     lines += [f"cdout{b} dout{b} 0 20f" for b in range(BITS)]
-    lines += [""]
-    for robust in (0, 1):
-        stimulus = macro_patterns(robust)
-        lines += ["* " + "-" * 78,
-                  "* Robust mode, checkerboard at 50 MHz" if robust else "* Fast mode, checkerboard and inverse at 100 MHz",
-                  "* " + "-" * 78, f".{'else' if robust else 'if (robust == 0)'}"]
-        lines += pin_block(stimulus)
-        lines += [""] + checks(stimulus, "f" if not robust else "r")
-        lines += [f".tran 100p {stimulus.stop():.1f}n", ""]
-    lines += [".endif", "", ".save " + " ".join(f"v(dout{b})" for b in range(BITS)), "", ".end", ""]
+    pins = ["clk", "cs", "we"] + [f"addr{b}" for b in range(4)] + [f"din{b}" for b in range(BITS)]
+    lines += ["", "* " + "-" * 78, "* Pins", "* " + "-" * 78]
+    lines += ["vrobust robust_source 0 {robust*vdd}"] + resistors(["robust"] + pins) + ["rrst rst_source rst_n 1k"]
+    fast, robust = macro_patterns(0), macro_patterns(1)
+    for mode, stimulus in ((0, fast), (1, robust)):
+        lines += ["", "* " + "-" * 78,
+                  "* Robust mode, checkerboard at 50 MHz" if mode else "* Fast mode, checkerboard and inverse at 100 MHz",
+                  "* " + "-" * 78]
+        lines += mode_sources(stimulus, mode)
+        lines += [""] + checks(stimulus, "r" if mode else "f")
+    lines += ["", "* Each mode's checks run in both modes; only the selected mode counts.",
+              ".meas tran errors param='(1-robust)*ferrors + robust*rerrors'",
+              f".tran 100p {max(fast.stop(), robust.stop()):.1f}n", "",
+              ".save " + " ".join(f"v(dout{b})" for b in range(BITS)), "", ".end", ""]
     return "\n".join(lines)
 
 

@@ -1,0 +1,239 @@
+====================
+cirhold bit cell
+====================
+
+1. Topology
+===========
+
+The cell is a 6T core whose storage nodes are each split into an access copy
+(q, qb) and a twin (qc, qbc). Each twin is joined to its access copy by an NMOS
+with its gate at vdd in parallel with a PMOS with its gate at vss, so the pair
+passes both rails. The two core inverters drive the access copies and a
+restoring PMOS and NMOS pair drives each twin, which gives the spatial data
+redundancy and restoring latch of *A novel SEU tolerant SRAM data cell design*
+(Zhang, Zeng, Liang and Chen), Section 2, with 14 transistors.
+
+The drivers form a ring. Every node takes its pull-up gate from one node of
+the other side and its pull-down gate from the other, as listed below, so a
+struck node never turns both drivers of another node against it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Pull-up gate
+     - Pull-down gate
+   * - q
+     - qbc
+     - qb
+   * - qb
+     - q
+     - qc
+   * - qc
+     - qb
+     - qbc
+   * - qbc
+     - qc
+     - q
+
+A strike on an access copy drags its twin through the same links that a
+write uses, so immunity is a race and not a DC property (design review
+finding 2). The link channels hold most of each node's capacitance. That
+charge keeps the twin past its trip point for longer than a 100 fC strike
+holds the struck node, and the drivers are wide enough to put the struck
+charge back within the recovery limit. The specification's strength rules
+hold: each core pull-up (2.52/0.35 um) is stronger than its restoring partner
+(1.68/0.5 um), and each restoring pull-down (2.52/0.15 um) is stronger than its
+series NMOS link (2.86/5.1 um).
+
+2. Candidate comparison
+=======================
+
+Four connections were compared by three benches: a static write (word line
+held at vdd with the write levels on the bitlines for 10 ns, then released),
+a forced node (each node in both stored states held by a stiff source at the
+opposite rail, and 0.7 V beyond it, for 10 ns, then released) and the strike
+bench. The table below was printed by ``make cell`` (``bench/cell_candidates.py``
+with the kit's corner sections) and lists, per candidate and corner, whether
+both values write, the slower write time (word line rise to the last storage
+node crossing vdd/2), the forced cases that flip, the shortest drag time (the
+twin crossing vdd/2 after its access copy is forced), and the smallest
+critical charge and longest recovery after 100 fC. A forced case is written
+as node, stored value, and + for 0.7 V beyond the rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Corner
+     - Writes
+     - Write (ns)
+     - Forced flips
+     - Drag (ns)
+     - Qcrit (fC)
+     - Recovery (ns)
+   * - plan_first
+     - ss_cold
+     - no
+     - never
+     - 16 of 24
+     - none
+     - 1.0
+     - never
+   * - plan_first
+     - fs_cold
+     - no
+     - never
+     - 15 of 24
+     - none
+     - 1.0
+     - never
+   * - plan_first
+     - ff_hot
+     - no
+     - never
+     - 14 of 24
+     - none
+     - 1.0
+     - never
+   * - split_mirror
+     - ss_cold
+     - yes
+     - 2.33
+     - 12 of 16
+     - 0.44
+     - 41.5
+     - never
+   * - split_mirror
+     - fs_cold
+     - yes
+     - 2.92
+     - 12 of 16
+     - 0.48
+     - 44.1
+     - never
+   * - split_mirror
+     - ff_hot
+     - no
+     - never
+     - 12 of 16
+     - 1.29
+     - 74.1
+     - never
+   * - split_ring_short
+     - ss_cold
+     - yes
+     - 0.24
+     - 16 of 16
+     - 0.05
+     - 18.9
+     - never
+   * - split_ring_short
+     - fs_cold
+     - yes
+     - 0.22
+     - 16 of 16
+     - 0.05
+     - 21.0
+     - never
+   * - split_ring_short
+     - ff_hot
+     - yes
+     - 0.13
+     - 16 of 16
+     - 0.05
+     - 30.9
+     - never
+   * - split_ring (chosen)
+     - ss_cold
+     - yes
+     - 1.06
+     - 16 of 16
+     - 0.32
+     - 203.3
+     - 1.67
+   * - split_ring (chosen)
+     - fs_cold
+     - yes
+     - 1.18
+     - 15 of 16
+     - 0.32
+     - 209.4
+     - 1.37
+   * - split_ring (chosen)
+     - ff_hot
+     - yes
+     - 2.08
+     - 12 of 16
+     - 0.56
+     - 1104.4
+     - 0.85
+
+plan_first is the plan's first connection, with q between a PMOS link to qp
+and an NMOS link to qn. It writes at none of the three corners, as design
+review finding 1 predicted, and it does not hold its state against the
+smallest strike either. split_mirror cross-couples the pull-ups to the access
+copies and the pull-downs to the twins, split_ring_short is the chosen ring
+with 0.15 um links, and both use 6T-size drivers. split_ring is the cell in
+``netlist/cirhold_bitcell.sp``. "never" means the nodes had not returned or
+written by the end of the record.
+
+Every 14-transistor connection that held a strike was a race, so the forced
+cases flip as expected: a node held at the opposite rail for 10 ns is a write,
+not a strike. The chosen cell writes both values at the three corners, and no
+write port was added.
+
+3. Strike figures
+=================
+
+The strike bench (``bench/strike.py``) injects a double-exponential current of
+10 ps rise and 100 ps fall at each storage node in hold, in the direction that
+upsets it, and bisects on charge between 1 fC and 2 pC in one ngspice session
+per node (Section 3 of the reference describes the method). The figures below
+are the smallest critical charge over the eight node and state cases, the
+longest recovery to within 10% of the rail after 100 fC, and the plain 6T
+reference cell's critical charge, from ``signoff sim signoff/cirhold.toml
+strike --corner CORNER`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Qcrit (fC)
+     - Recovery (ns)
+     - 6T Qcrit (fC)
+   * - tt
+     - 317
+     - 1.08
+     - 11.4
+   * - ss_cold
+     - 203
+     - 1.67
+     - 9.3
+   * - fs_cold
+     - 209
+     - 1.37
+     - 10.4
+   * - ff_hot
+     - 1104
+     - 0.85
+     - 14.1
+   * - ss_hot
+     - 488
+     - 1.52
+     - 9.7
+
+At ss_cold, fs_cold, tt and ss_hot the weakest cases are strikes that pull a
+high twin low, where the struck node falls below ground, the NMOS link is
+overdriven and the cold or slow PMOS restores slowly. At ff_hot the weakest
+are rising strikes, at 1104 fC. Rising strikes recover in about 0.1 ns at every
+corner, and the longest recovery is that of a high twin.
+
+4. Costs
+========
+
+The links and wide drivers make a large cell. The gate area of the 14 devices
+is about 59 um2, against the plan's budget of 20 um2 for the whole cell, and
+the drawn tile will show the real area. Writes drag the twins through the
+links and take up to 2.1 ns at ff_hot with the word line held, so the timer
+ends a write from a replica of the link and twin.
