@@ -9,125 +9,76 @@
 * Replica word line
 * ------------------------------------------------------------------------------
 
-* Copy of the decoder's enable replica: address complement, predecode NOR2
-* with its other input low, margin stages, then one final NAND3 with its
-* address inputs at vdd and the word-line driver. Keep it in step with
+* Copy of the decoder's enable replica, final NAND3 and word-line driver, with
+* the address inputs of the final gate at vdd. Keep it in step with
 * cirhold_rowdec.sp.
-xpr0     replica_n          wordline_enable    vdd                vdd sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ copy of address complement
-xnr0     replica_n          wordline_enable    vss                vss sky130_fd_pr__nfet_01v8 w=0.9  l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xpd2     vdd                replica_n          vdd                vdd sky130_fd_pr__pfet_01v8 w=7    l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ dummy predecode input
-xnd2     vss                replica_n          vss                vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpr0     replica_n          wordline_enable    vdd                vdd sky130_fd_pr__pfet_01v8 w=4.2  l=0.15 ad=1.218  as=1.218  pd=8.98  ps=8.98  $ copy of address complement
+xnr0     replica_n          wordline_enable    vss                vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18  ps=3.18
+xpd2     vdd                replica_n          vdd                vdd sky130_fd_pr__pfet_01v8 w=7    l=0.15 ad=2.03   as=2.03   pd=14.58 ps=14.58 $ dummy predecode input
+xnd2     vss                replica_n          vss                vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
 
-xpr1b    replica_stack      replica_n          vdd                vdd sky130_fd_pr__pfet_01v8 w=7    l=0.15 ad=1.05 as=2.03 pd=14.3 ps=14.58  $ copy of predecode NOR2
-xpr1a    replica            vss                replica_stack      vdd sky130_fd_pr__pfet_01v8 w=7    l=0.15 ad=2.03 as=1.05 pd=14.58 ps=14.3
-xnr1a    replica            vss                vss                vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xnr1b    replica            replica_n          vss                vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-creplica  replica  vss  6f  $ wire estimate, as a predecode line
+xpr1b    replica_stack      replica_n          vdd                vdd sky130_fd_pr__pfet_01v8 w=7    l=0.15 ad=1.05   as=2.03   pd=14.3  ps=14.58 $ copy of predecode NOR2
+xpr1a    replica            vss                replica_stack      vdd sky130_fd_pr__pfet_01v8 w=7    l=0.15 ad=2.03   as=1.05   pd=14.58 ps=14.3
+xnr1a    replica            vss                vss                vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
+xnr1b    replica            replica_n          vss                vss sky130_fd_pr__nfet_01v8 w=1.8  l=0.15 ad=0.522  as=0.522  pd=4.18  ps=4.18
+creplica replica vss 6f $ wire estimate, as a predecode line
 
-xpm1     margin_n           replica            vdd                vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of margin stages
-xnm1     margin_n           replica            vss                vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpm2     enable             margin_n           vdd                vdd sky130_fd_pr__pfet_01v8 w=18   l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xnm2     enable             margin_n           vss                vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cenable   enable   vss  8f  $ wire estimate, enable line along the rows
+xpm1     margin_n           replica            vdd                vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ copy of margin stages
+xnm1     margin_n           replica            vss                vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xpm2     enable             margin_n           vdd                vdd sky130_fd_pr__pfet_01v8 w=18   l=0.15 ad=5.22   as=5.22   pd=36.58 ps=36.58
+xnm2     enable             margin_n           vss                vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
+cenable  enable vss 8f $ wire estimate, enable line along the rows
 
 * the other fifteen final-gate inputs on the enable line
-xpel     vdd                enable             vdd                vdd sky130_fd_pr__pfet_01v8 w=45   l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58  $ 15 x 3 um
-xnel     vss                enable             vss                vss sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 15 x 2 um
+xpel     vdd                enable             vdd                vdd sky130_fd_pr__pfet_01v8 w=45   l=0.15 ad=13.05  as=13.05  pd=90.58 ps=90.58 $ 15 x 3 um
+xnel     vss                enable             vss                vss sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7    as=8.7    pd=60.58 ps=60.58 $ 15 x 2 um
 
-xpfe     row_n              enable             vdd                vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ copy of final NAND3
-xpfh     row_n              vdd                vdd                vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpfl     row_n              vdd                vdd                vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnfe     row_n              enable             row_stack1         vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3
-xnfh     row_stack1         vdd                row_stack2         vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.3 as=0.3 pd=4.3 ps=4.3
-xnfl     row_stack2         vdd                vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
-xpw      replica_wordline   row_n              vdd                vdd sky130_fd_pr__pfet_01v8 w=7    l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ copy of word-line driver
-xnw      replica_wordline   row_n              vss                vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-creplica_wordline  replica_wordline  vss  9.6f  $ wire estimate, 16 cells of 0.6 fF
+xpfe     row_n              enable             vdd                vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ copy of final NAND3
+xpfh     row_n              vdd                vdd                vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xpfl     row_n              vdd                vdd                vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xnfe     row_n              enable             row_stack1         vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.3    pd=4.58  ps=4.3
+xnfh     row_stack1         vdd                row_stack2         vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.3    as=0.3    pd=4.3   ps=4.3
+xnfl     row_stack2         vdd                vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.3    as=0.58   pd=4.3   ps=4.58
+xpw      replica_wordline   row_n              vdd                vdd sky130_fd_pr__pfet_01v8 w=7    l=0.15 ad=2.03   as=2.03   pd=14.58 ps=14.58 $ copy of word-line driver
+xnw      replica_wordline   row_n              vss                vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+creplica_wordline replica_wordline vss 9.6f $ wire estimate, 16 cells of 0.6 fF
 
-* word-line load, two access gates per cell of a 16-cell row
-* The q = 0 side of each cell is modelled with its channel at vss, the q = 1
-* side at vdd.
-xwl0     vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl1     vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl2     vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl3     vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl4     vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl5     vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl6     vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl7     vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl8     vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl9     vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl10    vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl11    vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl12    vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl13    vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl14    vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl15    vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl16    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl17    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl18    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl19    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl20    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl21    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl22    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl23    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl24    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl25    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl26    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl27    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl28    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl29    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl30    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xwl31    vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* Word-line load of the 32 access gates of a row, the q = 0 side with its
+* channel at vss and the q = 1 side at vdd
+xwll     vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58 ps=32.58 $ 16 x 1.0 um
+xwlh     vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58 ps=32.58
 
 * ------------------------------------------------------------------------------
 * Replica bitline
 * ------------------------------------------------------------------------------
 
-* Off access devices of a 16-cell column
-xbl0     replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xbl1     replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xbl2     replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xbl3     replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xbl4     replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xbl5     replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xbl6     replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xbl7     replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xbl8     replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xbl9     replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xbl10    replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xbl11    replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xbl12    replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xbl13    replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xbl14    replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xbl15    replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-creplica_bitline  replica_bitline  vss  8f  $ wire estimate, 16 cells of 0.5 fF
+* Replica cells, the access device and core pull-down of the cell. The long
+* tap discharges the line with 1 cell, the fast tap with 4.
+xra0     replica_bitline    replica_wordline   stack0             vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.15   pd=2.58  ps=2.3   $ as the cell
+xrd0     stack0             vdd                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
+xra1     replica_bitline    replica_wordline   stack1             vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.15   pd=2.58  ps=2.3
+xrd1     stack1             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
+xra2     replica_bitline    replica_wordline   stack2             vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.15   pd=2.58  ps=2.3
+xrd2     stack2             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
+xra3     replica_bitline    replica_wordline   stack3             vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.15   pd=2.58  ps=2.3
+xrd3     stack3             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
 
-* Replica read stacks, each a copy of the cell's access and pull-down path.
-* The long tap enables the first 2 and the fast tap all 8.
-xra0     replica_bitline    replica_wordline   stack0             vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.0825 pd=1.68 ps=1.4
-xrd0     stack0             vdd                vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xra1     replica_bitline    replica_wordline   stack1             vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.0825 pd=1.68 ps=1.4
-xrd1     stack1             vdd                vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xra2     replica_bitline    replica_wordline   stack2             vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.0825 pd=1.68 ps=1.4
-xrd2     stack2             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xra3     replica_bitline    replica_wordline   stack3             vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.0825 pd=1.68 ps=1.4
-xrd3     stack3             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xra4     replica_bitline    replica_wordline   stack4             vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.0825 pd=1.68 ps=1.4
-xrd4     stack4             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xra5     replica_bitline    replica_wordline   stack5             vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.0825 pd=1.68 ps=1.4
-xrd5     stack5             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xra6     replica_bitline    replica_wordline   stack6             vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.0825 pd=1.68 ps=1.4
-xrd6     stack6             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xra7     replica_bitline    replica_wordline   stack7             vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.0825 pd=1.68 ps=1.4
-xrd7     stack7             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xptap    tap_fast           tap_long           vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ tap select
+xntap    tap_fast           tap_long           vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-xptap    tap_fast           tap_long           vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ tap select
-xntap    tap_fast           tap_long           vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the rest of a column: idle access devices, precharge, equalizer and write
+* driver junctions, and wire
+xbli     replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58 ps=24.58 $ 12 idle cells
+xbpre    replica_bitline    column_precharge_n vdd                vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ as the column precharge
+xbequ    replica_bitline    vdd                vdd                vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xbwn     replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
+xbwp     replica_bitline    vdd                vdd                vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+creplica_bitline replica_bitline vss 8f $ wire estimate, 16 cells of 0.5 fF
 
-* Precharge, equalize and an idle write driver, as on a real column. The
-* complement line is the reference of the replica sense amplifier.
-xcolumn   replica_bitline reference column_precharge_n vss vss vdd vss cirhold_column_io
+* Reference line of the replica sense amplifier, held at vdd
+xrfi     reference          vss                vss                vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58 ps=32.58 $ 16 idle cells
+xrfhold  reference          vss                vdd                vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ keeps the line at vdd
+creference reference vss 8f $ wire estimate, 16 cells of 0.5 fF
 
 * ------------------------------------------------------------------------------
 * Detector and sense-enable latch
@@ -136,11 +87,9 @@ xcolumn   replica_bitline reference column_precharge_n vss vss vdd vss cirhold_c
 * detector for the latch clear, the write flag and done
 xpdet    detect             replica_bitline    vdd                vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip raised for an early edge
 xndet    detect             replica_bitline    vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdetb   detect_n           detect             vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xndetb   detect_n           detect             vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdetb   detect_n           detect             vdd                vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xndetb   detect_n           detect             vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ on the read path
 
-xppi     precharge          precharge_n        vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnpi     precharge          precharge_n        vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Write flag
 * Set by write_enable and cleared only when the next access starts with the
@@ -170,10 +119,12 @@ xpst1    set_stack          replica_bitline    vdd                vdd sky130_fd_
 xpst2    set                write_flag         set_stack          vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.375 pd=5.58 ps=5.3
 xnst1    set                replica_bitline    vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnst2    set                write_flag         vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpcl1    clear_stack        precharge          vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xpcl2    clear              detect             clear_stack        vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
-xncl1    clear              precharge          vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xncl2    clear              detect             vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpcl1    clear_n            precharge_n        vdd                vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcl2    clear_n            detect_n           vdd                vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xncl1    clear_n            precharge_n        clear_stack        vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3
+xncl2    clear_stack        detect_n           vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
+xpclb    clear              clear_n            vdd                vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ drives the sense-enable NOR
+xnclb    clear              clear_n            vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpla1    latch_stack        set                vdd                vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=0.6 as=1.16 pd=8.3 ps=8.58  $ clears sense_enable before the next detect
 xpla2    enable_latch_n     enable_latch       latch_stack        vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=0.6 pd=8.58 ps=8.3
 xnla1    enable_latch_n     set                vss                vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ falling edge on the read path
@@ -183,9 +134,14 @@ xplb2    enable_latch       enable_latch_n     latch_stack_n      vdd sky130_fd_
 xnlb1    enable_latch       clear              vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnlb2    enable_latch       enable_latch_n     vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sense-enable driver, 16 sense amplifiers and the replica, about 0.2 pF
-xpse     sense_enable       enable_latch_n     vdd                vdd sky130_fd_pr__pfet_01v8 w=24   l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Sense-enable driver, 16 sense amplifiers and the replica, about 0.2 pF.
+* Clear holds sense_enable low from the release of precharge until the
+* replica bitline falls, so that every sense amplifier resets fully even
+* though the latch itself clears late.
+xpsc     sense_stack        clear              vdd                vdd sky130_fd_pr__pfet_01v8 w=36   l=0.15 ad=5.4 as=10.44 pd=72.3 ps=72.58
+xpse     sense_enable       enable_latch_n     sense_stack        vdd sky130_fd_pr__pfet_01v8 w=36   l=0.15 ad=10.44 as=5.4 pd=72.58 ps=72.3
 xnse     sense_enable       enable_latch_n     vss                vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnsc     sense_enable       clear              vss                vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Replica sense amplifier
@@ -213,26 +169,43 @@ xinn_c   resolved           latch_c            vss                vss sky130_fd_
 * Write drag replica
 * ------------------------------------------------------------------------------
 
-* Two passes in series, each a copy of one side of the cell: an access copy
-* pulled low from the replica word line, the rail-gated links and a twin
-* carrying the gate and drain loads of qc. Each twin is restored high by a
-* wide PMOS while the replica word line is low.
-xpa1     access1            replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xna1     access1            replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as the access device and bitline
-xln1     access1            vdd                twin1              vss sky130_fd_pr__nfet_01v8 w=0.84 l=8    ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ copy of the cell's links
-xlp1     access1            vss                twin1              vdd sky130_fd_pr__pfet_01v8 w=0.84 l=8    ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdu1     twin1              replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ restores the twin and link channel between accesses
-xdd1     twin1              vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpt1     trip1              twin1              vdd                vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.7  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate loads of qc
-xnt1     trip1              twin1              vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpa2     access2            trip1              vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xna2     access2            trip1              vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xln2     access2            vdd                twin2              vss sky130_fd_pr__nfet_01v8 w=0.84 l=8    ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlp2     access2            vss                twin2              vdd sky130_fd_pr__pfet_01v8 w=0.84 l=8    ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdu2     twin2              replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdd2     twin2              vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpt2     trip2              twin2              vdd                vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.7  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnt2     trip2              twin2              vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Each stage copies one side of a cell under write: an access device pulls
+* the driven copy low, the rail-gated links drag the twin, and the twin
+* carries the restoring devices and driver gates of the cell. A stage takes
+* 1.5 ns at fs_cold and 2.5 ns at ss_hot, so three stages are the most that
+* leave a write inside the 10 ns cycle at ss_hot. The twins are restored
+* while the replica word line is low, through a wide PMOS because the copy of
+* the restoring pull-up alone leaves the last stage high into the next access
+* at ss_cold.
+xwa1     drive1             replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ as the access device
+xwr1     drive1             replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xln1     drive1             vdd                twin1              vss sky130_fd_pr__nfet_01v8 w=2.86 l=5.1  ad=0.8294 as=0.8294 pd=6.3   ps=6.3   $ copy of the links
+xlp1     drive1             vss                twin1              vdd sky130_fd_pr__pfet_01v8 w=3.57 l=3.4  ad=1.0353 as=1.0353 pd=7.72  ps=7.72
+xru1     twin1              replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ copy of the restoring pair
+xrs1     twin1              replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ fast restore between accesses
+xrn1     twin1              vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xtp1     trip1              twin1              vdd                vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  $ copy of the driver gates on the twin
+xtn1     trip1              twin1              vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+
+xwa2     drive2             trip1              vss                vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xwr2     drive2             trip1              vdd                vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xln2     drive2             vdd                twin2              vss sky130_fd_pr__nfet_01v8 w=2.86 l=5.1  ad=0.8294 as=0.8294 pd=6.3   ps=6.3
+xlp2     drive2             vss                twin2              vdd sky130_fd_pr__pfet_01v8 w=3.57 l=3.4  ad=1.0353 as=1.0353 pd=7.72  ps=7.72
+xru2     twin2              replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xrs2     twin2              replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xrn2     twin2              vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xtp2     trip2              twin2              vdd                vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xtn2     trip2              twin2              vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+
+xwa3     drive3             trip2              vss                vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xwr3     drive3             trip2              vdd                vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xln3     drive3             vdd                twin3              vss sky130_fd_pr__nfet_01v8 w=2.86 l=5.1  ad=0.8294 as=0.8294 pd=6.3   ps=6.3
+xlp3     drive3             vss                twin3              vdd sky130_fd_pr__pfet_01v8 w=3.57 l=3.4  ad=1.0353 as=1.0353 pd=7.72  ps=7.72
+xru3     twin3              replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xrs3     twin3              replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xrn3     twin3              vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xtp3     trip3              twin3              vdd                vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xtn3     trip3              twin3              vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 
 * ------------------------------------------------------------------------------
 * Done
@@ -251,9 +224,9 @@ xprdc    read_done_n        write_flag_n       vdd                vdd sky130_fd_
 xnrda    read_done_n        resolved           read_stack1        vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.18 pd=2.98 ps=2.7
 xnrdb    read_stack1        detect             read_stack2        vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.18 as=0.18 pd=2.7 ps=2.7
 xnrdc    read_stack2        write_flag_n       vss                vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.18 as=0.348 pd=2.7 ps=2.98
-xpwda    write_done_n       trip2              vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpwda    write_done_n       trip3              vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpwdb    write_done_n       write_flag         vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnwda    write_done_n       trip2              write_done_n_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
+xnwda    write_done_n       trip3              write_done_n_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
 xnwdb    write_done_n_stack write_flag         vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xpanya   access_done        read_done_n        vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpanyb   access_done        write_done_n       vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
