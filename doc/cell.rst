@@ -191,8 +191,8 @@ The strike bench (``bench/strike.py``) injects a double-exponential current of
 upsets it, and bisects on charge between 1 fC and 2 pC in one ngspice session
 per node (Section 3 of the reference describes the method). The figures below
 are the smallest critical charge over the eight node and state cases, the
-longest recovery to within 10% of the rail after 100 fC, and the plain 6T
-reference cell's critical charge, from ``signoff sim signoff/cirhold.toml
+longest recovery to within 10% of the rail after 100 fC, and the critical
+charge of a plain 6T reference cell with the same access and core devices, from ``signoff sim signoff/cirhold.toml
 strike --corner CORNER`` on the schematic.
 
 .. list-table::
@@ -205,23 +205,23 @@ strike --corner CORNER`` on the schematic.
    * - tt
      - 317
      - 1.08
-     - 11.4
+     - 51.1
    * - ss_cold
      - 203
      - 1.67
-     - 9.3
+     - 40.9
    * - fs_cold
      - 209
      - 1.37
-     - 10.4
+     - 45.4
    * - ff_hot
      - 1104
      - 0.85
-     - 14.1
+     - 62.0
    * - ss_hot
      - 488
      - 1.52
-     - 9.7
+     - 42.8
 
 At ss_cold, fs_cold, tt and ss_hot the weakest cases are strikes that pull a
 high twin low, where the struck node falls below ground, the NMOS link is

@@ -5,14 +5,14 @@
 .subckt cirhold_bitcell_6t bl blb wl vdd vss
 
 * access devices
-xax   bl  wl  q   vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.0825 pd=1.68 ps=1.40  $ same access as the hardened cell
-xaxb  blb wl  qb  vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.0825 pd=1.68 ps=1.40
+xax   bl  wl  q   vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58  $ same access as the hardened cell
+xaxb  blb wl  qb  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
 * cross-coupled inverters
-xpu   q   qb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same core as the hardened cell
-xpd   q   qb  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpub  qb  q   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdb  qb  q   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpu   q   qb  vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ same core as the hardened cell
+xpd   q   qb  vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpub  qb  q   vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpdb  qb  q   vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * wire estimate until drawn
 cbl   bl  vss 0.5f

@@ -1,0 +1,91 @@
+# cirhold
+
+cirhold is a 16-word by 16-bit SRAM macro on SKY130 for the scratchpad of a
+radiation-tolerant processor. Its 14-transistor bit cell splits each storage
+node into an access copy and a twin joined by an always-on transmission gate,
+with a restoring pull-up and pull-down on each twin, after *A novel SEU
+tolerant SRAM data cell design* (Zhang, Zeng, Liang and Chen), Section 2. A
+row decoder, precharge and write drivers, a StrongARM sense amplifier per
+column and a replica-bitline timer with a fast and a robust tap surround the
+array. A SystemVerilog access sequencer runs inside ngspice through d_cosim
+and Verilator. Every analog block is a hand-written SPICE subcircuit of
+`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` devices.
+
+The `robust` pin selects the timer tap: 0 reads at 100 MHz, 1 at 50 MHz with
+more bitline split. Supply is 1.62 to 1.98 V from -40 to 125 C.
+
+```
+ clk rst_n cs we robust addr[3:0] din[15:0]
+   |                 |
+ input buffers --> sequencer (SystemVerilog, d_cosim) --> output buffers
+                      ^ done            | precharge_n, wordline_enable, write_enable, tap_long,
+                      |                 | address[3:0], data[15:0]
+   timer <------------+--------+--------+-----------------+
+  (replica bitline)   |        v                          v
+     | sense_enable   |   row decoder --> wl[15:0] --> array 16 x 16 (32 tiles of 2 x 4 cells)
+     v                |                                   | bl/blb[15:0]
+  16 x sense amplifier <---- 16 x precharge, equalize and write driver
+     |
+  dout[15:0]
+```
+
+## Results
+
+Every figure below is from a schematic netlist with estimated wire loads,
+simulated by `signoff sim signoff/cirhold.toml BENCH --corner CORNER` on
+2026-12-24. No layout is drawn yet, so no figure is extracted. Read times
+include the sequencer's OpenSTA clock-to-output delay from the synthesized
+netlist with an ideal clock (0.40 ns at tt, 0.81 ns at ss_cold).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Fast read, clock to dout (ns) | 3.5 | 1.67 | 2.59 | 2.58 | 1.32 | 2.30 | met |
+| Robust read (ns) | 6.0 | 1.80 | 2.78 | 2.79 | 1.43 | 2.46 | met |
+| Fast read, stretch (ns) | 2.5 | 1.67 | 2.59 | 2.58 | 1.32 | 2.30 | missed at ss_cold and ss_hot |
+| Critical charge, worst node (fC) | 100 min | 317 | 203 | 488 | 1104 | 209 | met |
+| Recovery after 100 fC (ns) | 2.0 | 1.08 | 1.67 | 1.52 | 0.85 | 1.37 | met |
+| Critical charge, stretch (fC) | 1000 min | 317 | 203 | 488 | 1104 | 209 | missed but at ff_hot |
+| Plain 6T critical charge, same devices (fC) | reference | 51.1 | 40.9 | 42.8 | 62.0 | 45.4 | reference |
+| Column failures, both modes (count) | 0 | 0 | 0 | 0 | 0 | 0 | met, no mismatch |
+| Bitline split at sense enable (mV) | 5 offset sigma | 1849 | 1662 | 1599 | 2007 | 1664 | met, no mismatch |
+| Sense amplifier offset sigma (mV) | | | 7.07 | | | | 40 samples |
+| Array hold leakage per bit (nA) | 25 | | | | 2.38 | | met |
+
+The column figures are from one run per corner and mode. The mismatch rows
+(40 samples at ss_cold and ss_hot, both modes) have run 4 samples at ss_cold
+in fast mode, with no failure. The macro, supply and mismatch figures come
+from `make test` and are listed in `signoff/pending` until they are met.
+
+## Commands
+
+The two commands below build everything they need and run on a fresh
+machine that has the tools listed in the next section.
+
+| Command | Does |
+|---|---|
+| `make sim` | builds the sequencer's d_cosim library and its clock-to-output table, then runs the typical-corner column bench in fast and robust mode and prints its figures |
+| `make test` | checks the generated netlists and decks against their scripts, runs the tests of the strike bench and the read-time script, and runs `signoff run signoff/cirhold.toml` |
+
+`signoff` is the project's sign-off tool and is needed to run both. Only a
+last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failing item is on the list of open items in `signoff/pending`, which
+`.ci/run` prints.
+
+## Tools
+
+The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator,
+Icarus Verilog, Yosys, OpenSTA (`sta`), Python 3 with pytest, the sky130A PDK
+under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Debian and Python
+packages and stops if one of the other tools is missing.
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| netlist/ | one SPICE subcircuit a block; `make_netlists.py`, `make_rowdec.py` and `make_buffers.py` type the array, top, decoder and buffers |
+| rtl/ | the sequencer, its d_cosim wrapper and its ngspice view |
+| bench/ | ngspice decks, the strike bench, the cell candidate script, the read-time script; `make_decks.py` types the column, macro, supply and leakage decks |
+| flow/ | synthesis and clock-to-output scripts |
+| signoff/ | the sign-off configuration, the limits copy and the open items |
+| tests/ | tests of the strike bench and read-time script, their cases and a planted fault |
+| doc/ | cell note, design review table, design failures, datasheet |
