@@ -101,25 +101,22 @@ def recovery_time(times, volts, strike_s, rail, vdd, band=BAND):
     return crossing - strike_s
 
 
-def worst(figures, key):
-    """Largest value of key over records; inf and nan count as worst."""
+def pick(figures, key, choose):
+    """The value of key that choose (max or min) picks over records; nan wins."""
     values = [record[key] for record in figures]
     if not values:
-        raise ValueError("no records to pick a worst from")
-    for value in values:
-        if math.isnan(value):
-            return math.nan
-    return max(values)
+        raise ValueError("no records to pick from")
+    if any(math.isnan(value) for value in values):
+        return math.nan
+    return choose(values)
+
+
+def worst(figures, key):
+    return pick(figures, key, max)
 
 
 def least(figures, key):
-    values = [record[key] for record in figures]
-    if not values:
-        raise ValueError("no records to pick a least from")
-    for value in values:
-        if math.isnan(value):
-            return math.nan
-    return min(values)
+    return pick(figures, key, min)
 
 
 # ------------------------------------------------------------------------------

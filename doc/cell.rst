@@ -174,7 +174,8 @@ and an NMOS link to qn. It writes at none of the three corners, as design
 review finding 1 predicted, and it does not hold its state against the
 smallest strike either. split_mirror cross-couples the pull-ups to the access
 copies and the pull-downs to the twins, split_ring_short is the chosen ring
-with 0.15 um links, and both use 6T-size drivers. split_ring is the cell in
+with 0.15 um links, and both use small drivers (0.42 um pull-ups, 0.84 um
+pull-downs, 0.55 um access devices). split_ring is the cell in
 ``netlist/cirhold_bitcell.sp``. "never" means the nodes had not returned or
 written by the end of the record.
 
