@@ -31,8 +31,9 @@ test: netlists cosim clock-to-output pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Five runs at once: a whole-macro run holds 4 GB
 signoff: cosim clock-to-output
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j 5 $(CONFIG)
 
 # The instance lists and generated decks must match their scripts
 netlists:
