@@ -2,9 +2,9 @@
 cirhold design review table
 ==========================
 
-The plan was reviewed before design work by reviewers who had only the
-specification, the plan and the limits file. Nine faults were reported and
-accepted, and a second reading of the plan added two more. The table below
+Before design work the plan was reviewed against the specification and the
+limits file alone, by a review that had no part in the plan. Nine faults were
+reported and accepted, and a second reading of the plan added two more. The table below
 gives each failing case, its severity, the fix that the design carries and the
 test or run of this project that covers it. "Pending" names the part that is
 not built yet, which stands in signoff/pending.
