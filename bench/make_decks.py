@@ -262,16 +262,18 @@ xrsd_c   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 
 
 def column_patterns():
+    """Each value is written over its opposite, and each measured read follows
+    an access to the other row, which holds the opposite data. The first read
+    only sets dout, whose earlier level is unknown, and the second write of
+    row A checks that dout holds during a write."""
     stimulus = Stimulus(10.0)
     ones, zeros = 0xFFFF, 0x0000
-    stimulus.write(ROW_A, ones)
     stimulus.write(ROW_B, zeros)
-    stimulus.read(ROW_A)
-    stimulus.read(ROW_B)
-    stimulus.write(ROW_B, ones)
-    stimulus.write(ROW_A, zeros)
+    stimulus.write(ROW_A, ones)
     stimulus.read(ROW_B)
     stimulus.read(ROW_A)
+    stimulus.write(ROW_A, ones)
+    stimulus.read(ROW_B)
     return stimulus
 
 
