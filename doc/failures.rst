@@ -110,3 +110,28 @@ buffer both outputs before the latch.
 Synthesis merged the word-line and precharge registers, which hold the same
 value, and the merged flop drove 25 fF, 0.44 ns at tt. The synthesis script
 keeps both and fails if the flop count changes.
+
+5. Whole macro
+==============
+
+5.1 Supply current over the limit
+---------------------------------
+
+The supply bench (tt, 100 MHz, writes and reads alternating) drew 1.16 mA
+against 0.5 mA in CI's run. The column bench shows one cause: the split at
+sense_enable is 1.6 to 2.0 V, so every read swings one bitline of each
+column nearly to ground, where 150 mV would do. The timer's replica cells
+still have the access devices of an earlier, weaker cell sizing, so they fire
+late. The other expected cause, not yet separated in simulation, is the
+twins' link capacitance that every write charges. The row stays open with
+this figure.
+
+5.2 A whole-macro run holds 4 GB
+--------------------------------
+
+Every kit transistor instance carries its own copy of the binned models, so a
+run of the whole macro held 3.9 GB, and a sixth concurrent run was killed by
+the kernel for lack of memory. With the default sparse solver the supply run
+took 966 s of CPU for 131 ns, so a 652 ns macro run would take over an hour.
+KLU with device bypass halved the time of a 35 ns run, and sign-off now runs
+five simulations at a time.
