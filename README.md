@@ -31,30 +31,32 @@ more bitline split. Supply is 1.62 to 1.98 V from -40 to 125 C.
 
 ## Results
 
-Every figure below is from a schematic netlist with estimated wire loads,
-simulated by `signoff sim signoff/cirhold.toml BENCH --corner CORNER` on
-2026-12-24. No layout is drawn yet, so no figure is extracted. Read times
-include the sequencer's OpenSTA clock-to-output delay from the synthesized
-netlist with an ideal clock (0.40 ns at tt, 0.81 ns at ss_cold).
+Every figure below is from a schematic netlist with estimated wire loads. No
+layout is drawn yet, so no figure is extracted. Read times run from the clock
+pin to dout0 into 20 fF and include the sequencer's OpenSTA clock-to-output
+delay from the synthesized netlist with an ideal clock (0.40 ns at tt,
+0.81 ns at ss_cold). The column, strike and leakage figures are from
+`signoff sim signoff/cirhold.toml BENCH --corner CORNER --samples 0` on
+2026-12-24, one run per corner and mode.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Fast read, clock to dout (ns) | 3.5 | 1.67 | 2.59 | 2.58 | 1.32 | 2.30 | met |
-| Robust read (ns) | 6.0 | 1.80 | 2.78 | 2.79 | 1.43 | 2.46 | met |
-| Fast read, stretch (ns) | 2.5 | 1.67 | 2.59 | 2.58 | 1.32 | 2.30 | missed at ss_cold and ss_hot |
+| Fast read, clock to dout (ns) | 3.5 | 1.65 | 2.57 | 2.55 | 1.31 | 2.28 | met |
+| Robust read (ns) | 6.0 | 1.78 | 2.76 | 2.75 | 1.40 | 2.43 | met |
+| Fast read, stretch (ns) | 2.5 | 1.65 | 2.57 | 2.55 | 1.31 | 2.28 | missed at ss_cold and ss_hot |
+| Column failures, both modes (count) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Bitline split at sense enable, fast (mV) | 5 offset sigma | 1847 | 1660 | 1596 | 2005 | 1664 | met |
 | Critical charge, worst node (fC) | 100 min | 317 | 203 | 488 | 1104 | 209 | met |
 | Recovery after 100 fC (ns) | 2.0 | 1.08 | 1.67 | 1.52 | 0.85 | 1.37 | met |
-| Critical charge, stretch (fC) | 1000 min | 317 | 203 | 488 | 1104 | 209 | missed but at ff_hot |
+| Critical charge, stretch (fC) | 1000 min | 317 | 203 | 488 | 1104 | 209 | met only at ff_hot |
 | Plain 6T critical charge, same devices (fC) | reference | 51.1 | 40.9 | 42.8 | 62.0 | 45.4 | reference |
-| Column failures, both modes (count) | 0 | 0 | 0 | 0 | 0 | 0 | met, no mismatch |
-| Bitline split at sense enable (mV) | 5 offset sigma | 1849 | 1662 | 1599 | 2007 | 1664 | met, no mismatch |
-| Sense amplifier offset sigma (mV) | | | 7.07 | | | | 40 samples |
 | Array hold leakage per bit (nA) | 25 | | | | 2.38 | | met |
+| Late-address glitch on another word line (mV) | 300 | | 1.0 | | | | met |
 
-The column figures are from one run per corner and mode. The mismatch rows
-(40 samples at ss_cold and ss_hot, both modes) have run 4 samples at ss_cold
-in fast mode, with no failure. The macro, supply and mismatch figures come
-from `make test` and are listed in `signoff/pending` until they are met.
+The mismatch rows ran in the sign-off run of `.ci/run` on a clean clone
+(40 samples at ss_cold and ss_hot, both modes), with an earlier eight-access
+version of the column deck: 0 failures in all 160 runs, and a sense amplifier
+offset sigma of 7.07 mV at ss_cold from the sense_offset bench.
 
 ## Commands
 
