@@ -53,10 +53,22 @@ delay from the synthesized netlist with an ideal clock (0.40 ns at tt,
 | Array hold leakage per bit (nA) | 25 | | | | 2.38 | | met |
 | Late-address glitch on another word line (mV) | 300 | | 1.0 | | | | met |
 
-The mismatch rows ran in the sign-off run of `.ci/run` on a clean clone
-(40 samples at ss_cold and ss_hot, both modes), with an earlier eight-access
-version of the column deck: 0 failures in all 160 runs, and a sense amplifier
-offset sigma of 7.07 mV at ss_cold from the sense_offset bench.
+The whole-macro and mismatch figures below are from the sign-off run of
+`.ci/run` on a clean clone (wall time of `signoff run`: 5464 s for the
+specification check), whose column deck was an earlier eight-access version.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Checkerboard and inverse, fast mode, 100 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Checkerboard, robust mode, 50 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Supply current, 100 MHz, writes and reads alternating (mA) | 0.5 | 1.16 | | | | | missed, open |
+| Column failures, 40 mismatch samples, both modes (count) | 0 | | 0 | 0 | | | met |
+| Smallest split at sense enable in mismatch (mV) | | | | 1536 | | | met |
+| Sense amplifier offset sigma, 40 samples (mV) | | | 7.09 | 8.00 | | | split over sigma 191.9, goal 5 |
+
+The first typical fast-mode macro run took 2105 s of CPU for 20340 time
+points, 318 points per access, and the slowest macro run (ss_cold, fast)
+2219 s. The benches' time-outs are 1.5 times these measured runs.
 
 ## Commands
 
