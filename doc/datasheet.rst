@@ -76,7 +76,8 @@ that was simulated.
 =============================
 
 The figures below are schematic simulations with estimated wire loads, from
-``signoff sim signoff/cirhold.toml BENCH --corner CORNER`` on 2026-12-24. Read
+``signoff sim signoff/cirhold.toml BENCH --corner CORNER`` on 2026-12-24 (offset sigma from the
+sign-off run of ``.ci/run``). Read
 times run from the clock pin to dout crossing half the supply, into 20 fF, and
 include the sequencer's clock-to-output delay from OpenSTA on the synthesized
 netlist.
@@ -90,15 +91,15 @@ netlist.
      - Limit
    * - Fast-mode read time
      - ss_cold, 1.62 V, -40 C
-     - 2.59 ns
+     - 2.57 ns
      - 3.5 ns
    * - Fast-mode read time
      - tt, 1.80 V, 27 C
-     - 1.67 ns
+     - 1.65 ns
      -
    * - Robust-mode read time
      - ss_hot, 1.62 V, 125 C
-     - 2.79 ns
+     - 2.75 ns
      - 6.0 ns
    * - Bitline split at sense enable
      - ss_hot, fast mode
@@ -106,7 +107,7 @@ netlist.
      - 5 offset sigma
    * - Sense amplifier offset sigma
      - ss_cold, 40 samples
-     - 7.07 mV
+     - 7.09 mV
      -
    * - Array hold leakage per bit
      - ff_hot, 1.98 V, 125 C
@@ -134,7 +135,7 @@ devices is the reference.
      - 51.1 fC
    * - ss_cold
      - 203 fC
-     - 1.67 ns
+     - 1.65 ns
      - 40.9 fC
    * - ss_hot
      - 488 fC
