@@ -135,7 +135,7 @@ devices is the reference.
      - 51.1 fC
    * - ss_cold
      - 203 fC
-     - 1.65 ns
+     - 1.67 ns
      - 40.9 fC
    * - ss_hot
      - 488 fC
