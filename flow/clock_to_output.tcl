@@ -10,12 +10,12 @@ set report  $root/build/sequencer/clock_to_output.txt
 # ------------------------------------------------------------------------------
 # Corners and libraries
 # ------------------------------------------------------------------------------
-# The kit ships no skewed Liberty, so fs_cold is timed with the slow cold one.
+# The kit ships no skewed Liberty, so fs_hot is timed with the slow hot one.
 # Each library is read once, for one analysis corner named after it, because
 # OpenSTA skips a library that it has already read.
 set corner_library {
     ss_cold  ss_n40C_1v60
-    fs_cold  ss_n40C_1v60
+    fs_hot   ss_100C_1v60
     ss_hot   ss_100C_1v60
     tt       tt_025C_1v80
     ff_hot   ff_100C_1v95
