@@ -3,6 +3,7 @@
 # access.py      adds the sequencer clock-to-output delay to the read time
 # ==============================================================================
 
+import math
 import os
 import re
 import sys
@@ -20,7 +21,10 @@ def clock_to_output(table_text, corner):
             continue
         if len(words) != 2:
             raise ValueError(f"unreadable clock-to-output line '{line}'")
-        found[words[0]] = float(words[1])
+        delay = float(words[1])
+        if not (math.isfinite(delay) and delay > 0):
+            raise ValueError(f"clock-to-output delay {words[1]} at {words[0]} is no delay")
+        found[words[0]] = delay
     if corner not in found:
         raise ValueError(f"no clock-to-output delay for corner {corner}")
     return found[corner]

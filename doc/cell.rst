@@ -238,3 +238,126 @@ is about 59 um2, against the plan's budget of 20 um2 for the whole cell, and
 the drawn tile will show the real area. Writes drag the twins through the
 links and take up to 2.1 ns at ff_hot with the word line held, so the timer
 ends a write from a replica of the link and twin.
+
+5. Write time and link model
+============================
+
+5.1 Write time
+--------------
+
+Three write times are quoted for the cell, and each has its own end point.
+Every one is measured from the word line's rise through vdd/2, and a node is
+settled when it is within 10% of vdd of its new rail. The table below gives
+the definition and the bench of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Word line
+     - End point
+   * - Write (Section 2)
+     - ``bench/cell_candidates.py``
+     - held for 10 ns
+     - last storage node crossing vdd/2
+   * - write_held_ns
+     - ``bench/write_time.py``
+     - held
+     - all four storage nodes settled
+   * - pulse_min_ns
+     - ``bench/write_time.py``
+     - pulse with 50 ps edges
+     - shortest pulse, between the word line's vdd/2 points, after which all
+       four storage nodes are settled 10 ns after the word line falls
+
+A node crosses vdd/2 before it settles, so the Section 2 figure is the
+shortest of the three and does not show the twins being dragged through the
+links. The write bench drives the bitlines from ideal sources at the write
+levels, so its figures belong to the cell alone, and the column's write
+driver and bitline add to them. It bisects the pulse width to within 2% in one
+ngspice session per written value, and prints each value's figures and the
+worse of the two as ``write_held_ns`` and ``pulse_min_ns``. "1 over 0" writes
+a 1 into a cell that holds a 0.
+
+The figures below were printed by ``signoff sim signoff/cirhold.toml
+write_time --corner CORNER`` on the schematic on 2026-12-24, for the cell with
+NMOS links of 2.4/3.5 um and PMOS links of 3.0/2.4 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held, 1 over 0 (ns)
+     - Held, 0 over 1 (ns)
+     - Pulse, 1 over 0 (ns)
+     - Pulse, 0 over 1 (ns)
+   * - tt
+     - 1.56
+     - 1.81
+     - 0.64
+     - 0.78
+   * - ss_cold
+     - 1.91
+     - 2.01
+     - 0.66
+     - 0.66
+   * - ss_hot
+     - 2.80
+     - 2.90
+     - 1.47
+     - 1.40
+   * - ff_hot
+     - 1.14
+     - 2.06
+     - 0.35
+     - 1.11
+   * - fs_hot
+     - 3.16
+     - 2.84
+     - 1.99
+     - 1.49
+
+The hot corners set both figures. fs_hot needs the longest held write and the
+longest pulse, both for a 1 over a 0, and at ff_hot a 0 over a 1 needs a pulse
+three times as long as a 1 over a 0. With the previous links (NMOS 2.86/5.1 um, PMOS
+3.57/3.4 um) the same bench gave a 4.85 ns pulse and a 6.70 ns held write at
+fs_hot.
+
+5.2 Link model
+--------------
+
+Each link is drawn as one long device in the netlist. To check that model, a
+copy of the cell with each of the four links split into six series devices of
+a sixth of its length, with the same width and no junction area at the inner
+nodes, was struck at ss_cold. Both models were run by ``signoff sim CONFIG
+strike --corner ss_cold`` on 2026-12-24, with a scratch configuration whose
+schematic was the copied cell. The table below compares them for both link
+sizings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Links (NMOS, PMOS, um)
+     - Model
+     - Qcrit (fC)
+     - Recovery (ns)
+   * - 2.86/5.1, 3.57/3.4
+     - one device
+     - 203.3
+     - 1.67
+   * - 2.86/5.1, 3.57/3.4
+     - six devices
+     - 265.6
+     - 1.25
+   * - 2.4/3.5, 3.0/2.4
+     - one device
+     - 144.5
+     - 1.40
+   * - 2.4/3.5, 3.0/2.4
+     - six devices
+     - 153.3
+     - 1.23
+
+The single device gives the lower critical charge and the longer recovery for
+both sizings, so it is the pessimistic model, and the netlist keeps it.

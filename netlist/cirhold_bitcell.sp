@@ -33,10 +33,10 @@ xrub   qbc qc  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5  ad=0.4872 as=0.4872
 xrdb   qbc q   vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * split links, gates at the rails
-xln    q   vdd qc  vss sky130_fd_pr__nfet_01v8 w=2.86 l=5.1  ad=0.8294 as=0.8294 pd=6.30 ps=6.30  $ long channel, drag time against a strike
-xlp    q   vss qc  vdd sky130_fd_pr__pfet_01v8 w=3.57 l=3.4  ad=1.0353 as=1.0353 pd=7.72 ps=7.72  $ passes the high that the NMOS link cannot
-xlnb   qb  vdd qbc vss sky130_fd_pr__nfet_01v8 w=2.86 l=5.1  ad=0.8294 as=0.8294 pd=6.30 ps=6.30
-xlpb   qb  vss qbc vdd sky130_fd_pr__pfet_01v8 w=3.57 l=3.4  ad=1.0353 as=1.0353 pd=7.72 ps=7.72
+xln    q   vdd qc  vss sky130_fd_pr__nfet_01v8 w=2.4  l=3.5  ad=0.6960 as=0.6960 pd=5.38 ps=5.38  $ long channel, drag time against a strike, 145 fC at ss_cold
+xlp    q   vss qc  vdd sky130_fd_pr__pfet_01v8 w=3.0  l=2.4  ad=0.8700 as=0.8700 pd=6.58 ps=6.58  $ passes the high that the NMOS link cannot, 2.6 ns write at fs_hot
+xlnb   qb  vdd qbc vss sky130_fd_pr__nfet_01v8 w=2.4  l=3.5  ad=0.6960 as=0.6960 pd=5.38 ps=5.38
+xlpb   qb  vss qbc vdd sky130_fd_pr__pfet_01v8 w=3.0  l=2.4  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
 
 * wire estimate until drawn
 cbl   bl  vss 0.5f

@@ -2,12 +2,15 @@
 # test_access.py      read time with the sequencer term added
 # ==============================================================================
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
 import access  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -38,3 +41,62 @@ def test_failed_transistor_time_fails():
         access.transistor_time((CASES / "column_failed.log").read_text())
     with pytest.raises(ValueError):
         access.transistor_time("no figures here\n")
+
+
+# ------------------------------------------------------------------------------
+# main()
+# ------------------------------------------------------------------------------
+
+def run_main(monkeypatch, capsys, tmp_path, corner, table="clock_to_output.txt", log="column_run.log"):
+    monkeypatch.setattr(access, "TABLE", CASES / table)
+    if log is not None:
+        (tmp_path / "run.log").write_text((CASES / log).read_text())
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    access.main()
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found
+
+
+@pytest.mark.parametrize("corner, sequencer", [("tt", 0.396), ("ss_cold", 0.809), ("ff_hot", 0.272)])
+def test_main_adds_both_delays(monkeypatch, capsys, tmp_path, corner, sequencer):
+    found = run_main(monkeypatch, capsys, tmp_path, corner)
+    assert found["sequencer_ns"] == pytest.approx(sequencer, abs=1e-4)
+    assert found["access_ns"] == pytest.approx(1.234 + sequencer, abs=1e-4)
+
+
+@pytest.mark.parametrize("table, log", [("clock_to_output_garbled.txt", "column_run.log"),
+                                        ("clock_to_output_nan.txt", "column_run.log"),
+                                        ("clock_to_output.txt", "column_failed.log"),
+                                        ("clock_to_output.txt", "column_nan.log")])
+def test_main_fails_on_garbled_or_nan_input(monkeypatch, capsys, tmp_path, table, log):
+    with pytest.raises(ValueError):
+        run_main(monkeypatch, capsys, tmp_path, "tt", table, log)
+    assert "access_ns" not in capsys.readouterr().out
+
+
+def test_main_fails_on_missing_input(monkeypatch, capsys, tmp_path):
+    with pytest.raises(OSError):
+        run_main(monkeypatch, capsys, tmp_path, "tt", log=None)
+    with pytest.raises(OSError):
+        run_main(monkeypatch, capsys, tmp_path, "tt", table="absent.txt")
+    with pytest.raises(ValueError):
+        run_main(monkeypatch, capsys, tmp_path, "no_such_corner")
+
+
+def test_clock_to_output_refuses_nan_and_negative():
+    with pytest.raises(ValueError):
+        access.clock_to_output("tt nan\n", "tt")
+    with pytest.raises(ValueError):
+        access.clock_to_output("tt -0.396\n", "tt")
+
+
+def test_the_script_exits_non_zero_without_its_inputs(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "bench/access.py")], cwd=tmp_path,
+                          env=dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_DIR=str(tmp_path)),
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "access_ns" not in done.stdout

@@ -33,10 +33,12 @@ def test_peak_current_refuses_swapped_time_constants():
 
 
 def test_strike_direction_upsets_the_node():
-    high = strike.strike_source("x.q", True, 100.0).split()
-    low = strike.strike_source("x.q", False, 100.0).split()
-    assert high[1:3] == ["x.q", "0"]
-    assert low[1:3] == ["0", "x.q"]
+    high = [line.split() for line in strike.strike_source("x.q", True, 100.0).splitlines()]
+    low = [line.split() for line in strike.strike_source("x.q", False, 100.0).splitlines()]
+    assert high[0][:3] == ["istrike", "x.q", "strike_return"]
+    assert high[1] == ["vstrike", "strike_return", "0", "0"]
+    assert low[0][:3] == ["istrike", "strike_return", "x.q"]
+    assert low[1] == ["vstrike", "0", "strike_return", "0"]
 
 
 def test_levels_follow_the_side():
@@ -162,6 +164,7 @@ def test_error_lines_fail():
         strike.check(["Error: unknown subckt: xcell\n"], "case")
 
 
+@pytest.mark.ngspice
 def test_bench_fails_without_its_cells(tmp_path):
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
     (tmp_path / "cells.spice").write_text("* no cells\n")
