@@ -67,7 +67,7 @@ $(COSIM_LIBRARY): $(SEQUENCER_RTL) $(COSIM_RTL)
 # ------------------------------------------------------------------------------
 # Synthesis and clock to output
 # ------------------------------------------------------------------------------
-clock-to-output: $(SEQUENCER_DIR)/clock_to_output.txt
+clock-to-output: $(SEQUENCER_DIR)/clock_to_output.txt $(SEQUENCER_DIR)/clear_to_output.txt
 
 $(SEQUENCER_DIR)/cirhold_sequencer.v: $(SEQUENCER_RTL) flow/synth.tcl
 	mkdir -p $(@D)
@@ -75,6 +75,11 @@ $(SEQUENCER_DIR)/cirhold_sequencer.v: $(SEQUENCER_RTL) flow/synth.tcl
 
 $(SEQUENCER_DIR)/clock_to_output.txt: $(SEQUENCER_DIR)/cirhold_sequencer.v flow/clock_to_output.tcl
 	sta -no_init -exit flow/clock_to_output.tcl > $(SEQUENCER_DIR)/clock_to_output.log
+	cat $@
+
+# The same script writes the clear-to-output table
+$(SEQUENCER_DIR)/clear_to_output.txt: $(SEQUENCER_DIR)/clock_to_output.txt
+	@test -s $@ || { cat $(SEQUENCER_DIR)/clock_to_output.log; false; }
 	cat $@
 
 # ------------------------------------------------------------------------------
@@ -86,3 +91,30 @@ logic-reset: $(SEQUENCER_DIR)/sequencer_reset.vvp
 $(SEQUENCER_DIR)/sequencer_reset.vvp: $(SEQUENCER_RTL) bench/sequencer_reset.sv
 	@mkdir -p $(@D)
 	@iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Drawn tile
+# ------------------------------------------------------------------------------
+
+LAYOUT_DIR := build/layout
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+layout: $(LAYOUT_DIR)/cirhold_tile.gds
+
+# Magic waits at its prompt after a script error, so stdin is closed
+$(LAYOUT_DIR)/cirhold_tile.gds: layout/cirhold_tile.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< $@ < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1
+	@grep "^cirhold_tile:" $(LAYOUT_DIR)/magic.log
+	@test -s $@ || { cat $(LAYOUT_DIR)/magic.log; false; }
+
+# ------------------------------------------------------------------------------
+# Crossing corners, outside CI
+# ------------------------------------------------------------------------------
+.PHONY: crossings
+
+crossings: cosim clock-to-output
+	$(PYTHON) bench/crossings.py --folder build/runs/crossings

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# access.py      adds the sequencer clock-to-output delay to the read time
+# access.py      adds the sequencer's delays to the column figures
 # ==============================================================================
 
 import math
@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 TABLE = Path("build/sequencer/clock_to_output.txt")
+CLEAR_TABLE = Path("build/sequencer/clear_to_output.txt")
 
 
 def clock_to_output(table_text, corner):
@@ -30,24 +31,45 @@ def clock_to_output(table_text, corner):
     return found[corner]
 
 
-def transistor_time(log_text):
-    """The deck's transistor access time in ns; the last value printed wins."""
-    values = re.findall(r"(?im)^\s*transistor_ns\s*=\s*(\S+)", log_text)
+def deck_figure(log_text, name, low, high):
+    """A figure the deck printed, in ns; the last value printed wins."""
+    values = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)", log_text)
     if not values:
-        raise ValueError("the column deck printed no transistor_ns")
+        raise ValueError(f"the column deck printed no {name}")
     value = float(values[-1])
-    if not 0 < value < 100:
-        raise ValueError(f"transistor_ns = {value} is no access time")
+    if not low < value < high:
+        raise ValueError(f"{name} = {value} is out of range")
     return value
+
+
+def transistor_time(log_text):
+    """The deck's transistor access time in ns."""
+    return deck_figure(log_text, "transistor_ns", 0, 100)
+
+
+def completion_margin(log_text, sequencer, clear):
+    """Time left before the next edge once bitlines are restored and done is low.
+
+    The deck runs the sequencer with no delay of its own, while silicon adds
+    its clock-to-output before the word line and its clear-to-output after
+    done, so both come off the deck's slack.
+    """
+    restore = deck_figure(log_text, "restore_slack_ns", -100, 100)
+    done = deck_figure(log_text, "done_slack_ns", -100, 100)
+    return min(restore, done) - sequencer - clear
 
 
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     log = Path(os.environ["SIGNOFF_DIR"], "run.log").read_text()
     sequencer = clock_to_output(TABLE.read_text(), corner)
+    clear = clock_to_output(CLEAR_TABLE.read_text(), corner)
     transistors = transistor_time(log)
+    margin = completion_margin(log, sequencer, clear)
     print(f"sequencer_ns = {sequencer:.4f}")
+    print(f"clear_ns = {clear:.4f}")
     print(f"access_ns = {transistors + sequencer:.4f}")
+    print(f"completion_margin_ns = {margin:.4f}")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 # make_decks.py      types the column, macro, supply and leakage decks
 # ==============================================================================
 
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).parent
@@ -103,23 +104,68 @@ def pin_block(stimulus, extra=()):
 # ------------------------------------------------------------------------------
 
 def macro_patterns(robust):
+    """Checkerboard and, in fast mode, its inverse read back in descending order,
+    so every read expects the opposite of the word read before it."""
     stimulus = Stimulus(20.0 if robust else 10.0)
     passes = [False] if robust else [False, True]
     for inverse in passes:
         for word in range(WORDS):
             stimulus.write(word, checkerboard(word, inverse))
-        for word in range(WORDS):
+        for word in reversed(range(WORDS)) if inverse else range(WORDS):
             stimulus.read(word)
     return stimulus
 
 
-def checks(stimulus, prefix):
-    """Measures that count wrong reads and dout movement during writes."""
-    lines, terms, last = [], [], None
+def unique_value(word):
+    return checkerboard(word) ^ ((word >> 1) * 0x1111)
+
+
+def unique_patterns():
+    """A different value in every word, read back in another order than written."""
+    stimulus = Stimulus(10.0)
+    for word in range(WORDS):
+        stimulus.write(word, unique_value(word))
+    for index in range(WORDS):
+        stimulus.read((7 * index + 3) % WORDS)
+    assert len({unique_value(word) for word in range(WORDS)}) == WORDS
+    return stimulus
+
+
+def first_read(stimulus):
+    index = next(i for i, (kind, _, _) in enumerate(stimulus.accesses) if kind == "read")
+    address = stimulus.accesses[index][1]
+    return [d for k, a, d in stimulus.accesses[:index] if k == "write" and a == address][-1]
+
+
+def dout_ic(value, instance):
+    """Output latches start opposite to the first read, so that read can fail too.
+
+    The timer's sense-enable latch comes up set in the operating point, and the
+    amplifiers would then overwrite the output latches before the first access,
+    so it starts cleared."""
+    lines = [f".ic v({instance}.xtimer.enable_latch)=0 v({instance}.xtimer.enable_latch_n)={{vdd}} "
+             f"v({instance}.sense_enable)=0"]
+    for bit in range(BITS):
+        high = (value >> bit) & 1
+        one, zero = ("{vdd}", 0) if high else (0, "{vdd}")
+        lines.append(f".ic v({instance}.xsense{bit}.q)={one} v({instance}.xsense{bit}.q_b)={zero} v(dout{bit})={one}")
+    return lines
+
+
+def checks(stimulus, prefix, initial, toggle=BITS):
+    """Measures that count wrong reads and dout movement during writes.
+
+    Every read must expect at least toggle bits other than dout holds before it,
+    or the generation stops, because a read that finds its answer already on
+    dout cannot fail."""
+    lines, terms, held = [], [], initial
     for index, (kind, address, data) in enumerate(stimulus.accesses):
         edge, end = stimulus.edge(index), stimulus.edge(index + 1)
         if kind == "read":
             expected = [w for k, a, w in stimulus.accesses[:index] if k == "write" and a == address][-1]
+            if bin(expected ^ held).count("1") < toggle:
+                raise ValueError(f"access {index} reads {expected:#06x} from word {address} "
+                                 f"with {held:#06x} on dout, which moves fewer than {toggle} bits")
             names = []
             for bit in range(BITS):
                 name = f"{prefix}r{index}_{bit}"
@@ -127,10 +173,10 @@ def checks(stimulus, prefix):
                 lines.append(f".meas tran {name}v find v(dout{bit}) at={end - 0.3:.2f}n")
                 lines.append(f".meas tran {name} param='({name}v > vdd/2) != {want}'")
                 names.append(name)
-            last = expected
+            held = expected
             terms.append(f"{prefix}read{index}")
             lines.append(f".meas tran {prefix}read{index} param='{' + '.join(names)}'")
-        elif last is not None:
+        else:
             names = []
             for bit in range(BITS):
                 name = f"{prefix}w{index}_{bit}"
@@ -167,11 +213,17 @@ def mode_sources(stimulus, robust):
     return lines
 
 
-def macro_deck():
-    lines = [banner("macro.sp", "checkerboard through the whole macro", "macro bench, checkerboard and inverse"), ""]
+# Largest time step of the macro decks, ns. ngspice otherwise caps the step at
+# the 100 ps print step, which holds every idle stretch of a cycle to 100 ps.
+MACRO_STEP = 1
+
+
+def macro_top(name, description, title):
+    lines = [banner(name, description, title), ""]
     lines += [".param robust = 0", "",
               ".include ../netlist/cirhold.sp", ".include ../netlist/cirhold_array.sp",
               ".include ../netlist/cirhold_tile.sp", ".include ../rtl/cirhold_sequencer.spice", ""]
+    lines += ["* time points and iterations at the end of the log", ".option acct", ""]
     lines += ["* " + "-" * 78, "* Macro and loads", "* " + "-" * 78,
               "vsupply vdd 0 {vdd}",
               "xmacro clk rst_n cs we robust " + " ".join(f"addr{b}" for b in range(4)) + " "
@@ -180,16 +232,41 @@ def macro_deck():
     pins = ["clk", "cs", "we"] + [f"addr{b}" for b in range(4)] + [f"din{b}" for b in range(BITS)]
     lines += ["", "* " + "-" * 78, "* Pins", "* " + "-" * 78]
     lines += ["vrobust robust_source 0 {robust*vdd}"] + resistors(["robust"] + pins) + ["rrst rst_source rst_n 1k"]
+    return lines
+
+
+def macro_deck():
+    lines = macro_top("macro.sp", "checkerboard through the whole macro", "macro bench, checkerboard and inverse")
     fast, robust = macro_patterns(0), macro_patterns(1)
+    initial = first_read(fast) ^ 0xFFFF
+    if first_read(robust) ^ 0xFFFF != initial:
+        raise ValueError("the two modes' first reads need different output latch states")
     for mode, stimulus in ((0, fast), (1, robust)):
         lines += ["", "* " + "-" * 78,
                   "* Robust mode, checkerboard at 50 MHz" if mode else "* Fast mode, checkerboard and inverse at 100 MHz",
                   "* " + "-" * 78]
         lines += mode_sources(stimulus, mode)
-        lines += [""] + checks(stimulus, "r" if mode else "f")
+        lines += [""] + checks(stimulus, "r" if mode else "f", initial)
+    lines += ["", "* " + "-" * 78, "* Start state and totals", "* " + "-" * 78]
+    lines += dout_ic(initial, "xmacro")
     lines += ["", "* Each mode's checks run in both modes; only the selected mode counts.",
               ".meas tran errors param='(1-robust)*ferrors + robust*rerrors'",
-              f".tran 100p {max(fast.stop(), robust.stop()):.1f}n", "",
+              f".tran 100p {max(fast.stop(), robust.stop()):.1f}n 0 {MACRO_STEP}n", "",
+              ".save " + " ".join(f"v(dout{b})" for b in range(BITS)), "", ".end", ""]
+    return "\n".join(lines)
+
+
+def macro_unique_deck():
+    lines = macro_top("macro_unique.sp", "a different value in every word", "macro bench, address-unique words")
+    stimulus = unique_patterns()
+    initial = first_read(stimulus) ^ 0xFFFF
+    lines += ["", "* " + "-" * 78, "* Fast mode, unique words at 100 MHz", "* " + "-" * 78]
+    lines += stimulus.sources()
+    lines += [""] + checks(stimulus, "u", initial, toggle=1)
+    lines += ["", "* " + "-" * 78, "* Start state and totals", "* " + "-" * 78]
+    lines += dout_ic(initial, "xmacro")
+    lines += ["", ".meas tran errors param='uerrors'",
+              f".tran 100p {stimulus.stop():.1f}n 0 {MACRO_STEP}n", "",
               ".save " + " ".join(f"v(dout{b})" for b in range(BITS)), "", ".end", ""]
     return "\n".join(lines)
 
@@ -197,6 +274,11 @@ def macro_deck():
 # ------------------------------------------------------------------------------
 # Supply deck
 # ------------------------------------------------------------------------------
+
+# Supply ports of cirhold_blocks, in order
+sys.path.insert(0, str(HERE.parent / "netlist"))
+from make_netlists import SUPPLIES as SUPPLY_BLOCKS
+
 
 def supply_deck():
     stimulus = Stimulus(10.0)
@@ -211,16 +293,21 @@ def supply_deck():
     lines += [".param robust = 0", "",
               ".include ../netlist/cirhold.sp", ".include ../netlist/cirhold_array.sp",
               ".include ../netlist/cirhold_tile.sp", ".include ../rtl/cirhold_sequencer.spice", ""]
-    lines += ["vsupply vdd 0 {vdd}",
-              "xmacro clk rst_n cs we robust " + " ".join(f"addr{b}" for b in range(4)) + " "
-              + " ".join(f"din{b}" for b in range(BITS)) + " " + " ".join(f"dout{b}" for b in range(BITS)) + " vdd 0 cirhold"]
+    lines += ["* Each block has its own source at vdd, so the blocks' currents add up to",
+              "* the macro's. The sequencer is an XSPICE model that draws from none."]
+    lines += [f"vsupply_{block} vdd_{block} 0 {{vdd}}" for block in SUPPLY_BLOCKS]
+    lines += ["xmacro clk rst_n cs we robust " + " ".join(f"addr{b}" for b in range(4)) + " "
+              + " ".join(f"din{b}" for b in range(BITS)) + " " + " ".join(f"dout{b}" for b in range(BITS)) + " "
+              + " ".join(f"vdd_{block}" for block in SUPPLY_BLOCKS) + " 0 cirhold_blocks"]
     lines += [f"cdout{b} dout{b} 0 20f" for b in range(BITS)]
     lines += [""] + pin_block(stimulus) + [""]
-    lines += ["* The sequencer is an XSPICE model with no supply pin, so vsupply carries",
-              "* the transistors alone.",
-              f".meas tran supply_average avg i(vsupply) from={start:.1f}n to={stop:.1f}n",
-              ".meas tran current_ma param='-supply_average*1e3'",
-              f".tran 100p {stop + 1:.1f}n", ".save i(vsupply)", "", ".end", ""]
+    lines += ["* " + "-" * 78, "* Measures", "* " + "-" * 78]
+    for block in SUPPLY_BLOCKS:
+        lines.append(f".meas tran supply_{block}_average avg i(vsupply_{block}) from={start:.1f}n to={stop:.1f}n")
+        lines.append(f".meas tran supply_{block}_ma param='-supply_{block}_average*1e3'")
+    lines.append(".meas tran current_ma param='" + " + ".join(f"supply_{block}_ma" for block in SUPPLY_BLOCKS) + "'")
+    lines += [f".tran 100p {stop + 1:.1f}n", ".save " + " ".join(f"i(vsupply_{block})" for block in SUPPLY_BLOCKS),
+              "", ".end", ""]
     return "\n".join(lines)
 
 
@@ -232,14 +319,14 @@ IDLE_LOADS = """* --------------------------------------------------------------
 * Idle loads
 * ------------------------------------------------------------------------------
 * Only column 0 is simulated in full. A cell elsewhere on a measured word line
-* is its two access gates with the bitlines high and its share of wire; a
-* column elsewhere is the gates that its column I/O and sense amplifier hang
-* on the shared control lines. The sizes follow cirhold_column_io and
-* cirhold_sense.
+* is the bit cell itself with both bitlines on vdd, as a precharged column
+* holds them. It starts holding a 1, because an operating point can leave a
+* hardened cell balanced at mid-supply. A column elsewhere is the gates that
+* its column I/O and sense amplifier hang on the shared control lines, sized
+* as in cirhold_column_io and cirhold_sense.
 .subckt idle_cell wl vdd vss
-xaccess_t vdd wl vdd vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaccess_c vdd wl vdd vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire wl vss 0.6f
+xcell vdd vdd wl vdd vss cirhold_bitcell
+.ic v(xcell.q)={vdd} v(xcell.qc)={vdd} v(xcell.qb)=0 v(xcell.qbc)=0
 .ends idle_cell
 
 .subckt idle_column precharge_n write_enable data sense_enable vdd vss
@@ -252,6 +339,9 @@ xenn_a   vss write_enable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.243
 xenn_b   vss precharge_n  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdinv_p  vdd data         vdd vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdinv_n  vss data         vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwdn_c   vss data         vss vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=0.75 as=1.45 pd=10.3 ps=10.58
+xupn_tb  vss data         vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xupp_tb  vdd data         vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtail    vss sense_enable vss vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrst_t   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrst_c   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -259,6 +349,18 @@ xrsd_t   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 xrsd_c   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends idle_column
 """.split("\n")
+
+
+# Word-line wire of one drawn cell, from the extracted tile (signoff extract
+# signoff/cirhold_tile.toml, 16.92 fF on wl0 over four cells), and the
+# estimate that the schematic cell carries
+WORD_LINE_WIRE_FF = 4.23
+WORD_LINE_ESTIMATE_FF = 0.6
+
+
+def cell_path(row):
+    """Column 0's cell of a word line, inside its tile."""
+    return f"xt{row // 2}.xc{row % 2}0"
 
 
 def column_patterns():
@@ -295,14 +397,15 @@ def column_deck():
                  f"{bus('seq_data')} vdd 0 cirhold_sequencer_view")
     lines.append("xtimer wordline_enable precharge_n write_enable tap_long sense_enable column_precharge_n done vdd 0 cirhold_timer")
     lines.append(f"xrowdec {bus('address', 4)} wordline_enable {bus('wl', WORDS)} vdd 0 cirhold_rowdec")
-    lines += ["", "* column 0, all 16 cells"]
-    for row in range(WORDS):
-        tag = {ROW_A: "a", ROW_B: "b"}.get(row, f"r{row}")
-        lines.append(f"x{tag}0 bl0 blb0 wl{row} vdd 0 cirhold_bitcell")
-    lines += ["", "* the other 15 cells on the two measured word lines"]
+    lines += ["", "* column 0 as eight tiles, whose columns 1 to 3 sit on precharged lines"]
+    for pair in range(WORDS // 2):
+        lines.append(f"xt{pair} bl0 vdd vdd vdd blb0 vdd vdd vdd wl{2 * pair} wl{2 * pair + 1} vdd 0 cirhold_tile")
+    lines += ["", "* the other 12 cells on the two measured word lines, with the word-line",
+              f"* wire of a drawn cell ({WORD_LINE_WIRE_FF} fF extracted, {WORD_LINE_ESTIMATE_FF} fF already in the cell)"]
     for row in (ROW_A, ROW_B):
-        for bit in range(1, BITS):
+        for bit in range(4, BITS):
             lines.append(f"xidle{row}_{bit} wl{row} vdd 0 idle_cell")
+            lines.append(f"cidle{row}_{bit} wl{row} 0 {WORD_LINE_WIRE_FF - WORD_LINE_ESTIMATE_FF:.2f}f")
     lines += ["", "* column 0 I/O and sense amplifier, gate loads for the other columns"]
     lines.append("xcolumn0 bl0 blb0 column_precharge_n write_enable data0 vdd 0 cirhold_column_io")
     lines.append("xsense0 bl0 blb0 sense_enable dout0 vdd 0 cirhold_sense")
@@ -312,10 +415,18 @@ def column_deck():
     lines += [""] + pin_block(stimulus) + [""]
 
     # Cells start in the opposite of their first written value
-    lines.append(".ic " + " ".join(f"v(xa0.{n})={'0' if n in ('q', 'qc') else '{vdd}'}" for n in ("q", "qc", "qb", "qbc")))
-    lines.append(".ic " + " ".join(f"v(xb0.{n})={'{vdd}' if n in ('q', 'qc') else '0'}" for n in ("q", "qc", "qb", "qbc")))
+    # Every tile cell starts in a state, row A holding 0 and row B holding 1
+    for pair in range(WORDS // 2):
+        for row in range(2):
+            for column in range(4):
+                word = 2 * pair + row
+                high = word == ROW_B or (word != ROW_A and (word + column) % 2 == 0)
+                one, zero = ("{vdd}", 0) if high else (0, "{vdd}")
+                cell = f"xt{pair}.xc{row}{column}"
+                lines.append(f".ic v({cell}.q)={one} v({cell}.qc)={one} v({cell}.qb)={zero} v({cell}.qbc)={zero}")
     lines += ["", "* " + "-" * 78, "* Measures", "* " + "-" * 78]
     reads, writes, splits, sense, precharge, failures = [], [], [], [], [], []
+    resets, restores, done_slacks = [], [], []
     last = None
     for index, (kind, address, data) in enumerate(stimulus.accesses):
         edge, end = stimulus.edge(index), stimulus.edge(index + 1)
@@ -325,6 +436,11 @@ def column_deck():
         lines.append(f".meas tran pre_fall{index} when v(column_precharge_n)='vdd/2' fall=1 td={edge:.2f}n")
         lines.append(f".meas tran pre_margin{index} param='(pre_fall{index} - wl_low{index})*1e9'")
         precharge.append(f"pre_margin{index}")
+
+        # done must be low again before the next edge, or the sequencer skips it
+        lines.append(f".meas tran done_low{index} when v(done)='vdd/2' fall=1 td={edge:.2f}n")
+        lines.append(f".meas tran done_slack{index} param='{end:.2f} - done_low{index}*1e9'")
+        done_slacks.append(f"done_slack{index}")
         if kind == "read":
             want = [d for k, a, d in stimulus.accesses[:index] if k == "write" and a == address][-1] & 1
             # The first read only sets dout, whose earlier level is unknown
@@ -340,6 +456,11 @@ def column_deck():
             lines.append(f".meas tran decided{index} when par('v(xsense0.set)+v(xsense0.reset)')='vdd/2' rise=1 td={edge:.2f}n")
             lines.append(f".meas tran done{index} when v(done)='vdd/2' rise=1 td={edge:.2f}n")
             lines.append(f".meas tran sense_margin{index} param='(done{index} - decided{index})*1e9'")
+            if last is not None:
+                lines.append(f".meas tran dout_cross{index} when v(dout0)='vdd/2' cross=1 td={edge:.2f}n")
+                lines.append(f".meas tran sense_low{index} when v(sense_enable)='vdd/2' fall=1 td={edge:.2f}n")
+                lines.append(f".meas tran reset_margin{index} param='(sense_low{index} - dout_cross{index})*1e9'")
+                resets.append(f"reset_margin{index}")
             splits.append(f"split{index}")
             sense.append(f"sense_margin{index}")
             failures.append(f"wrong{index}")
@@ -348,9 +469,14 @@ def column_deck():
             want = data & 1
             for node in ("q", "qc", "qb", "qbc"):
                 level = want if node in ("q", "qc") else 1 - want
-                lines.append(f".meas tran {tag}{node}{index} find v(x{tag}0.{node}) at={end - 0.2:.2f}n")
+                lines.append(f".meas tran {tag}{node}{index} find v({cell_path(address)}.{node}) at={end - 0.2:.2f}n")
                 lines.append(f".meas tran unwritten_{node}{index} param='({tag}{node}{index} > vdd/2) != {level}'")
                 failures.append(f"unwritten_{node}{index}")
+            # A write swings one bitline fully, so it sets the restore time
+            lines.append(f".meas tran restored{index} when par('min(v(bl0), v(blb0))')='0.9*vdd' rise=1 "
+                         f"td={edge + 0.2:.2f}n")
+            lines.append(f".meas tran restore_slack{index} param='{end:.2f} - restored{index}*1e9'")
+            restores.append(f"restore_slack{index}")
             if last is not None:
                 lines.append(f".meas tran swing{index} pp v(dout0) from={edge:.2f}n to={end - 0.1:.2f}n")
                 lines.append(f".meas tran moved{index} param='swing{index} > vdd/2'")
@@ -360,11 +486,17 @@ def column_deck():
     lines.append(f".meas tran split_mv param='{nested('min', splits)}'")
     lines.append(f".meas tran sense_margin_ns param='{nested('min', sense)}'")
     lines.append(f".meas tran precharge_margin_ns param='{nested('min', precharge)}'")
+    lines.append(f".meas tran reset_margin_ns param='{nested('min', resets)}'")
+    lines.append(f".meas tran restore_slack_ns param='{nested('min', restores)}'")
+    lines.append(f".meas tran done_slack_ns param='{nested('min', done_slacks)}'")
+    lines.append(f".meas tran bl_peak max v(bl0) from={FIRST_EDGE:.2f}n")
+    lines.append(f".meas tran blb_peak max v(blb0) from={FIRST_EDGE:.2f}n")
+    lines.append(".meas tran overshoot_mv param='(max(bl_peak, blb_peak) - vdd)*1e3'")
     lines.append(f".meas tran failures param='{' + '.join(failures)}'")
     lines += [f".tran 100p {stimulus.stop():.1f}n",
               ".save v(clk) v(dout0) v(bl0) v(blb0) v(sense_enable) v(done) v(column_precharge_n) "
               f"v(wl{ROW_A}) v(wl{ROW_B}) v(xsense0.set) v(xsense0.reset) "
-              + " ".join(f"v(x{t}0.{n})" for t in "ab" for n in ("q", "qc", "qb", "qbc")), "", ".end", ""]
+              + " ".join(f"v({cell_path(row)}.{n})" for row in (ROW_A, ROW_B) for n in ("q", "qc", "qb", "qbc")), "", ".end", ""]
     return "\n".join(lines)
 
 
@@ -407,6 +539,7 @@ def leakage_deck():
 
 if __name__ == "__main__":
     (HERE / "macro.sp").write_text(macro_deck())
+    (HERE / "macro_unique.sp").write_text(macro_unique_deck())
     (HERE / "supply.sp").write_text(supply_deck())
     (HERE / "column.sp").write_text(column_deck())
     (HERE / "leakage.sp").write_text(leakage_deck())

@@ -4,10 +4,13 @@ cirhold design review table
 
 Before design work the plan was reviewed against the specification and the
 limits file alone, by a review that had no part in the plan. Nine faults were
-reported and accepted, and a second reading of the plan added two more. The table below
-gives each failing case, its severity, the fix that the design carries and the
-test or run of this project that covers it. "Pending" names the part that is
-not built yet, which stands in signoff/pending.
+reported and accepted, and a second reading of the plan added two more. The
+landed first cut was then reviewed by reading its netlists and benches and by
+running independent decks on the same kit, and the revised plan was read once
+more. Those findings are listed in section 2. The tables give each failing
+case, its severity, the fix that the design carries and the test or run of
+this project that covers it. "Pending" names the part that is not built yet,
+which stands in signoff/pending.
 
 1. Findings
 ===========
@@ -110,3 +113,159 @@ not built yet, which stands in signoff/pending.
        model benches with the extracted cell; the mismatch rows keep the
        schematic column.
      - pending (tile layout and its configuration)
+
+2. Review of the first cut
+==========================
+
+The findings below came from reading the landed netlists and benches and from
+independent decks on the same kit, and from a further reading of the revised
+plan. Their numbers continue those of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 12
+     - ``sense_enable`` rose about 0.65 ns after the replica bitline was
+       ready, through the timer's clear chain and a series 36 um device, so
+       the split at sense enable was 1.6 to 2.0 V in both modes and the long
+       tap added no split. The replica cells had a 1.0 um access device
+       against the cell's 1.5 um.
+     - wastes read time and charge, robust mode gives no margin
+     - The clear chain is gone. The detector's NOR sets an AOI latch that
+       drives ``sense_enable`` directly. The replica cells copy the cell's
+       access and pull-down, and they sit on a sense word line taken from
+       ``wordline_enable`` without the decoder's predecode replica, so its
+       lead covers the detector and driver delay. The split at sense enable
+       is 230 to 325 mV in fast mode and 3 to 4 times that in robust mode on
+       the extracted column.
+     - column bench ``split_mv`` in both modes at every corner; project goal
+       ``robust_over_fast`` (robust mode's smallest split at least 1.5 times
+       fast mode's largest)
+   * - 13
+     - The write drivers' 5 um pull-ups fought the flipping cell and drew 332
+       uA of the 1.16 mA supply at tt.
+     - breaks supply_current
+     - See ``doc/failures.rst`` for the sizing of the pull-ups.
+     - supply bench per-block figures; ``supply_current`` is pending
+   * - 14
+     - The amplifiers reset after precharge released the bitlines, and their
+       kickback lifted floating bitlines to 2.24 V at ff_hot.
+     - over-voltage, and a split figure that was mostly kickback
+     - The sense-enable latch is cleared by ``column_precharge_n``, so the
+       amplifiers reset while precharge drives the bitlines.
+     - project row ``bitline_overshoot`` (at most 100 mV over vdd, every
+       corner, both modes)
+   * - 15
+     - At ss_hot a write left 0.19 ns between restored bitlines and the next
+       edge, and the decks ran the sequencer with no delay of its own, so a
+       late ``done`` would have been taken as ``start = ~done`` and the next
+       edge dropped unseen.
+     - a silent lost access
+     - The column bench prints the slack from restored bitlines and from
+       ``done`` low to the next edge, and its post script takes off the
+       sequencer's OpenSTA clock-to-output and clear-to-output at that
+       corner. A late ``done`` is not yet reported by the sequencer.
+     - project row ``completion_margin``; reporting a late ``done`` is
+       pending (``late_done_report``)
+   * - 16
+     - The decks' idle word-line and bitline loads used a 1.0 um access
+       device tied to vdd.
+     - loads differ from the cell
+     - Idle loads are instances of ``cirhold_bitcell``, and column 0 of the
+       column bench is built from drawn tiles.
+     - column and macro decks
+   * - 17
+     - The macro bench's read 48 expected what dout already held, and every
+       word held the same data.
+     - a check that could not fail
+     - A physical checkerboard, the inverse read in descending order, output
+       latches started opposite to the first read, and an address-unique pass
+       at tt.
+     - macro rows; project row ``address_unique``; the generator refuses a
+       read that could not fail
+   * - 18
+     - With its current source renamed, the strike bench printed "no such
+       device" from ``alter`` and reported 2000 fC and 0 ns.
+     - a check that could not fail
+     - Any error or warning from ngspice fails the run, the injected charge
+       is integrated and checked within 1 %, non-finite values fail, and the
+       6T cell must flip inside the range.
+     - ``tests/test_strike.py`` and ``tests/test_strike_main.py``
+   * - 19
+     - Mutants of figure assembly in ``main()`` passed the 27 tests.
+     - measurement errors unseen
+     - Each ``main()`` is tested on recorded logs with known answers, unequal
+       values in both orders, and garbled, NaN and missing input.
+     - ``make test`` (pytest)
+   * - 20
+     - A 2 ns word line did not write at ss or ff at 1.62 V and 125 C, while
+       the recorded write times were 2.08 ns at ff_hot and 1.06 ns at
+       ss_cold.
+     - a write corner outside CI
+     - The write-time bench gives the held write and the shortest word-line
+       pulse at each corner, and the write-drag replica is checked against
+       it.
+     - ``write_time`` bench, section 5 of ``doc/cell.rst``; ``make
+       crossings``
+   * - 21
+     - Supply was 1.16 mA against 0.5 mA, 0.29 pC of it per flipped cell,
+       mostly link channel charge.
+     - breaks supply_current
+     - Attempt 2 shortened the links, which also made the cell writable at
+       fs_hot. Attempt 3 is not made yet.
+     - supply bench; cell attempts in ``doc/cell.rst``; ``supply_current`` is
+       pending
+   * - 22
+     - A link drawn as one long device gave 202 fC and 1.67 ns at ss_cold,
+       six series segments 266 fC and 1.25 ns, and which model is pessimistic
+       was not on record.
+     - model choice unrecorded
+     - The segmented run is recorded, and the single device is the
+       pessimistic model the netlist keeps.
+     - section 5.2 of ``doc/cell.rst``
+   * - 23
+     - Ending ``sense_enable`` on ``done`` would still reset the amplifiers
+       about 1.4 ns before ``column_precharge_n`` returns at ss_hot, and a
+       column at 40 mV decides about three time constants after the replica
+       amplifier.
+     - over-voltage, a read ended before the slowest column
+     - ``sense_enable`` ends on ``column_precharge_n``. The column bench
+       prints the margin from dout to the amplifiers' reset in every run,
+       mismatch samples included.
+     - column bench ``reset_margin_ns``; ``bitline_overshoot``
+   * - 24
+     - The decks ran the sequencer with no delay, so a write at ss_hot would
+       leave ``done`` high past the next edge once the routed clock-to-output
+       and clear-to-output were added.
+     - a lost access in silicon that no bench showed
+     - The completion margin takes off both OpenSTA delays at each corner.
+       The routed figures replace the synthesized ones when the flow exists.
+     - ``completion_margin``; the flow is pending
+   * - 25
+     - The next work order spent the cell's supply attempts before the
+       periphery repairs.
+     - wasted attempts
+     - The periphery repairs came first, except that the new fs_hot corner
+       forced the link change of attempt 2 before them, because the cell did
+       not write there.
+     - cell attempts in ``doc/cell.rst``
+   * - 26
+     - 170 column runs at 90 s and ten macro runs at 1,000 to 1,900 s
+       exceeded 8 cores for 60 minutes before the tile, model, flow and
+       faults.
+     - breaks CI
+     - A table of runs times measured CPU in the README, against the memory
+       limit on parallel runs.
+     - README CPU table
+   * - 27
+     - The model and the transistor figure both add the same OpenSTA clock-
+       to-output, so a timer term a third off would still pass 15 %.
+     - a model row that proves little
+     - ``error_pct`` is to be taken on the transistor-timed part alone.
+     - pending (model)

@@ -1,11 +1,12 @@
 # ==============================================================================
-# clock_to_output.tcl      sequencer clock to output at every corner
+# clock_to_output.tcl      sequencer clock and clear to output
 # ==============================================================================
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set lib_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set netlist $root/build/sequencer/cirhold_sequencer.v
 set report  $root/build/sequencer/clock_to_output.txt
+set clear_report $root/build/sequencer/clear_to_output.txt
 
 # ------------------------------------------------------------------------------
 # Corners and libraries
@@ -80,3 +81,34 @@ dict for {corner library} $corner_library {
 }
 close $file
 puts "wrote $report"
+
+# ------------------------------------------------------------------------------
+# Worst clear to output
+# ------------------------------------------------------------------------------
+# done clears the access registers asynchronously. OpenSTA times the clear
+# arcs only once they are enabled, which leaves the clock paths above unchanged.
+sta::set_preset_clr_arcs_enabled 1
+set_input_delay 0 -clock clk [get_ports done]
+set cleared [get_ports {wordline_enable write_enable precharge_n}]
+
+foreach library $libraries {
+    set path [lindex [find_timing_paths -corner $library -from [get_ports done] -to $cleared \
+                          -path_delay max -sort_by_slack] 0]
+    if {$path eq ""} {
+        error "no clear path from done at $library"
+    }
+    set points [get_property $path points]
+    set clear($library) [get_property [lindex $points end] arrival]
+    puts [format "%-14s %.3f ns  clear to %s" $library $clear($library) \
+              [get_full_name [get_property $path endpoint]]]
+    if {!($clear($library) > 0)} {
+        error "clear to output at $library is $clear($library)"
+    }
+}
+
+set file [open $clear_report w]
+dict for {corner library} $corner_library {
+    puts $file [format "%s %.3f" $corner $clear($library)]
+}
+close $file
+puts "wrote $clear_report"

@@ -41,50 +41,79 @@ xnfh     row_stack1         vdd                row_stack2         vss sky130_fd_
 xnfl     row_stack2         vdd                vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.3    as=0.58   pd=4.3   ps=4.58
 xpw      replica_wordline   row_n              vdd                vdd sky130_fd_pr__pfet_01v8 w=7    l=0.15 ad=2.03   as=2.03   pd=14.58 ps=14.58 $ copy of word-line driver
 xnw      replica_wordline   row_n              vss                vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-creplica_wordline replica_wordline vss 9.6f $ wire estimate, 16 cells of 0.6 fF
+creplica_wordline replica_wordline vss 68f $ extracted tile, 16 cells of 4.23 fF
 
 * Word-line load of the 32 access gates of a row, the q = 0 side with its
 * channel at vss and the q = 1 side at vdd
-xwll     vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58 ps=32.58 $ 16 x 1.0 um
-xwlh     vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58 ps=32.58
+xwll     vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58 $ 16 x 1.5 um
+xwlh     vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58
+
+* Sense word line. The read replica cells take their word line straight from
+* wordline_enable through a copy of the final NAND3 and driver, without the
+* decoder's predecode replica. Its four gate delays lead the array's word
+* line by about what the detector, latch and sense-enable driver take, so
+* sense_enable lands near the intended split rather than after the bitline
+* has fallen.
+xpsd1    sense_delay_n      wordline_enable    vdd                vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ trims the lead
+xnsd1    sense_delay_n      wordline_enable    vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xpsd2    sense_delay        sense_delay_n      vdd                vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xnsd2    sense_delay        sense_delay_n      vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xpse_n   sense_row_n        sense_delay        vdd                vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ copy of final NAND3
+xpse_h   sense_row_n        vdd                vdd                vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xpse_l   sense_row_n        vdd                vdd                vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xnse_e   sense_row_n        sense_delay        sense_stack1       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.3    pd=4.58  ps=4.3
+xnse_h   sense_stack1       vdd                sense_stack2       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.3    as=0.3    pd=4.3   ps=4.3
+xnse_l   sense_stack2       vdd                vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.3    as=0.58   pd=4.3   ps=4.58
+xpsw     sense_wordline     sense_row_n        vdd                vdd sky130_fd_pr__pfet_01v8 w=7    l=0.15 ad=2.03   as=2.03   pd=14.58 ps=14.58 $ copy of word-line driver
+xnsw     sense_wordline     sense_row_n        vss                vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+csense_wordline sense_wordline vss 68f $ extracted tile, 16 cells of 4.23 fF
 
 * ------------------------------------------------------------------------------
 * Replica bitline
 * ------------------------------------------------------------------------------
 
 * Replica cells, the access device and core pull-down of the cell. The long
-* tap discharges the line with 1 cell, the fast tap with 4.
-xra0     replica_bitline    replica_wordline   stack0             vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.15   pd=2.58  ps=2.3   $ as the cell
+* tap discharges the line with 1 cell and the fast tap with 4. The other 4
+* cells load the line as idle cells do.
+xra0     replica_bitline    sense_wordline       stack0             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3   $ as the cell
 xrd0     stack0             vdd                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
-xra1     replica_bitline    replica_wordline   stack1             vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.15   pd=2.58  ps=2.3
+xra1     replica_bitline    sense_wordline       stack1             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
 xrd1     stack1             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
-xra2     replica_bitline    replica_wordline   stack2             vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.15   pd=2.58  ps=2.3
+xra2     replica_bitline    sense_wordline       stack2             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
 xrd2     stack2             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
-xra3     replica_bitline    replica_wordline   stack3             vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.15   pd=2.58  ps=2.3
+xra3     replica_bitline    sense_wordline       stack3             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
 xrd3     stack3             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
+xra4     replica_bitline    sense_wordline       stack4             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
+xrd4     stack4             vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
+xra5     replica_bitline    sense_wordline       stack5             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
+xrd5     stack5             vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
+xra6     replica_bitline    sense_wordline       stack6             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
+xrd6     stack6             vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
+xra7     replica_bitline    sense_wordline       stack7             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
+xrd7     stack7             vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
 
 xptap    tap_fast           tap_long           vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ tap select
 xntap    tap_fast           tap_long           vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * the rest of a column: idle access devices, precharge, equalizer and write
 * driver junctions, and wire
-xbli     replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58 ps=24.58 $ 12 idle cells
+xbli     replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58 ps=24.58 $ 8 idle cells of 1.5 um
 xbpre    replica_bitline    column_precharge_n vdd                vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ as the column precharge
 xbequ    replica_bitline    vdd                vdd                vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 xbwn     replica_bitline    vss                vss                vss sky130_fd_pr__nfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
 xbwp     replica_bitline    vdd                vdd                vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-creplica_bitline replica_bitline vss 8f $ wire estimate, 16 cells of 0.5 fF
+creplica_bitline replica_bitline vss 28f $ extracted tile, 16 cells of 1.76 fF
 
 * Reference line of the replica sense amplifier, held at vdd
-xrfi     reference          vss                vss                vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58 ps=32.58 $ 16 idle cells
+xrfi     reference          vss                vss                vss sky130_fd_pr__nfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58 $ 16 idle cells
 xrfhold  reference          vss                vdd                vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ keeps the line at vdd
-creference reference vss 8f $ wire estimate, 16 cells of 0.5 fF
+creference reference vss 28f $ extracted tile, 16 cells of 1.76 fF
 
 * ------------------------------------------------------------------------------
 * Detector and sense-enable latch
 * ------------------------------------------------------------------------------
 
-* detector for the latch clear, the write flag and done
+* detector for the write flag and done
 xpdet    detect             replica_bitline    vdd                vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip raised for an early edge
 xndet    detect             replica_bitline    vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdetb   detect_n           detect             vdd                vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -112,36 +141,28 @@ xpwrb    write_flag_n       write_flag         vdd                vdd sky130_fd_
 xnwra    write_flag_n       write_clear_n      wr_stack           vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
 xnwrb    wr_stack           write_flag         vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 
-* Sense-enable latch. The first NOR is the detector's fast path, so that
-* only two gates follow it before sense_enable. The latch is cleared when
-* precharge_n rises with the replica bitline restored.
+* Sense-enable set, a NOR of the replica bitline and the write flag
 xpst1    set_stack          replica_bitline    vdd                vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.375 as=0.725 pd=5.3 ps=5.58  $ trips near 0.8 V
 xpst2    set                write_flag         set_stack          vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.375 pd=5.58 ps=5.3
 xnst1    set                replica_bitline    vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnst2    set                write_flag         vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpcl1    clear_n            precharge_n        vdd                vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpcl2    clear_n            detect_n           vdd                vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xncl1    clear_n            precharge_n        clear_stack        vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3
-xncl2    clear_stack        detect_n           vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
-xpclb    clear              clear_n            vdd                vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ drives the sense-enable NOR
-xnclb    clear              clear_n            vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpla1    latch_stack        set                vdd                vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=0.6 as=1.16 pd=8.3 ps=8.58  $ clears sense_enable before the next detect
-xpla2    enable_latch_n     enable_latch       latch_stack        vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=0.6 pd=8.58 ps=8.3
-xnla1    enable_latch_n     set                vss                vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ falling edge on the read path
-xnla2    enable_latch_n     enable_latch       vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xplb1    latch_stack_n      clear              vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xplb2    enable_latch       enable_latch_n     latch_stack_n      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98
-xnlb1    enable_latch       clear              vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnlb2    enable_latch       enable_latch_n     vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Sense-enable driver, 16 sense amplifiers and the replica, about 0.2 pF.
-* Clear holds sense_enable low from the release of precharge until the
-* replica bitline falls, so that every sense amplifier resets fully even
-* though the latch itself clears late.
-xpsc     sense_stack        clear              vdd                vdd sky130_fd_pr__pfet_01v8 w=36   l=0.15 ad=5.4 as=10.44 pd=72.3 ps=72.58
-xpse     sense_enable       enable_latch_n     sense_stack        vdd sky130_fd_pr__pfet_01v8 w=36   l=0.15 ad=10.44 as=5.4 pd=72.58 ps=72.3
-xnse     sense_enable       enable_latch_n     vss                vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnsc     sense_enable       clear              vss                vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Sense-enable latch, an AOI21 with its own output fed back. Set is two
+* gates from sense_enable. The latch holds until the columns' precharge
+* returns, so the amplifiers reset while precharge drives the bitlines and
+* their kickback never lifts a floating line.
+xnla_p   enable_latch_n     column_precharge_n latch_pull         vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=0.6    pd=8.58  ps=8.3   $ in series with the set edge
+xnla_s   latch_pull         set                vss                vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=0.6    as=1.16   pd=8.3   ps=8.58
+xnla_h   latch_pull         enable_latch       vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xpla_p   enable_latch_n     column_precharge_n vdd                vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ reset
+xpla_s   enable_latch_n     set                latch_hold         vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126  pd=2.26  ps=1.98
+xpla_h   latch_hold         enable_latch       vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126  as=0.2436 pd=1.98  ps=2.26
+xplb     enable_latch       enable_latch_n     vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xnlb     enable_latch       enable_latch_n     vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* Sense-enable driver, 16 sense amplifiers and the replica, about 0.2 pF
+xpse     sense_enable       enable_latch_n     vdd                vdd sky130_fd_pr__pfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58
+xnse     sense_enable       enable_latch_n     vss                vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Replica sense amplifier
@@ -177,30 +198,30 @@ xinn_c   resolved           latch_c            vss                vss sky130_fd_
 * while the replica word line is low, through a wide PMOS because the copy of
 * the restoring pull-up alone leaves the last stage high into the next access
 * at ss_cold.
-xwa1     drive1             replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ as the access device
+xwa1     drive1             replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ as the access device
 xwr1     drive1             replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xln1     drive1             vdd                twin1              vss sky130_fd_pr__nfet_01v8 w=2.86 l=5.1  ad=0.8294 as=0.8294 pd=6.3   ps=6.3   $ copy of the links
-xlp1     drive1             vss                twin1              vdd sky130_fd_pr__pfet_01v8 w=3.57 l=3.4  ad=1.0353 as=1.0353 pd=7.72  ps=7.72
+xln1     drive1             vdd                twin1              vss sky130_fd_pr__nfet_01v8 w=2.4  l=3.5  ad=0.696  as=0.696  pd=5.38  ps=5.38   $ copy of the links
+xlp1     drive1             vss                twin1              vdd sky130_fd_pr__pfet_01v8 w=3.0  l=2.4  ad=0.87   as=0.87   pd=6.58  ps=6.58
 xru1     twin1              replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ copy of the restoring pair
 xrs1     twin1              replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ fast restore between accesses
 xrn1     twin1              vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 xtp1     trip1              twin1              vdd                vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  $ copy of the driver gates on the twin
 xtn1     trip1              twin1              vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 
-xwa2     drive2             trip1              vss                vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xwa2     drive2             trip1              vss                vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 xwr2     drive2             trip1              vdd                vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xln2     drive2             vdd                twin2              vss sky130_fd_pr__nfet_01v8 w=2.86 l=5.1  ad=0.8294 as=0.8294 pd=6.3   ps=6.3
-xlp2     drive2             vss                twin2              vdd sky130_fd_pr__pfet_01v8 w=3.57 l=3.4  ad=1.0353 as=1.0353 pd=7.72  ps=7.72
+xln2     drive2             vdd                twin2              vss sky130_fd_pr__nfet_01v8 w=2.4  l=3.5  ad=0.696  as=0.696  pd=5.38  ps=5.38
+xlp2     drive2             vss                twin2              vdd sky130_fd_pr__pfet_01v8 w=3.0  l=2.4  ad=0.87   as=0.87   pd=6.58  ps=6.58
 xru2     twin2              replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xrs2     twin2              replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xrn2     twin2              vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 xtp2     trip2              twin2              vdd                vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 xtn2     trip2              twin2              vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 
-xwa3     drive3             trip2              vss                vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xwa3     drive3             trip2              vss                vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 xwr3     drive3             trip2              vdd                vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xln3     drive3             vdd                twin3              vss sky130_fd_pr__nfet_01v8 w=2.86 l=5.1  ad=0.8294 as=0.8294 pd=6.3   ps=6.3
-xlp3     drive3             vss                twin3              vdd sky130_fd_pr__pfet_01v8 w=3.57 l=3.4  ad=1.0353 as=1.0353 pd=7.72  ps=7.72
+xln3     drive3             vdd                twin3              vss sky130_fd_pr__nfet_01v8 w=2.4  l=3.5  ad=0.696  as=0.696  pd=5.38  ps=5.38
+xlp3     drive3             vss                twin3              vdd sky130_fd_pr__pfet_01v8 w=3.0  l=2.4  ad=0.87   as=0.87   pd=6.58  ps=6.58
 xru3     twin3              replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xrs3     twin3              replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xrn3     twin3              vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62

@@ -43,37 +43,55 @@ def array():
     return "\n".join(lines)
 
 
-def top():
-    pins = f"clk rst_n cs we robust {bus('addr', 4)} {bus('din', BITS)} {bus('dout', BITS)} vdd vss"
-    lines = [banner("cirhold.sp", "top level of the cirhold macro"), ""]
-    lines.append(wrap(f".subckt cirhold {pins}"))
+# Block supplies of the variant, one a port
+SUPPLIES = ["array", "column_io", "sense", "timer", "rowdec", "buffers"]
+
+
+def top(split=False):
+    """The top level, or with split set its variant whose blocks each have their own supply port."""
+    name = "cirhold_blocks" if split else "cirhold"
+    supply = (lambda block: f"vdd_{block}") if split else (lambda block: "vdd")
+    supplies = " ".join(f"vdd_{block}" for block in SUPPLIES) if split else "vdd"
+    pins = f"clk rst_n cs we robust {bus('addr', 4)} {bus('din', BITS)} {bus('dout', BITS)} {supplies} vss"
+    lines = [wrap(f".subckt {name} {pins}")]
     lines += ["", "* pin and sequencer buffers"]
     lines.append(wrap(f"xbuffers clk rst_n cs we robust {bus('addr', 4)} {bus('din', BITS)} "
                       f"clk_buf rst_n_buf cs_buf we_buf robust_buf {bus('addr_buf', 4)} {bus('din_buf', BITS)} "
                       f"seq_precharge_n seq_wordline_enable seq_write_enable seq_tap_long "
                       f"{bus('seq_address', 4)} {bus('seq_data', BITS)} "
                       f"precharge_n wordline_enable write_enable tap_long {bus('address', 4)} {bus('data', BITS)} "
-                      f"vdd vss cirhold_buffers"))
+                      f"{supply('buffers')} vss cirhold_buffers"))
     lines += ["", "* access sequencer"]
     lines.append(wrap(f"xsequencer clk_buf rst_n_buf cs_buf we_buf robust_buf {bus('addr_buf', 4)} {bus('din_buf', BITS)} "
                       f"done seq_precharge_n seq_wordline_enable seq_write_enable seq_tap_long "
-                      f"{bus('seq_address', 4)} {bus('seq_data', BITS)} vdd vss cirhold_sequencer_view"))
+                      f"{bus('seq_address', 4)} {bus('seq_data', BITS)} {supply('buffers')} vss cirhold_sequencer_view"))
     lines += ["", "* replica timer"]
-    lines.append("xtimer wordline_enable precharge_n write_enable tap_long sense_enable column_precharge_n done vdd vss cirhold_timer")
+    lines.append(f"xtimer wordline_enable precharge_n write_enable tap_long sense_enable column_precharge_n done "
+                 f"{supply('timer')} vss cirhold_timer")
     lines += ["", "* row decoder"]
-    lines.append(wrap(f"xrowdec {bus('address', 4)} wordline_enable {bus('wl', WORDS)} vdd vss cirhold_rowdec"))
+    lines.append(wrap(f"xrowdec {bus('address', 4)} wordline_enable {bus('wl', WORDS)} {supply('rowdec')} vss cirhold_rowdec"))
     lines += ["", "* array"]
-    lines.append(wrap(f"xarray {bus('bl', BITS)} {bus('blb', BITS)} {bus('wl', WORDS)} vdd vss cirhold_array"))
+    lines.append(wrap(f"xarray {bus('bl', BITS)} {bus('blb', BITS)} {bus('wl', WORDS)} {supply('array')} vss cirhold_array"))
     lines += ["", "* column I/O"]
     for bit in range(BITS):
-        lines.append(f"xcolumn{bit} bl{bit} blb{bit} column_precharge_n write_enable data{bit} vdd vss cirhold_column_io")
+        lines.append(f"xcolumn{bit} bl{bit} blb{bit} column_precharge_n write_enable data{bit} "
+                     f"{supply('column_io')} vss cirhold_column_io")
     lines += ["", "* sense amplifiers"]
     for bit in range(BITS):
-        lines.append(f"xsense{bit} bl{bit} blb{bit} sense_enable dout{bit} vdd vss cirhold_sense")
-    lines += ["", ".ends cirhold", ""]
+        lines.append(f"xsense{bit} bl{bit} blb{bit} sense_enable dout{bit} {supply('sense')} vss cirhold_sense")
+    lines += ["", f".ends {name}", ""]
+    return lines
+
+
+def tops():
+    lines = [banner("cirhold.sp", "top level of the cirhold macro"), ""]
+    lines += top()
+    lines += ["* The same instances with one supply port a block, for the supply bench.",
+              "* The sequencer view draws nothing from its vdd port.", ""]
+    lines += top(split=True)
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
     (HERE / "cirhold_array.sp").write_text(array())
-    (HERE / "cirhold.sp").write_text(top())
+    (HERE / "cirhold.sp").write_text(tops())

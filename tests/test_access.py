@@ -47,8 +47,10 @@ def test_failed_transistor_time_fails():
 # main()
 # ------------------------------------------------------------------------------
 
-def run_main(monkeypatch, capsys, tmp_path, corner, table="clock_to_output.txt", log="column_run.log"):
+def run_main(monkeypatch, capsys, tmp_path, corner, table="clock_to_output.txt", log="column_run.log",
+             clear="clear_to_output.txt"):
     monkeypatch.setattr(access, "TABLE", CASES / table)
+    monkeypatch.setattr(access, "CLEAR_TABLE", CASES / clear)
     if log is not None:
         (tmp_path / "run.log").write_text((CASES / log).read_text())
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
@@ -66,6 +68,28 @@ def test_main_adds_both_delays(monkeypatch, capsys, tmp_path, corner, sequencer)
     found = run_main(monkeypatch, capsys, tmp_path, corner)
     assert found["sequencer_ns"] == pytest.approx(sequencer, abs=1e-4)
     assert found["access_ns"] == pytest.approx(1.234 + sequencer, abs=1e-4)
+
+
+@pytest.mark.parametrize("corner, sequencer, clear", [("tt", 0.396, 0.350), ("ss_cold", 0.809, 0.510)])
+@pytest.mark.parametrize("log, slack", [("column_run.log", 3.5), ("column_done_late.log", 1.75)])
+def test_completion_margin_takes_the_smaller_slack_less_both_delays(monkeypatch, capsys, tmp_path,
+                                                                     corner, sequencer, clear, log, slack):
+    # Restore is the smaller slack in one log and done in the other
+    found = run_main(monkeypatch, capsys, tmp_path, corner, log=log)
+    assert found["clear_ns"] == pytest.approx(clear, abs=1e-4)
+    assert found["completion_margin_ns"] == pytest.approx(slack - sequencer - clear, abs=1e-4)
+
+
+@pytest.mark.parametrize("log", ["column_no_slack.log", "column_slack_garbled.log"])
+def test_completion_margin_fails_without_both_slacks(monkeypatch, capsys, tmp_path, log):
+    with pytest.raises(ValueError):
+        run_main(monkeypatch, capsys, tmp_path, "tt", log=log)
+    assert "completion_margin_ns" not in capsys.readouterr().out
+
+
+def test_missing_clear_table_fails(monkeypatch, capsys, tmp_path):
+    with pytest.raises(OSError):
+        run_main(monkeypatch, capsys, tmp_path, "tt", clear="absent.txt")
 
 
 @pytest.mark.parametrize("table, log", [("clock_to_output_garbled.txt", "column_run.log"),

@@ -1,0 +1,358 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# crossings.py      shortest benches at the crossing corners
+# ==============================================================================
+
+import argparse
+import datetime
+import json
+import math
+import os
+import re
+import signal
+import statistics
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT   = Path(__file__).resolve().parent.parent
+CONFIG = "bench/crossings.toml"
+LIMITS = ROOT / "signoff" / "cirhold.limits.toml"
+BASE   = ROOT / "signoff" / "cirhold.toml"
+
+sys.path.insert(0, str(ROOT / "bench"))
+import access  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+# name, bench, --at, samples, figures read from its logs
+
+CASES = [
+    ("column_fast",   "column",       "robust=0", 0,
+     ["access_ns", "transistor_ns", "failures", "split_mv", "sense_margin_ns", "precharge_margin_ns",
+      "reset_margin_ns", "restore_slack_ns", "done_slack_ns", "overshoot_mv"]),
+    ("column_robust", "column",       "robust=1", 0,
+     ["access_ns", "transistor_ns", "failures", "split_mv", "sense_margin_ns", "precharge_margin_ns",
+      "reset_margin_ns", "restore_slack_ns", "done_slack_ns", "overshoot_mv"]),
+    ("strike",        "strike",       None,       0, ["qcrit_fc", "recovery_ns", "qcrit_6t_fc"]),
+    ("write_time",    "write_time",   None,       0,
+     ["write_held_1_ns", "write_held_0_ns", "write_held_ns", "pulse_min_1_ns", "pulse_min_0_ns", "pulse_min_ns"]),
+    ("sense_offset",  "sense_offset", None,       10, ["offset_mv"]),
+    ("leakage",       "leakage",      None,       0, ["bit_na"]),
+    ("rowdec",        "rowdec",       None,       0, ["glitch_mv"]),
+]
+
+# The sequencer's clock-to-output is timed only at the CI corners. A crossing
+# borrows the entry of the CI corner whose Liberty is nearest, and the slow
+# one wherever no library of the crossing's supply is timed, so that the
+# borrowed delay is never the shorter.
+SEQUENCER_CORNER = {
+    "ff_low_hot":       "ss_hot",
+    "sf_cold":          "ss_cold",
+    "sf_hot":           "ss_hot",
+    "fs_cold":          "ss_cold",
+    "ss_high_cold":     "ss_cold",
+    "tt_passives_high": "tt",
+    "tt_passives_low":  "tt",
+}
+
+STRETCH = {row["name"] for row in tomllib.loads(LIMITS.read_text())["spec"] if row.get("stretch")}
+
+NO_SEQUENCER = "no clock-to-output delay for corner"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ROW    = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+
+
+# ------------------------------------------------------------------------------
+# Configuration
+# ------------------------------------------------------------------------------
+
+def crossings(config_path):
+    """The corners that the crossings file adds to the included configuration."""
+    data = tomllib.loads(Path(config_path).read_text())
+    names = [corner["name"] for corner in data.get("corner", [])]
+    if not names:
+        raise ValueError(f"{config_path} names no crossing corner")
+    missing = [name for name in names if name not in SEQUENCER_CORNER]
+    if missing:
+        raise ValueError(f"no sequencer corner for {', '.join(missing)}")
+    return names
+
+
+def access_limits():
+    """The read rows' limits, by robust setting."""
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    found = {}
+    for row in rows:
+        if row["figure"] == "column.access_ns" and not row.get("stretch"):
+            found[int(row["at"]["robust"])] = (row["name"], float(row["max"]))
+    if sorted(found) != [0, 1]:
+        raise ValueError(f"read rows for robust {sorted(found)}, not 0 and 1")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Log reading
+# ------------------------------------------------------------------------------
+
+def figures(text, names):
+    """Each wanted name's last finite number printed as name = number."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match[1] not in names:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise ValueError(f"{match[1]} = {match[2]} is no number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{match[1]} = {match[2]} is no number")
+        found[match[1]] = value
+    return found
+
+
+def rows(text):
+    """signoff's row lines as (row, status, detail)."""
+    return [match.groups() for match in map(ROW.match, text.splitlines()) if match]
+
+
+def offsets(values):
+    """Mean, sigma and largest magnitude of the sampled offsets."""
+    if len(values) < 2:
+        raise ValueError(f"{len(values)} offset samples, at least 2 needed")
+    return {"offset_mean_mv": statistics.fmean(values), "offset_sigma_mv": statistics.stdev(values),
+            "offset_worst_mv": max(values, key=abs), "offset_samples": len(values)}
+
+
+# ------------------------------------------------------------------------------
+# One run
+# ------------------------------------------------------------------------------
+
+def command_of(corner, case, out):
+    name, bench, at, samples, _ = case
+    command = ["signoff", "sim", "-j", "1", CONFIG, bench, "--corner", corner]
+    if at:
+        command += ["--at", at]
+    command += ["--samples", str(samples), "--out", str(out)]
+    return command
+
+
+def run(command, limit_s, log_path):
+    """Exit code, CPU seconds of the whole process tree and whether it timed out."""
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
+                                   start_new_session=True)
+        start = time.monotonic()
+        timed_out = False
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if not timed_out and time.monotonic() - start > limit_s:
+                os.killpg(process.pid, signal.SIGKILL)
+                timed_out = True
+            time.sleep(1)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime, timed_out
+
+
+def bench_minutes(bench):
+    for entry in tomllib.loads(BASE.read_text())["bench"]:
+        if entry["name"] == bench:
+            return entry["minutes"]
+    raise ValueError(f"no bench {bench} in {BASE.name}")
+
+
+def one(corner, case, folder, limits):
+    name, bench, at, samples, wanted = case
+    out = folder / corner / name
+    out.parent.mkdir(parents=True, exist_ok=True)
+    command = command_of(corner, case, out.relative_to(ROOT) if out.is_relative_to(ROOT) else out)
+    limit_s = 60 * (bench_minutes(bench) * max(samples, 1) + 5)
+    record = {"corner": corner, "case": name, "command": " ".join(command),
+              "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+    log_path = folder / corner / f"{name}.log"
+    started = time.monotonic()
+    code, cpu, timed_out = run(command, limit_s, log_path)
+    record.update(exit=code, cpu_s=round(cpu, 1), wall_s=round(time.monotonic() - started, 1))
+    text = log_path.read_text()
+    record["rows"] = rows(text)
+    problems = [line for line in text.splitlines()
+                if re.search(r"exited with|timed out|time-out|failed|error", line, re.I)
+                and not line.startswith("row ")]
+
+    logs = sorted((out / "spec" / bench).glob("*/run.log")) + sorted((out / "spec" / bench).glob("*/post.log"))
+    found = {}
+    sampled = []
+    try:
+        for path in logs:
+            values = figures(path.read_text(errors="replace"), wanted + ["access_ns"])
+            if "offset_mv" in values:
+                sampled.append(values["offset_mv"])
+            found.update(values)
+        if bench == "sense_offset":
+            found.pop("offset_mv", None)
+            if sampled:
+                found.update(offsets(sampled))
+    except ValueError as error:
+        problems.append(str(error))
+
+    # access time with a borrowed clock-to-output where the post had none
+    if bench == "column" and "access_ns" not in found and "transistor_ns" in found:
+        borrowed = SEQUENCER_CORNER[corner]
+        table = (ROOT / access.TABLE).read_text()
+        sequencer = access.clock_to_output(table, borrowed)
+        found["access_ns"] = round(found["transistor_ns"] + sequencer, 4)
+        record["sequencer"] = f"{sequencer:.3f} ns of {borrowed}"
+    if bench == "column" and "access_ns" in found:
+        row, limit = limits[int(at.split("=")[1])]
+        record["access_check"] = (row, limit, found["access_ns"] <= limit)
+
+    record["figures"] = found
+    missing = [figure for figure in wanted if figure not in found and figure != "offset_mv"
+               and figure not in ("overshoot_mv",)]
+    if bench == "sense_offset" and "offset_sigma_mv" not in found:
+        missing.append("offset_mv")
+    record.update(timed_out=timed_out, limit_minutes=round(limit_s / 60), missing=missing)
+    record["problems"] = problems[:6]
+    record["status"] = status_of(record)
+    return record
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def explained(text, record):
+    """A line about the post's missing clock-to-output, replaced by a borrowed one."""
+    return bool(record.get("sequencer")) and NO_SEQUENCER in text
+
+
+def status_of(record):
+    if record["timed_out"]:
+        return f"timed out after {record['limit_minutes']} minutes"
+    if record["exit"] != 0 and not (record["problems"]
+                                    and all(explained(line, record) for line in record["problems"])):
+        return f"signoff exited with {record['exit']}"
+    if record["missing"]:
+        return "no value for " + ", ".join(record["missing"])
+    return "ran"
+
+
+def verdicts(record):
+    """Misses and failures of one record, as plain phrases."""
+    found = []
+    if record["status"] != "ran":
+        found.append(record["status"])
+    for problem in record["problems"]:
+        if not explained(problem, record):
+            found.append(problem.strip())
+    for row, status, detail in record["rows"]:
+        if explained(detail, record):
+            continue
+        if row not in STRETCH and not status.startswith(("met", "measured")):
+            found.append(f"row {row} {status}: {detail}")
+    if "access_check" in record:
+        row, limit, met = record["access_check"]
+        if not met:
+            found.append(f"row {row} missed: access_ns {record['figures']['access_ns']:.3f} over {limit} ns")
+    values = record["figures"]
+    if values.get("failures", 0) > 0:
+        found.append(f"{values['failures']:.0f} read or write failures")
+    for key in ("sense_margin_ns", "precharge_margin_ns", "reset_margin_ns", "restore_slack_ns", "done_slack_ns"):
+        if key in values and values[key] < 0:
+            found.append(f"{key} = {values[key]:.3f}, negative")
+    return found
+
+
+def shown(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.4g}"
+
+
+def table(records, head, dirty):
+    lines = [f"Run at commit {head}, netlist/ {'with' if dirty else 'without'} uncommitted changes.", ""]
+    for record in records:
+        values = ", ".join(f"{key} = {shown(value)}" for key, value in record["figures"].items())
+        lines.append(f"{record['corner']} {record['case']}: {record['status']} "
+                     f"({record['date']}, {record['cpu_s']} s CPU)")
+        lines.append(f"    command: {record['command']}")
+        if values:
+            lines.append(f"    figures: {values}")
+        if record.get("sequencer"):
+            lines.append(f"    clock-to-output borrowed: {record['sequencer']}")
+        for row, status, detail in record["rows"]:
+            if not explained(detail, record):
+                lines.append(f"    row {row}, {status}: {detail}")
+        for verdict in verdicts(record):
+            lines.append(f"    MISS: {verdict}")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def git(*arguments):
+    return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--folder", default="build/runs/crossings")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", help="crossings, with commas between them")
+    parser.add_argument("--cases", help="cases, with commas between them")
+    parser.add_argument("--report", action="store_true", help="write the table again from results.json")
+    options = parser.parse_args(arguments)
+
+    folder = (ROOT / options.folder).resolve()
+    if options.report:
+        summary = json.loads((folder / "results.json").read_text())
+        text = table(summary["records"], summary["commit"], bool(summary["netlist_changes"]))
+        (folder / "table.txt").write_text(text)
+        print(text)
+        return
+    folder.mkdir(parents=True, exist_ok=True)
+    corners = crossings(ROOT / CONFIG)
+    if options.only:
+        corners = [corner for corner in corners if corner in options.only.split(",")]
+    cases = [case for case in CASES if not options.cases or case[0] in options.cases.split(",")]
+    limits = access_limits()
+    head = git("rev-parse", "--short", "HEAD").strip()
+    changed = git("status", "--porcelain", "--", "netlist").splitlines()
+
+    # column runs first, so the two slots finish together
+    work = [(corner, case) for case in cases for corner in corners]
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        records = list(pool.map(lambda item: one(item[0], item[1], folder, limits), work))
+    records.sort(key=lambda record: (corners.index(record["corner"]),
+                                     [case[0] for case in CASES].index(record["case"])))
+
+    summary = {"commit": head, "netlist_changes": changed, "records": records,
+               "cpu_s": round(sum(record["cpu_s"] for record in records), 1)}
+    (folder / "results.json").write_text(json.dumps(summary, indent=1) + "\n")
+    (folder / "table.txt").write_text(table(records, head, bool(changed)))
+    print(table(records, head, bool(changed)))
+    print(f"crossings: {len(records)} runs, {summary['cpu_s']} s of CPU in the simulations")
+    misses = sum(1 for record in records if verdicts(record))
+    print(f"crossings: {misses} of {len(records)} runs with a failure or a missed row")
+    broken = [record for record in records if record["status"] != "ran"]
+    if broken:
+        print(f"crossings: {len(broken)} runs gave no result", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (OSError, ValueError, KeyError, subprocess.CalledProcessError) as error:
+        print(f"crossings failed: {error}", file=sys.stderr)
+        sys.exit(1)
