@@ -11,6 +11,7 @@ COSIM_LIBRARY := build/cirhold_sequencer.so
 PYTHON        := python3
 SIGNOFF       := signoff
 CONFIG        := signoff/cirhold.toml
+TILE_CONFIG   := signoff/cirhold_tile.toml
 
 .PHONY: all sim test pytest signoff netlists cell cosim clock-to-output logic-reset
 
@@ -26,18 +27,21 @@ sim: cosim clock-to-output
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: netlists cosim clock-to-output pytest signoff
+test: netlists cosim clock-to-output layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Five runs at once: a whole-macro run holds 4 GB
-signoff: cosim clock-to-output
+# Five runs at once: a whole-macro run holds 4 GB. The macro's decks place the
+# extracted tile, so the layout is built first.
+signoff: cosim clock-to-output layout
 	$(SIGNOFF) run -j 5 $(CONFIG)
+	$(SIGNOFF) run -j 5 $(TILE_CONFIG)
 
 # The instance lists and generated decks must match their scripts
 netlists:
 	$(PYTHON) netlist/make_netlists.py
+	$(PYTHON) netlist/make_tile.py
 	$(PYTHON) netlist/make_rowdec.py
 	$(PYTHON) netlist/make_buffers.py
 	$(PYTHON) bench/make_decks.py
@@ -116,5 +120,5 @@ $(LAYOUT_DIR)/cirhold_tile.gds: layout/cirhold_tile.tcl
 # ------------------------------------------------------------------------------
 .PHONY: crossings
 
-crossings: cosim clock-to-output
+crossings: cosim clock-to-output layout
 	$(PYTHON) bench/crossings.py --folder build/runs/crossings

@@ -33,10 +33,10 @@ import access  # noqa: E402
 
 CASES = [
     ("column_fast",   "column",       "robust=0", 0,
-     ["access_ns", "transistor_ns", "failures", "split_mv", "sense_margin_ns", "precharge_margin_ns",
+     ["access_ns", "completion_margin_ns", "transistor_ns", "failures", "split_mv", "sense_margin_ns", "precharge_margin_ns",
       "reset_margin_ns", "restore_slack_ns", "done_slack_ns", "overshoot_mv"]),
     ("column_robust", "column",       "robust=1", 0,
-     ["access_ns", "transistor_ns", "failures", "split_mv", "sense_margin_ns", "precharge_margin_ns",
+     ["access_ns", "completion_margin_ns", "transistor_ns", "failures", "split_mv", "sense_margin_ns", "precharge_margin_ns",
       "reset_margin_ns", "restore_slack_ns", "done_slack_ns", "overshoot_mv"]),
     ("strike",        "strike",       None,       0, ["qcrit_fc", "recovery_ns", "qcrit_6t_fc"]),
     ("write_time",    "write_time",   None,       0,
@@ -85,14 +85,14 @@ def crossings(config_path):
 
 
 def access_limits():
-    """The read rows' limits, by robust setting."""
+    """The read rows' limits, stretch rows included, by robust setting."""
     rows = tomllib.loads(LIMITS.read_text())["spec"]
-    found = {}
+    found = {0: [], 1: []}
     for row in rows:
-        if row["figure"] == "column.access_ns" and not row.get("stretch"):
-            found[int(row["at"]["robust"])] = (row["name"], float(row["max"]))
-    if sorted(found) != [0, 1]:
-        raise ValueError(f"read rows for robust {sorted(found)}, not 0 and 1")
+        if row["figure"] == "column.access_ns":
+            found[int(row["at"]["robust"])].append((row["name"], float(row["max"])))
+    if not all(found.values()):
+        raise ValueError("no read row for one of the two modes")
     return found
 
 
@@ -134,6 +134,31 @@ def offsets(values):
 # One run
 # ------------------------------------------------------------------------------
 
+def sequencer_terms(record, limits):
+    """Access time and completion margin with the sequencer's delays.
+
+    The post adds them only at the CI corners, so a crossing borrows the
+    tables' entries of its nearest CI corner and says so.
+    """
+    found = record["figures"]
+    borrowed = SEQUENCER_CORNER[record["corner"]]
+    if "access_ns" not in found and "transistor_ns" in found:
+        sequencer = access.clock_to_output((ROOT / access.TABLE).read_text(), borrowed)
+        found["access_ns"] = round(found["transistor_ns"] + sequencer, 4)
+        record["sequencer"] = f"clock-to-output {sequencer:.3f} ns of {borrowed}"
+    clear_table = ROOT / getattr(access, "CLEAR_TABLE", "no_clear_table")
+    if ("completion_margin_ns" not in found and clear_table.is_file()
+            and "restore_slack_ns" in found and "done_slack_ns" in found):
+        sequencer = access.clock_to_output((ROOT / access.TABLE).read_text(), borrowed)
+        clear = access.clock_to_output(clear_table.read_text(), borrowed)
+        margin = min(found["restore_slack_ns"], found["done_slack_ns"]) - sequencer - clear
+        found["completion_margin_ns"] = round(margin, 4)
+        record["sequencer"] = f"clock-to-output {sequencer:.3f} ns and clear-to-output {clear:.3f} ns of {borrowed}"
+    if "access_ns" in found:
+        robust = int(float(record["command"].split("--at robust=")[1].split()[0]))
+        record["access_checks"] = [(row, limit, found["access_ns"] <= limit) for row, limit in limits[robust]]
+
+
 def command_of(corner, case, out):
     name, bench, at, samples, _ = case
     command = ["signoff", "sim", "-j", "1", CONFIG, bench, "--corner", corner]
@@ -169,25 +194,40 @@ def bench_minutes(bench):
     raise ValueError(f"no bench {bench} in {BASE.name}")
 
 
+def patience():
+    return tomllib.loads((ROOT / CONFIG).read_text()).get("patience", 1)
+
+
 def one(corner, case, folder, limits):
     name, bench, at, samples, wanted = case
     out = folder / corner / name
     out.parent.mkdir(parents=True, exist_ok=True)
     command = command_of(corner, case, out.relative_to(ROOT) if out.is_relative_to(ROOT) else out)
-    limit_s = 60 * (bench_minutes(bench) * max(samples, 1) + 5)
+    limit_s = 60 * (bench_minutes(bench) * patience() * max(samples, 1) + 5)
     record = {"corner": corner, "case": name, "command": " ".join(command),
               "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
     log_path = folder / corner / f"{name}.log"
     started = time.monotonic()
     code, cpu, timed_out = run(command, limit_s, log_path)
     record.update(exit=code, cpu_s=round(cpu, 1), wall_s=round(time.monotonic() - started, 1))
-    text = log_path.read_text()
+    record.update(timed_out=timed_out, limit_minutes=round(limit_s / 60))
+    read_results(record, limits)
+    return record
+
+
+def read_results(record, limits):
+    """Rows, figures and status of one finished run, from its logs."""
+    case = next(case for case in CASES if case[0] == record["case"])
+    name, bench, at, samples, wanted = case
+    out = ROOT / record["command"].split("--out ")[1].split()[0]
+    text = (out.parent / f"{name}.log").read_text()
     record["rows"] = rows(text)
     problems = [line for line in text.splitlines()
                 if re.search(r"exited with|timed out|time-out|failed|error", line, re.I)
                 and not line.startswith("row ")]
 
-    logs = sorted((out / "spec" / bench).glob("*/run.log")) + sorted((out / "spec" / bench).glob("*/post.log"))
+    logs = [path for log in ("run.log", "post.log", "command.log")
+            for path in sorted((out / "spec" / bench).glob(f"*/{log}"))]
     found = {}
     sampled = []
     try:
@@ -203,26 +243,18 @@ def one(corner, case, folder, limits):
     except ValueError as error:
         problems.append(str(error))
 
-    # access time with a borrowed clock-to-output where the post had none
-    if bench == "column" and "access_ns" not in found and "transistor_ns" in found:
-        borrowed = SEQUENCER_CORNER[corner]
-        table = (ROOT / access.TABLE).read_text()
-        sequencer = access.clock_to_output(table, borrowed)
-        found["access_ns"] = round(found["transistor_ns"] + sequencer, 4)
-        record["sequencer"] = f"{sequencer:.3f} ns of {borrowed}"
-    if bench == "column" and "access_ns" in found:
-        row, limit = limits[int(at.split("=")[1])]
-        record["access_check"] = (row, limit, found["access_ns"] <= limit)
-
     record["figures"] = found
+    record.pop("sequencer", None)
+    record.pop("access_checks", None)
+    if bench == "column":
+        sequencer_terms(record, limits)
     missing = [figure for figure in wanted if figure not in found and figure != "offset_mv"
-               and figure not in ("overshoot_mv",)]
+               and figure not in ("overshoot_mv", "completion_margin_ns")]
     if bench == "sense_offset" and "offset_sigma_mv" not in found:
         missing.append("offset_mv")
-    record.update(timed_out=timed_out, limit_minutes=round(limit_s / 60), missing=missing)
+    record["missing"] = missing
     record["problems"] = problems[:6]
     record["status"] = status_of(record)
-    return record
 
 
 # ------------------------------------------------------------------------------
@@ -248,24 +280,23 @@ def status_of(record):
 def verdicts(record):
     """Misses and failures of one record, as plain phrases."""
     found = []
+    causes = [problem.strip() for problem in record["problems"] if not explained(problem, record)]
     if record["status"] != "ran":
         found.append(record["status"])
-    for problem in record["problems"]:
-        if not explained(problem, record):
-            found.append(problem.strip())
+    found += causes[:1]
     for row, status, detail in record["rows"]:
-        if explained(detail, record):
+        if explained(detail, record) or (status == "not measured" and record["status"] != "ran"):
             continue
         if row not in STRETCH and not status.startswith(("met", "measured")):
             found.append(f"row {row} {status}: {detail}")
-    if "access_check" in record:
-        row, limit, met = record["access_check"]
-        if not met:
+    for row, limit, met in record.get("access_checks", []):
+        if row not in STRETCH and not met:
             found.append(f"row {row} missed: access_ns {record['figures']['access_ns']:.3f} over {limit} ns")
     values = record["figures"]
     if values.get("failures", 0) > 0:
         found.append(f"{values['failures']:.0f} read or write failures")
-    for key in ("sense_margin_ns", "precharge_margin_ns", "reset_margin_ns", "restore_slack_ns", "done_slack_ns"):
+    for key in ("sense_margin_ns", "precharge_margin_ns", "reset_margin_ns", "restore_slack_ns", "done_slack_ns",
+                "completion_margin_ns"):
         if key in values and values[key] < 0:
             found.append(f"{key} = {values[key]:.3f}, negative")
     return found
@@ -287,12 +318,98 @@ def table(records, head, dirty):
         if values:
             lines.append(f"    figures: {values}")
         if record.get("sequencer"):
-            lines.append(f"    clock-to-output borrowed: {record['sequencer']}")
+            lines.append(f"    borrowed: {record['sequencer']}")
         for row, status, detail in record["rows"]:
             if not explained(detail, record):
                 lines.append(f"    row {row}, {status}: {detail}")
         for verdict in verdicts(record):
             lines.append(f"    MISS: {verdict}")
+    return "\n".join(lines) + "\n"
+
+
+def brief(text):
+    """A verdict cut to its first clause, for the document's table."""
+    for marker in ("; see ", ", Simulation interrupted", ".: .ic", " and 1"):
+        text = text.split(marker)[0]
+    return text if len(text) <= 160 else text[:157] + "..."
+
+
+def rst_table(records):
+    """The results as a reStructuredText list table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for heading in ("Crossing", "Case", "Command", "Started", "CPU (s)", "Figures", "Rows"):
+        lines.append(f"   {'*' if heading == 'Crossing' else ' '} - {heading}")
+    for record in records:
+        values = ", ".join(f"{key} {shown(value)}" for key, value in record["figures"].items()
+                           if key not in ("offset_samples",))
+        if record.get("sequencer"):
+            values += f" (sequencer: {record['sequencer']})"
+        judged = [f"{row} {status.split(' on ')[0]}" for row, status, detail in record["rows"]
+                  if not explained(detail, record) and status.startswith(("met", "measured"))]
+        for row, limit, met in record.get("access_checks", []):
+            stretch = " (stretch)" if row in STRETCH else ""
+            judged.append(f"{row} {'met' if met else 'missed'} with the borrowed delay{stretch}")
+        judged += [f"{row} {status.split(' on ')[0]} (stretch)" for row, status, detail in record["rows"]
+                   if row in STRETCH and not explained(detail, record)
+                   and not status.startswith(("met", "measured"))]
+        judged += ["MISS: " + brief(verdict) for verdict in verdicts(record)]
+        case = record["case"] + (f" ({record['note']})" if record.get("note") else "")
+        cells = [record["corner"], case, f"``{record['command']}``", record["date"],
+                 f"{record['cpu_s']:.0f}", values or "none", "; ".join(judged) or "no row"]
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
+
+
+COLUMN_SUMMARY = ["access_ns", "failures", "split_mv", "sense_margin_ns", "precharge_margin_ns",
+                  "reset_margin_ns", "completion_margin_ns", "overshoot_mv"]
+CELL_SUMMARY = [("strike", "qcrit_fc"), ("strike", "recovery_ns"), ("strike", "qcrit_6t_fc"),
+                ("write_time", "write_held_ns"), ("write_time", "pulse_min_ns"),
+                ("sense_offset", "offset_sigma_mv"), ("leakage", "bit_na"), ("rowdec", "glitch_mv")]
+
+
+def grid(headings, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [headings] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def summary_tables(records):
+    """Key figures by crossing; a case that gave none shows its status."""
+    latest = {}
+    for record in records:
+        if record["figures"] or (record["corner"], record["case"]) not in latest:
+            latest[record["corner"], record["case"]] = record
+    corners = list(dict.fromkeys(record["corner"] for record in records))
+
+    def cell(record, key):
+        if record is None:
+            return "not run"
+        if key in record["figures"]:
+            return shown(record["figures"][key])
+        return "no value" if record["status"] == "ran" else record["status"]
+
+    column_rows = []
+    for corner in corners:
+        for case, mode in (("column_fast", "fast"), ("column_robust", "robust")):
+            record = latest.get((corner, case))
+            column_rows.append([corner, mode] + [cell(record, key) for key in COLUMN_SUMMARY])
+    cell_rows = [[corner] + [cell(latest.get((corner, case)), key) for case, key in CELL_SUMMARY]
+                 for corner in corners]
+    return (grid(["Crossing", "Mode"] + COLUMN_SUMMARY, column_rows) + "\n"
+            + grid(["Crossing"] + [key for _, key in CELL_SUMMARY], cell_rows))
+
+
+def miss_list(records):
+    """Each crossing's failures and missed rows, as a plain list."""
+    lines = []
+    for record in records:
+        found = verdicts(record)
+        if found:
+            case = record["case"] + (f" ({record['note']})" if record.get("note") else "")
+            lines.append(f"- {record['corner']}, {case}: " + "; ".join(brief(verdict) for verdict in found))
     return "\n".join(lines) + "\n"
 
 
@@ -316,8 +433,14 @@ def main(arguments):
     folder = (ROOT / options.folder).resolve()
     if options.report:
         summary = json.loads((folder / "results.json").read_text())
+        limits = access_limits()
+        for record in summary["records"]:
+            read_results(record, limits)
+        (folder / "results.json").write_text(json.dumps(summary, indent=1) + "\n")
         text = table(summary["records"], summary["commit"], bool(summary["netlist_changes"]))
         (folder / "table.txt").write_text(text)
+        (folder / "table.rst").write_text(summary_tables(summary["records"]) + "\n" + rst_table(summary["records"])
+                                          + "\n" + miss_list(summary["records"]))
         print(text)
         return
     folder.mkdir(parents=True, exist_ok=True)
@@ -340,6 +463,7 @@ def main(arguments):
                "cpu_s": round(sum(record["cpu_s"] for record in records), 1)}
     (folder / "results.json").write_text(json.dumps(summary, indent=1) + "\n")
     (folder / "table.txt").write_text(table(records, head, bool(changed)))
+    (folder / "table.rst").write_text(summary_tables(records) + "\n" + rst_table(records) + "\n" + miss_list(records))
     print(table(records, head, bool(changed)))
     print(f"crossings: {len(records)} runs, {summary['cpu_s']} s of CPU in the simulations")
     misses = sum(1 for record in records if verdicts(record))

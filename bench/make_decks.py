@@ -138,13 +138,8 @@ def first_read(stimulus):
 
 
 def dout_ic(value, instance):
-    """Output latches start opposite to the first read, so that read can fail too.
-
-    The timer's sense-enable latch comes up set in the operating point, and the
-    amplifiers would then overwrite the output latches before the first access,
-    so it starts cleared."""
-    lines = [f".ic v({instance}.xtimer.enable_latch)=0 v({instance}.xtimer.enable_latch_n)={{vdd}} "
-             f"v({instance}.sense_enable)=0"]
+    """Output latches start opposite to the first read, so that read can fail too."""
+    lines = []
     for bit in range(BITS):
         high = (value >> bit) & 1
         one, zero = ("{vdd}", 0) if high else (0, "{vdd}")
@@ -293,6 +288,7 @@ def supply_deck():
     lines += [".param robust = 0", "",
               ".include ../netlist/cirhold.sp", ".include ../netlist/cirhold_array.sp",
               ".include ../netlist/cirhold_tile.sp", ".include ../rtl/cirhold_sequencer.spice", ""]
+    lines += ["* time points and iterations at the end of the log", ".option acct", ""]
     lines += ["* Each block has its own source at vdd, so the blocks' currents add up to",
               "* the macro's. The sequencer is an XSPICE model that draws from none."]
     lines += [f"vsupply_{block} vdd_{block} 0 {{vdd}}" for block in SUPPLY_BLOCKS]
@@ -356,6 +352,18 @@ xrsd_c   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 # estimate that the schematic cell carries
 WORD_LINE_WIRE_FF = 4.23
 WORD_LINE_ESTIMATE_FF = 0.6
+
+
+def tile_node(cell, node):
+    """A storage node of a cell inside the array's tiles.
+
+    The tile is simulated from its flat extraction, whose nets keep the
+    schematic's names with the cell's path joined by an underscore. signoff
+    renames probes of a tile placed at the top of a deck, but not of one
+    inside the array.
+    """
+    array, tile, name = cell.split(".")
+    return f"{array}.{tile}.{name}_{node}"
 
 
 def cell_path(row):
@@ -526,7 +534,8 @@ def leakage_deck():
                     high = (2 * pair + row + 4 * quad + column) % 2 == 0
                     cell = f"xarray.xt{pair}_{quad}.xc{row}{column}"
                     one, zero = ("{vdd}", 0) if high else (0, "{vdd}")
-                    guesses.append(f"v({cell}.q)={one} v({cell}.qc)={one} v({cell}.qb)={zero} v({cell}.qbc)={zero}")
+                    guesses.append(" ".join(f"v({tile_node(cell, node)})={one if node in ('q', 'qc') else zero}"
+                                            for node in ("q", "qc", "qb", "qbc")))
     for start in range(0, len(guesses), 4):
         lines.append(".ic " + " ".join(guesses[start:start + 4]))
     lines += ["", "* Each cell starts from its state, because an operating point can leave a",

@@ -44,7 +44,7 @@ holds the struck node, and the drivers are wide enough to put the struck
 charge back within the recovery limit. The specification's strength rules
 hold: each core pull-up (2.52/0.35 um) is stronger than its restoring partner
 (1.68/0.5 um), and each restoring pull-down (2.52/0.15 um) is stronger than its
-series NMOS link (2.86/5.1 um).
+series NMOS link (2.4/3.5 um).
 
 2. Candidate comparison
 =======================
@@ -176,7 +176,8 @@ smallest strike either. split_mirror cross-couples the pull-ups to the access
 copies and the pull-downs to the twins, split_ring_short is the chosen ring
 with 0.15 um links, and both use small drivers (0.42 um pull-ups, 0.84 um
 pull-downs, 0.55 um access devices). split_ring is the cell in
-``netlist/cirhold_bitcell.sp``. "never" means the nodes had not returned or
+``netlist/cirhold_bitcell.sp`` as first sized, with 2.86/5.1 um and
+3.57/3.4 um links, which were shortened later (section 6). "never" means the nodes had not returned or
 written by the end of the record.
 
 Every 14-transistor connection that held a strike was a race, so the forced
@@ -193,51 +194,65 @@ upsets it, and bisects on charge between 1 fC and 2 pC in one ngspice session
 per node (Section 3 of the reference describes the method). The figures below
 are the smallest critical charge over the eight node and state cases, the
 longest recovery to within 10% of the rail after 100 fC, and the critical
-charge of a plain 6T reference cell with the same access and core devices, from ``signoff sim signoff/cirhold.toml
-strike --corner CORNER`` on the schematic.
+charge of a plain 6T reference cell with the same access and core devices.
+The schematic figures are from ``signoff sim signoff/cirhold.toml strike
+--corner CORNER`` and the extracted ones from ``signoff run
+signoff/cirhold_tile.toml``, which strikes cell xc01 inside the drawn tile,
+both on 2026-12-24 for the cell with 2.4/3.5 um and 3.0/2.4 um links.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Qcrit (fC)
-     - Recovery (ns)
+     - Qcrit, schematic (fC)
+     - Recovery, schematic (ns)
+     - Qcrit, extracted (fC)
+     - Recovery, extracted (ns)
      - 6T Qcrit (fC)
    * - tt
-     - 317
-     - 1.08
+     - 197.4
+     - 0.95
+     - 250.3
+     - 1.02
      - 51.1
    * - ss_cold
-     - 203
-     - 1.67
+     - 144.5
+     - 1.40
+     - 177.9
+     - 1.57
      - 40.9
-   * - fs_cold
-     - 209
-     - 1.37
-     - 45.4
-   * - ff_hot
-     - 1104
-     - 0.85
-     - 62.0
    * - ss_hot
-     - 488
-     - 1.52
+     - 225.6
+     - 1.33
+     - 368.2
+     - 1.42
      - 42.8
+   * - ff_hot
+     - 480.9
+     - 0.76
+     - 833.0
+     - 0.81
+     - 62.0
+   * - fs_hot
+     - 228.9
+     - 1.15
+     - 379.3
+     - 1.22
+     - 46.8
 
-At ss_cold, fs_cold, tt and ss_hot the weakest cases are strikes that pull a
-high twin low, where the struck node falls below ground, the NMOS link is
-overdriven and the cold or slow PMOS restores slowly. At ff_hot the weakest
-are rising strikes, at 1104 fC. Rising strikes recover in about 0.1 ns at every
-corner, and the longest recovery is that of a high twin.
+The weakest cases are strikes that pull a high twin low, where the struck
+node falls below ground, the NMOS link is overdriven and the cold or slow
+PMOS restores slowly. The drawn cell's node wiring (12 to 13 fF on each
+storage node) raises the critical charge and lengthens the recovery a little.
 
 4. Costs
 ========
 
-The links and wide drivers make a large cell. The gate area of the 14 devices
-is about 59 um2, against the plan's budget of 20 um2 for the whole cell, and
-the drawn tile will show the real area. Writes drag the twins through the
-links and take up to 2.1 ns at ff_hot with the word line held, so the timer
-ends a write from a replica of the link and twin.
+The links and wide drivers make a large cell. The drawn cell is 17.19 by
+8.18 um (140.6 um2), against the plan's budget of 20 um2, and the links take
+most of it. Writes drag the twins through the links, and a held write takes
+up to 3.16 ns at fs_hot (section 5), so the timer ends a write from a replica
+of the link and twin.
 
 5. Write time and link model
 ============================

@@ -63,6 +63,20 @@ ff_hot. This is an artefact of the solver, not a state the cell reaches in a
 transient. Benches that start a cell in a state give all four nodes with .ic
 and start the transient from those values.
 
+1.7 The cell did not write at fs_hot
+------------------------------------
+
+With links of 2.86/5.1 um (NMOS) and 3.57/3.4 um (PMOS), the column bench at
+fs_hot (1.62 V, 125 C) left row A holding 0 after a write of 1 with an 8 ns
+word line, and a held write with ideal bitlines needed 10.7 ns. The access
+device lifts q only to about 0.68 V there, so the write rests on qbc being
+dragged low through the NMOS link against the restoring PMOS, which stays
+fully on while qc is low, and at fs the NMOS is slow and the PMOS fast. The
+links are now 2.4/3.5 um and 3.0/2.4 um, whose larger W/L wins that fight.
+The shortest word-line pulse that writes is now 2.0 ns at fs_hot, and the
+critical charge at ss_cold fell from 203 fC to 145 fC (section 5 of the cell
+note and attempt 2 there).
+
 2. Column I/O
 =============
 
@@ -101,6 +115,19 @@ A NAND latch placed directly on the StrongARM outputs loaded them unequally
 and added 15 mV of offset that followed the stored data. Equal inverters now
 buffer both outputs before the latch.
 
+3.2 The amplifiers' reset lifts the bitlines
+--------------------------------------------
+
+Once the sense-enable latch was cleared by the columns' precharge, the reset
+still lifted the bitlines 107 mV above vdd at ff_hot and 91 mV at tt with the
+schematic's wire estimate. The input devices' channels couple into the
+bitlines as the drain nodes return to vdd, faster than the 1.2 um precharge
+devices can hold the lines. A slower fall of sense_enable made it worse
+(153 mV), and so did 2.4 um precharge devices (122 mV), because they inject
+more charge when they release. Both were reverted. With the extracted tile
+the bitline carries 1.76 fF of wire per cell, and the worst overshoot is
+71 mV at ff_hot in the column runs of 2026-12-24.
+
 4. Sequencer
 ============
 
@@ -135,3 +162,31 @@ the kernel for lack of memory. With the default sparse solver the supply run
 took 966 s of CPU for 131 ns, so a 652 ns macro run would take over an hour.
 KLU with device bypass halved the time of a 35 ns run, and sign-off now runs
 five simulations at a time.
+
+6. Timer
+========
+
+6.1 Sense enable came after the bitline had fallen
+--------------------------------------------------
+
+With the clear chain removed, sense_enable still rose 0.23 ns after the
+array's word line at tt, and the split at sense enable stayed at 1.5 to
+1.8 V. The cell's read current, about 0.4 mA at tt through its 1.5 um access
+device, discharges a bitline in about 0.15 ns, which is less than the
+replica word line, detector, latch and driver take. The replica cells now
+sit on a sense word line driven from wordline_enable through a copy of the
+final NAND3 and driver alone, so it leads the array's word line by about the
+detector and driver delay.
+
+6.2 The first sense word line led too far
+-----------------------------------------
+
+Driven straight from wordline_enable, the sense word line fired sense_enable
+before the bitline had moved, with 3 to 40 mV of split at tt, ss_cold and
+ff_hot (the amplifier still read correctly, on the split that grew while it
+integrated). Two inverters in front of its NAND3 trim the lead. With the
+schematic's wire estimate that gave 150 to 220 mV, and the extracted tile's
+word-line wire (4.23 fF per cell, against 0.6 fF estimated) slowed the
+array's word line, which the timer's replica lines now carry too. The split
+at sense enable is 230 to 325 mV in fast mode at every corner, and 0.8 to
+1.3 V in robust mode, in the column runs of 2026-12-24.

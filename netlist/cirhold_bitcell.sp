@@ -17,7 +17,7 @@
 .subckt cirhold_bitcell bl blb wl vdd vss
 
 * access devices
-xax    bl  wl  q   vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58  $ writes the twins through the links within 2.7 ns at every corner
+xax    bl  wl  q   vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58  $ shortest write pulse 2.0 ns, at fs_hot
 xaxb   blb wl  qb  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
 * core drivers

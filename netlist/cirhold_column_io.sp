@@ -43,8 +43,10 @@ xwdn_t  stack_t  data_b       vss      vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15
 xwen_c  blb      enable       stack_c  vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=1.45   as=0.75   pd=10.58 ps=10.3
 xwdn_c  stack_c  data         vss      vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=0.75   as=1.45   pd=10.3  ps=10.58
 
-* Pull-ups, one device each, so the high bitline holds near vdd while the
-* written cell's low node sinks about 200 uA through its access device
+* Pull-ups, one device each. Until the twin has been dragged through the
+* links, the written cell's pull-down holds its low node and sinks about
+* 0.5 mA from the high bitline at tt. A narrower pull-up lengthens the drag,
+* and the cell's own supply then draws what the pull-up saves.
 xupn_ta up_t_b   enable       up_t_s   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126  pd=2.26  ps=1.98
 xupn_tb up_t_s   data         vss      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126  as=0.2436 pd=1.98  ps=2.26
 xupp_ta up_t_b   enable       vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -53,7 +55,7 @@ xupn_ca up_c_b   enable       up_c_s   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xupn_cb up_c_s   data_b       vss      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126  as=0.2436 pd=1.98  ps=2.26
 xupp_ca up_c_b   enable       vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xupp_cb up_c_b   data_b       vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xwup_t  bl       up_t_b       vdd      vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58  $ 200 uA with under 0.1 V drop
-xwup_c  blb      up_c_b       vdd      vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
+xwup_t  bl       up_t_b       vdd      vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58  $ 0.42 um adds 0.9 ns to a write of 1 at fs_hot
+xwup_c  blb      up_c_b       vdd      vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58  $ 1 um saves 0.12 pC a write of 0 at tt, the cell draws 0.14 pC more
 
 .ends cirhold_column_io

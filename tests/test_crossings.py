@@ -105,9 +105,11 @@ def test_missed_and_unmeasured_rows_are_listed():
 
 def test_failed_run_and_access_miss_are_listed():
     found = crossings.verdicts(record(status="timed out after 7 minutes",
-                                      figures={"access_ns": 3.6}, access_check=("read_fast", 3.5, False)))
+                                      figures={"access_ns": 3.6},
+                                      access_checks=[("read_fast", 3.5, False), ("read_fast_stretch", 2.5, False)]))
     assert found[0] == "timed out after 7 minutes"
-    assert any("read_fast" in verdict for verdict in found)
+    assert len(found) == 2
+    assert "read_fast " in found[1]
 
 
 def test_borrowed_clock_to_output_explains_the_post():
@@ -123,3 +125,62 @@ def test_timeout_and_missing_figures_are_statuses():
     base = {"timed_out": True, "limit_minutes": 7, "missing": ["qcrit_fc"], "exit": -9, "problems": []}
     assert crossings.status_of(base) == "timed out after 7 minutes"
     assert crossings.status_of(dict(base, timed_out=False, exit=0)) == "no value for qcrit_fc"
+
+
+# ------------------------------------------------------------------------------
+# Borrowed sequencer delays
+# ------------------------------------------------------------------------------
+
+def column_record(restore, done, transistor=1.0):
+    return {"corner": "fs_cold", "figures": {"transistor_ns": transistor, "restore_slack_ns": restore,
+                                             "done_slack_ns": done},
+            "command": "signoff sim -j 1 bench/crossings.toml column --corner fs_cold --at robust=0 --samples 0"}
+
+
+def test_borrowed_delays_of_a_known_column(monkeypatch):
+    monkeypatch.setattr(crossings.access, "TABLE", CASES / "clock_to_output.txt")
+    monkeypatch.setattr(crossings.access, "CLEAR_TABLE", CASES / "clear_to_output.txt")
+    limits = crossings.access_limits()
+    for restore, done in ((3.0, 4.0), (4.0, 3.0)):
+        record = column_record(restore, done)
+        crossings.sequencer_terms(record, limits)
+        assert record["figures"]["access_ns"] == pytest.approx(1.809)
+        assert record["figures"]["completion_margin_ns"] == pytest.approx(3.0 - 0.809 - 0.510)
+        assert "ss_cold" in record["sequencer"]
+        assert ("read_fast", 3.5, True) in record["access_checks"]
+
+
+def test_slow_column_misses_the_read_row(monkeypatch):
+    monkeypatch.setattr(crossings.access, "TABLE", CASES / "clock_to_output.txt")
+    monkeypatch.setattr(crossings.access, "CLEAR_TABLE", CASES / "clear_to_output.txt")
+    record = dict(column_record(0.5, 0.4, transistor=2.9), status="ran", problems=[], rows=[])
+    crossings.sequencer_terms(record, crossings.access_limits())
+    found = crossings.verdicts(record)
+    assert any("read_fast " in verdict for verdict in found)
+    assert any("completion_margin_ns" in verdict for verdict in found)
+
+
+def test_garbled_sequencer_table_fails(monkeypatch):
+    monkeypatch.setattr(crossings.access, "TABLE", CASES / "clock_to_output_garbled.txt")
+    with pytest.raises(ValueError):
+        crossings.sequencer_terms(column_record(3.0, 4.0), crossings.access_limits())
+
+
+# ------------------------------------------------------------------------------
+# Summary tables
+# ------------------------------------------------------------------------------
+
+def test_summary_keeps_the_run_with_figures_in_both_orders():
+    failed = {"corner": "sf_cold", "case": "column_fast", "status": "signoff exited with 1", "figures": {}}
+    passed = {"corner": "sf_cold", "case": "column_fast", "status": "ran", "figures": {"access_ns": 1.927}}
+    for records in ([failed, passed], [passed, failed]):
+        text = crossings.summary_tables(records)
+        assert "1.927" in text
+        assert "signoff exited" not in text.split("robust")[0]
+
+
+def test_summary_shows_a_failed_case():
+    failed = {"corner": "fs_cold", "case": "leakage", "status": "signoff exited with 1", "figures": {}}
+    text = crossings.summary_tables([failed])
+    assert "signoff exited with 1" in text
+    assert "not run" in text

@@ -82,8 +82,8 @@ def test_first_read_matching_the_start_state_stops_generation():
 
 def test_start_state_is_the_opposite_of_the_first_read():
     lines = make_decks.dout_ic(0x0001, "xmacro")
-    assert "v(dout0)={vdd}" in lines[1]
-    assert "v(dout1)=0" in lines[2]
+    assert "v(dout0)={vdd}" in lines[0]
+    assert "v(dout1)=0" in lines[1]
 
 
 # ------------------------------------------------------------------------------
