@@ -31,19 +31,18 @@ import access  # noqa: E402
 # ------------------------------------------------------------------------------
 # name, bench, --at, samples, figures read from its logs
 
+COLUMN_FIGURES = ["access_ns", "completion_margin_ns", "transistor_ns", "failures", "split_mv", "sense_margin_ns",
+                  "precharge_margin_ns", "reset_margin_ns", "restore_slack_ns", "done_slack_ns", "overshoot_mv"]
+
 CASES = [
-    ("column_fast",   "column",       "robust=0", 0,
-     ["access_ns", "completion_margin_ns", "transistor_ns", "failures", "split_mv", "sense_margin_ns", "precharge_margin_ns",
-      "reset_margin_ns", "restore_slack_ns", "done_slack_ns", "overshoot_mv"]),
-    ("column_robust", "column",       "robust=1", 0,
-     ["access_ns", "completion_margin_ns", "transistor_ns", "failures", "split_mv", "sense_margin_ns", "precharge_margin_ns",
-      "reset_margin_ns", "restore_slack_ns", "done_slack_ns", "overshoot_mv"]),
-    ("strike",        "strike",       None,       0, ["qcrit_fc", "recovery_ns", "qcrit_6t_fc"]),
+    ("column_fast",   "column",       "robust=0", 0,  COLUMN_FIGURES),
+    ("column_robust", "column",       "robust=1", 0,  COLUMN_FIGURES),
+    ("strike",        "strike",       None,       0,  ["qcrit_fc", "recovery_ns", "qcrit_6t_fc"]),
     ("write_time",    "write_time",   None,       0,
      ["write_held_1_ns", "write_held_0_ns", "write_held_ns", "pulse_min_1_ns", "pulse_min_0_ns", "pulse_min_ns"]),
     ("sense_offset",  "sense_offset", None,       10, ["offset_mv"]),
-    ("leakage",       "leakage",      None,       0, ["bit_na"]),
-    ("rowdec",        "rowdec",       None,       0, ["glitch_mv"]),
+    ("leakage",       "leakage",      None,       0,  ["bit_na"]),
+    ("rowdec",        "rowdec",       None,       0,  ["glitch_mv"]),
 ]
 
 # The sequencer's clock-to-output is timed only at the CI corners. A crossing

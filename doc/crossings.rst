@@ -408,11 +408,11 @@ sigma of 10 samples. The leakage bench gave no figure at any crossing
      - signoff exited with 1
      - 3.115
 
-The full record follows, one line for each run with its command, its start
+The full record follows, one row for each run with its command, its start
 time, its CPU seconds, every figure read from its logs and every row that
-``signoff sim`` printed. Sections 3's three tables were written by
+``signoff sim`` printed. The three tables of this section were written by
 ``bench/crossings.py --report --folder build/runs/crossings/record`` from the
-logs of the two passes.
+logs of both passes.
 
 .. list-table::
    :header-rows: 1
@@ -798,8 +798,9 @@ The crossings where a bench failed or a row was not met are listed below.
 - Every crossing, leakage: ngspice stopped on ``.ic syntax error`` and
   hold_leakage was not measured. The deck sets the array's storage nodes by
   their schematic names inside the tiles (``v(xarray.xt0_0.xc00.q)``), while
-  the extracted tile names them ``xc00_q``. signoff renames such nodes only
-  for a tile placed at the deck's top level, as in the column deck. The same
+  the extracted tile names them ``xc00_q``. signoff renamed such nodes for
+  the tiles that the column deck places at its top level, but not for those
+  inside the array subcircuit that the leakage deck includes. The same
   bench on the sign-off configuration at ff_hot failed in exactly the same
   way, so the hold_leakage row is not measured at the CI corner either.
 - sf_cold and fs_cold, column in fast mode: the first pass ran past the

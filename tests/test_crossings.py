@@ -113,7 +113,8 @@ def test_failed_run_and_access_miss_are_listed():
 
 
 def test_borrowed_clock_to_output_explains_the_post():
-    line = "column sf_cold robust=0.0: the post of bench column exited with 1: no clock-to-output delay for corner sf_cold"
+    line = ("column sf_cold robust=0.0: the post of bench column exited with 1: "
+            "no clock-to-output delay for corner sf_cold")
     base = {"timed_out": False, "limit_minutes": 7, "missing": [], "exit": 1, "problems": [line]}
     assert crossings.status_of(dict(base, sequencer="0.809 ns of ss_cold")) == "ran"
     assert crossings.status_of(base) == "signoff exited with 1"
