@@ -325,25 +325,31 @@ xcell vdd vdd wl vdd vss cirhold_bitcell
 .ic v(xcell.q)={vdd} v(xcell.qc)={vdd} v(xcell.qb)=0 v(xcell.qbc)=0
 .ends idle_cell
 
-.subckt idle_column precharge_n write_enable data sense_enable vdd vss
-xpre_t   vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xpre_c   vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xequ     vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xenp_a   vdd write_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xenp_b   vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xenn_a   vss write_enable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xenn_b   vss precharge_n  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The gates that 15 idle columns hang on the shared control lines are merged
+* into one device of 15 times the width, junctions included, because they
+* load the lines alike. Each column's data gates sit on its own data line.
+.subckt idle_columns precharge_n write_enable sense_enable vdd vss
+xpre_t   vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=44.7 ps=44.7
+xpre_c   vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=44.7 ps=44.7
+xequ     vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.15 ad=6.525 as=6.525 pd=53.7 ps=53.7
+xenp_a   vdd write_enable vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
+xenp_b   vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
+xenn_a   vss write_enable vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
+xenn_b   vss precharge_n  vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
+xtail    vss sense_enable vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=98.7 ps=98.7
+xrst_t   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
+xrst_c   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
+xrsd_t   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
+xrsd_c   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
+.ends idle_columns
+
+.subckt idle_data data vdd vss
 xdinv_p  vdd data         vdd vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdinv_n  vss data         vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwdn_c   vss data         vss vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=0.75 as=1.45 pd=10.3 ps=10.58
 xupn_tb  vss data         vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xupp_tb  vdd data         vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtail    vss sense_enable vss vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrst_t   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrst_c   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrsd_t   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrsd_c   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends idle_column
+.ends idle_data
 """.split("\n")
 
 
@@ -371,18 +377,20 @@ def cell_path(row):
     return f"xt{row // 2}.xc{row % 2}0"
 
 
+# The output latch starts holding the opposite of the first read
+COLUMN_DOUT_START = 1
+
+
 def column_patterns():
-    """Each value is written over its opposite, and each measured read follows
-    an access to the other row, which holds the opposite data. The first read
-    only sets dout, whose earlier level is unknown, and the second write of
-    row A checks that dout holds during a write."""
+    """Each value is written over its opposite, each read follows an access to
+    the other row, which holds the opposite data, and both writes check that
+    dout holds."""
     stimulus = Stimulus(10.0)
     ones, zeros = 0xFFFF, 0x0000
     stimulus.write(ROW_B, zeros)
     stimulus.write(ROW_A, ones)
     stimulus.read(ROW_B)
     stimulus.read(ROW_A)
-    stimulus.write(ROW_A, ones)
     stimulus.read(ROW_B)
     return stimulus
 
@@ -418,8 +426,9 @@ def column_deck():
     lines.append("xcolumn0 bl0 blb0 column_precharge_n write_enable data0 vdd 0 cirhold_column_io")
     lines.append("xsense0 bl0 blb0 sense_enable dout0 vdd 0 cirhold_sense")
     lines.append("cdout0 dout0 0 20f")
+    lines.append("xloads column_precharge_n write_enable sense_enable vdd 0 idle_columns")
     for bit in range(1, BITS):
-        lines.append(f"xload{bit} column_precharge_n write_enable data{bit} sense_enable vdd 0 idle_column")
+        lines.append(f"xdata{bit} data{bit} vdd 0 idle_data")
     lines += [""] + pin_block(stimulus) + [""]
 
     # Cells start in the opposite of their first written value
@@ -433,9 +442,11 @@ def column_deck():
                 cell = f"xt{pair}.xc{row}{column}"
                 lines.append(f".ic v({cell}.q)={one} v({cell}.qc)={one} v({cell}.qb)={zero} v({cell}.qbc)={zero}")
     lines += ["", "* " + "-" * 78, "* Measures", "* " + "-" * 78]
+    high, low = ("{vdd}", 0) if COLUMN_DOUT_START else (0, "{vdd}")
+    lines.append(f".ic v(xsense0.q)={high} v(xsense0.q_b)={low} v(dout0)={high}")
     reads, writes, splits, sense, precharge, failures = [], [], [], [], [], []
     resets, restores, done_slacks = [], [], []
-    last = None
+    last = COLUMN_DOUT_START
     for index, (kind, address, data) in enumerate(stimulus.accesses):
         edge, end = stimulus.edge(index), stimulus.edge(index + 1)
         tag = "a" if address == ROW_A else "b"
@@ -451,7 +462,8 @@ def column_deck():
         done_slacks.append(f"done_slack{index}")
         if kind == "read":
             want = [d for k, a, d in stimulus.accesses[:index] if k == "write" and a == address][-1] & 1
-            # The first read only sets dout, whose earlier level is unknown
+            if want == last:
+                raise ValueError(f"read {index} expects the {want} that dout already holds")
             if last is not None:
                 reads.append(f"access{index}")
                 lines.append(f".meas tran access{index} trig v(clk) val='vdd/2' rise=1 td={edge - 1:.2f}n "
@@ -501,7 +513,8 @@ def column_deck():
     lines.append(f".meas tran blb_peak max v(blb0) from={FIRST_EDGE:.2f}n")
     lines.append(".meas tran overshoot_mv param='(max(bl_peak, blb_peak) - vdd)*1e3'")
     lines.append(f".meas tran failures param='{' + '.join(failures)}'")
-    lines += [f".tran 100p {stimulus.stop():.1f}n",
+    lines += ["* time points and iterations at the end of the log", ".option acct",
+              f".tran 100p {stimulus.stop():.1f}n 0 {MACRO_STEP}n",
               ".save v(clk) v(dout0) v(bl0) v(blb0) v(sense_enable) v(done) v(column_precharge_n) "
               f"v(wl{ROW_A}) v(wl{ROW_B}) v(xsense0.set) v(xsense0.reset) "
               + " ".join(f"v({cell_path(row)}.{n})" for row in (ROW_A, ROW_B) for n in ("q", "qc", "qb", "qbc")), "", ".end", ""]

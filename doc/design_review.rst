@@ -151,7 +151,10 @@ plan. Their numbers continue those of section 1.
      - The write drivers' 5 um pull-ups fought the flipping cell and drew 332
        uA of the 1.16 mA supply at tt.
      - breaks supply_current
-     - See ``doc/failures.rst`` for the sizing of the pull-ups.
+     - Not fixed. Narrower pull-ups, or driving the falling side alone,
+       move the same charge into the cell's own pull-up and stop the write
+       at fs_hot (failure note 2.4), so the pull-ups stay at 5 um and the
+       write's charge has to come down in the cell.
      - supply bench per-block figures; ``supply_current`` is pending
    * - 14
      - The amplifiers reset after precharge released the bitlines, and their

@@ -105,6 +105,58 @@ A driver that turns on before the equalizer is off pulls both bitlines to
 about 0.8 V. The drivers are now enabled by write_enable and precharge_n
 together.
 
+2.4 Narrower write pull-ups move the write charge into the cell
+---------------------------------------------------------------
+
+The supply bench put 332 uA of the 1.16 mA at tt in the column I/O, and the
+5 um pull-ups were suspected of fighting the flipping cell. In a write of 0
+over 1 the cell's pull-down on qb is gated by the twin qc, so it holds qb low
+until the links have dragged qc down, and the high bitline feeds it about
+0.5 mA for 1 ns at tt. That current lifts qb and weakens the twin's restoring
+PMOS, which lets the drag finish at fs_hot. A narrower pull-up lengthens the
+drag, and the cell's core pull-up then draws what the driver saves. With no
+pull-up, or 0.42 um on blb, a write of 0 fails at fs_hot, and without the
+pull-up on bl a write of 1 fails there. The pull-ups stay at 5 um.
+
+The charges below were taken at tt on 2026-12-24 from a scratch deck of one
+column with its 16 cells, the extracted bitline wire, and the column I/O and
+the cells each on their own supply. The deck was not committed, so the run
+cannot be repeated from the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-ups, bl / blb (um)
+     - Write 0, driver + cell (pC)
+     - Write 1, driver + cell (pC)
+     - Mean per write (pC)
+   * - 5 / 5
+     - 0.583 + 0.382
+     - 0.305 + 0.191
+     - 0.731
+   * - 5 / 2
+     - 0.540 + 0.423
+     - 0.303 + 0.191
+     - 0.729
+   * - 5 / 1
+     - 0.458 + 0.526
+     - 0.302 + 0.191
+     - 0.739
+   * - 2 / 5
+     - 0.580 + 0.382
+     - 0.301 + 0.194
+     - 0.729
+   * - 5 / 8
+     - 0.593 + 0.380
+     - 0.309 + 0.191
+     - 0.737
+
+No width from 1 um to 8 um lowers the sum. A write costs about 0.73 pC per
+column at tt whatever the driver, about 0.2 pC of it to restore the bitline
+and switch the driver's gates. Sixteen columns writing every 20 ns draw
+0.58 mA, above the 0.5 mA limit on their own, so the supply row can be met
+only by a cheaper write in the cell.
+
 3. Sense amplifier
 ==================
 

@@ -70,6 +70,63 @@ The first typical fast-mode macro run took 2105 s of CPU for 20340 time
 points, 318 points per access, and the slowest macro run (ss_cold, fast)
 2219 s. The benches' time-outs are 1.5 times these measured runs.
 
+## Run time
+
+A sign-off run has 60 minutes on the 8 cores of the CI machine, that is
+28,800 CPU seconds. A whole-macro simulation holds 4.4 GB of the machine's
+24 GB, so at most five of them can run at once, and `signoff run` takes one
+`-j` for every bench. Each bench runs once for every corner, mode and
+mismatch sample that its rows ask for. The table below multiplies these
+counts by the CPU time of one run at tt, measured on 2026-12-24 with `time`
+around `signoff sim signoff/cirhold.toml BENCH --corner tt --samples 0`
+while four to seven other simulations shared the machine.
+
+| Bench | Runs | Made up of | CPU s a run | CPU s |
+|---|---|---|---|---|
+| column | 170 | 5 corners in 2 modes, 40 samples at ss_cold and ss_hot in 2 modes | 98 | 16,660 |
+| sense_offset | 80 | 40 samples at ss_cold and ss_hot | 2.1 | 168 |
+| strike | 5 | 5 corners | 12.2 | 61 |
+| strike under the planted fault | 5 | strike_charge at 5 corners | 12.2 | 61 |
+| leakage | 1 | ff_hot | 18.9 | 19 |
+| rowdec | 5 | 5 corners | 9.7 | 49 |
+| logic_reset | 1 | no corner | 1.1 | 1 |
+| supply | 1 | tt, fast mode | 498 | 498 |
+| macro | 10 | tt and 4 more corners in fast mode, 5 corners in robust mode | 1,733 | 17,330 |
+| macro_unique | 1 | tt, fast mode | 1,021 | 1,021 |
+| Total of `signoff/cirhold.toml` | 279 | | | 35,868 |
+| Drawn tile, strike on the extracted tile | 5 | 5 corners | about 90 | 450 |
+
+The macro figure is the typical fast-mode run. In the first cut's sign-off
+run the slowest corner took 5% more than tt. The model, the logic bench and
+the flow are not written, so they are not in the table.
+
+The total is 1.26 times the budget before the model, the logic bench and the
+flow are added. At `-j 5` the runs need at least 35,868 / 5 s, about 120
+minutes, which is the CI limit, and `-j 8` would let six whole-macro runs
+meet and exhaust the memory. The 12 whole-macro runs alone take three rounds
+of five. The column bench (now 16 cells in tiles, every load a cell) and the
+macro bench together are 95% of the total.
+
+The macro decks limit the time step to 1 ns instead of ngspice's default,
+which is the 100 ps print step. Trials on an eight-access copy of the fast
+deck at tt (four writes, four reads) compared the step limits below. The CPU
+times are noisy because the machine was shared, so the time points are the
+measure. Every trial read every word correctly, and no clock-to-dout time of
+the 64 bit reads moved by more than 6.9 ps from the 100 ps run, whose own
+reads in one direction differ by up to 12 ps from access to access.
+
+| Step limit | Time points | Accepted | CPU s |
+|---|---|---|---|
+| 100 ps (ngspice default) | 3,513 | 2,699 | 308 |
+| 1 ns | 3,096 | 2,278 | 255 |
+| 2 ns | 3,091 | 2,268 | 271 |
+
+The fast macro run at tt with the 1 ns limit took 1,733 s of CPU for 21,828
+time points (16,244 accepted), 341 per access, with 0 errors. The
+address-unique run took 1,021 s for 11,416 points, 357 per access, and the supply run 498 s for
+4,932 points. The decks save only dout or the supply currents, and the
+operating point and netlist set-up take about 80 s of each whole-macro run.
+
 ## Commands
 
 The two commands below build everything they need and run on a fresh
