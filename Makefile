@@ -33,10 +33,16 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Five runs at once: a whole-macro run holds 4 GB. The macro's decks place the
-# extracted tile, so the layout is built first.
+# extracted tile, so the layout is built first. The tile's own configuration
+# runs small strike decks on two more cores beside the macro's, and its log is
+# printed once both have ended.
 signoff: cosim clock-to-output layout
-	$(SIGNOFF) run -j 5 $(CONFIG)
-	$(SIGNOFF) run -j 5 $(TILE_CONFIG)
+	@mkdir -p build
+	$(SIGNOFF) run -j 2 $(TILE_CONFIG) > build/signoff_tile.log 2>&1 & tile=$$!; \
+	$(SIGNOFF) run -j 5 $(CONFIG); macro=$$?; \
+	wait $$tile; tile_status=$$?; \
+	echo; cat build/signoff_tile.log; \
+	test $$macro -eq 0 && test $$tile_status -eq 0
 
 # The instance lists and generated decks must match their scripts
 netlists:

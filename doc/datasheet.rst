@@ -58,29 +58,34 @@ The macro's pins are listed below.
 On a rising clock edge with cs high, the sequencer registers the inputs,
 releases precharge and raises ``wordline_enable``, and ``write_enable`` for a
 write. The decoder passes ``wordline_enable`` to the selected word line only
-after a replica of its own predecode path. The timer's replica word line
-rises with it and its replica cells discharge a replica bitline. On a read
-the detector sets a latch that holds ``sense_enable`` until precharge is next
-released, and ``done`` follows a replica sense amplifier once it has
-resolved. On a write ``sense_enable`` stays low and ``done`` follows a replica
-of the cell's link and twin, dragged in three stages, so the word-line pulse
-tracks the time that the cell needs to write its twins. ``done`` clears the
-sequencer's word-line, write and precharge-release registers, and the
-columns precharge again once the replica word line is below 10% of vdd.
+after a replica of its own predecode path. The timer's replica cells, copies
+of the cell's access device and pull-down, sit on a sense word line that
+skips that replica, so it leads the array's word line by about the delay of
+the detector, latch and sense-enable driver. On a read the replica bitline
+falls through one cell in robust mode or four in fast mode, its detector
+sets a latch that drives ``sense_enable``, and the latch holds until the
+columns' precharge returns, so the amplifiers reset while precharge drives
+the bitlines. ``done`` follows a replica sense amplifier once it has
+resolved. On a write ``sense_enable`` stays low and ``done`` follows a
+replica of the cell's link and twin, dragged in three stages, which runs on
+writes only. ``done`` clears the sequencer's word-line, write and
+precharge-release registers, and the columns precharge again once the
+replica word line is below 10% of vdd.
 
-A clock edge that arrives while an access is still running is ignored. At
-100 MHz every access, writes included, ends within the cycle at each corner
-that was simulated.
+A clock edge that arrives while an access is still running is ignored, and
+the sequencer does not yet report it. The completion margin in section 4 is
+the time left before the next edge once the bitlines are restored and
+``done`` is low, with the sequencer's own delays taken off.
 
 4. Electrical characteristics
 =============================
 
-The figures below are schematic simulations with estimated wire loads, from
-``signoff sim signoff/cirhold.toml BENCH --corner CORNER`` on 2026-12-24 (offset sigma from the
-sign-off run of ``.ci/run``). Read
-times run from the clock pin to dout crossing half the supply, into 20 fF, and
-include the sequencer's clock-to-output delay from OpenSTA on the synthesized
-netlist.
+The figures below are from ``signoff sim signoff/cirhold.toml BENCH --corner
+CORNER`` on 2026-12-24, with column 0 and the array built from the extracted
+tile and the other blocks as schematics (offset sigma from the sign-off run
+of the first cut, whose sense amplifier is unchanged). Read times run from
+the clock pin to dout crossing half the supply, into 20 fF, and include the
+sequencer's clock-to-output delay from OpenSTA on the synthesized netlist.
 
 .. list-table::
    :header-rows: 1
@@ -90,72 +95,123 @@ netlist.
      - Value
      - Limit
    * - Fast-mode read time
-     - ss_cold, 1.62 V, -40 C
-     - 2.57 ns
+     - ss_hot, 1.62 V, 125 C
+     - 2.07 ns
      - 3.5 ns
    * - Fast-mode read time
      - tt, 1.80 V, 27 C
-     - 1.65 ns
+     - 1.29 ns
      -
    * - Robust-mode read time
-     - ss_hot, 1.62 V, 125 C
-     - 2.75 ns
+     - ss_cold, 1.62 V, -40 C
+     - 2.24 ns
      - 6.0 ns
-   * - Bitline split at sense enable
-     - ss_hot, fast mode
-     - 1.60 V
+   * - Bitline split at sense enable, fast mode
+     - fs_hot, smallest
+     - 229 mV
      - 5 offset sigma
+   * - Bitline split at sense enable, robust mode
+     - fs_hot, smallest
+     - 800 mV
+     -
+   * - Bitline above vdd
+     - ff_hot, highest
+     - 71 mV
+     - 100 mV
+   * - Completion margin to the next edge
+     - ss_hot, fast mode
+     - 0.87 ns
+     - 0.5 ns
    * - Sense amplifier offset sigma
      - ss_cold, 40 samples
      - 7.09 mV
      -
    * - Array hold leakage per bit
      - ff_hot, 1.98 V, 125 C
-     - 2.38 nA
+     - 2.35 nA
      - 25 nA
+   * - Supply current
+     - tt, 100 MHz, writes and reads alternating
+     - 0.852 mA
+     - 0.5 mA
+
+The supply current by block is given below, from ``signoff sim
+signoff/cirhold.toml supply --corner tt`` on 2026-12-24, in which each block
+draws from its own source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current (mA)
+   * - Array
+     - 0.093
+   * - Column I/O, precharge and write drivers
+     - 0.320
+   * - Sense amplifiers and output latches
+     - 0.107
+   * - Timer
+     - 0.207
+   * - Row decoder
+     - 0.074
+   * - Pin and sequencer buffers
+     - 0.052
+   * - Total
+     - 0.852
 
 5. Strike tolerance
 ===================
 
 The smallest critical charge over the four storage nodes and both stored
 values, and the longest return to within 10% of the rail after 100 fC, are
-given below for each corner. A plain 6T cell with the same access and core
-devices is the reference.
+given below for each corner, for the schematic cell and for a cell inside
+the extracted tile. A plain 6T cell with the same access and core devices is
+the reference.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Critical charge
-     - Recovery after 100 fC
+     - Critical charge, schematic
+     - Critical charge, extracted
+     - Recovery after 100 fC, extracted
      - Plain 6T critical charge
    * - tt
-     - 317 fC
-     - 1.08 ns
+     - 197 fC
+     - 250 fC
+     - 1.02 ns
      - 51.1 fC
    * - ss_cold
-     - 203 fC
-     - 1.67 ns
+     - 145 fC
+     - 178 fC
+     - 1.57 ns
      - 40.9 fC
    * - ss_hot
-     - 488 fC
-     - 1.52 ns
+     - 226 fC
+     - 368 fC
+     - 1.42 ns
      - 42.8 fC
    * - ff_hot
-     - 1104 fC
-     - 0.85 ns
+     - 481 fC
+     - 833 fC
+     - 0.81 ns
      - 62.0 fC
-   * - fs_cold
-     - 209 fC
-     - 1.37 ns
-     - 45.4 fC
+   * - fs_hot
+     - 229 fC
+     - 379 fC
+     - 1.22 ns
+     - 46.8 fC
 
 6. Area
 =======
 
-The tile is not drawn yet, so no area is given. The 14 devices of one cell
-have about 59 um2 of gate area, which sets a lower bound well above the
-plan's 20 um2 per cell.
+The drawn 2 x 4 tile is 68.76 by 16.36 um, and ``signoff run
+signoff/cirhold_tile.toml`` gives its bounding box as 1142.1 um2. One cell
+is 17.19 by 8.18 um (140.6 um2), most of it in the four links. An array of
+32 tiles would take about 36,000 um2 before the periphery, which is an
+estimate, because the array and the periphery are not drawn.
+
+.. image:: tile_layout.png
 
 7. Open items
 =============

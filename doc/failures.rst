@@ -242,3 +242,14 @@ word-line wire (4.23 fF per cell, against 0.6 fF estimated) slowed the
 array's word line, which the timer's replica lines now carry too. The split
 at sense enable is 230 to 325 mV in fast mode at every corner, and 0.8 to
 1.3 V in robust mode, in the column runs of 2026-12-24.
+
+6.3 An idle write-drag replica on reads raised the supply
+---------------------------------------------------------
+
+The write-drag replica runs on reads too, and its three stages of links
+switch each time. A series NMOS gated by write_enable in its first stage left
+it idle on reads, and every column run still met its rows, but the supply
+bench at tt rose from 0.852 mA to 0.938 mA (array 0.093 to 0.136 mA, column
+I/O 0.320 to 0.370 mA, timer 0.207 to 0.199 mA) in two runs of 2026-12-24
+whose netlists differed in that device alone. The cause was not found in the
+time available, and the change was reverted.

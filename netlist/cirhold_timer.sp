@@ -197,10 +197,8 @@ xinn_c   resolved           latch_c            vss                vss sky130_fd_
 * leave a write inside the 10 ns cycle at ss_hot. The twins are restored
 * while the replica word line is low, through a wide PMOS because the copy of
 * the restoring pull-up alone leaves the last stage high into the next access
-* at ss_cold. Only writes drag the replica, because its links' channel charge
-* cost about 70 uA at tt when every read dragged it too.
-xwa1     drive1             replica_wordline   drag_stack         vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3   $ as the access device
-xwe1     drag_stack         write_enable       vss                vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.45   as=0.87   pd=3.3   ps=6.58  $ reads leave the replica idle
+* at ss_cold.
+xwa1     drive1             replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ as the access device
 xwr1     drive1             replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 xln1     drive1             vdd                twin1              vss sky130_fd_pr__nfet_01v8 w=2.4  l=3.5  ad=0.696  as=0.696  pd=5.38  ps=5.38   $ copy of the links
 xlp1     drive1             vss                twin1              vdd sky130_fd_pr__pfet_01v8 w=3.0  l=2.4  ad=0.87   as=0.87   pd=6.58  ps=6.58

@@ -31,44 +31,48 @@ more bitline split. Supply is 1.62 to 1.98 V from -40 to 125 C.
 
 ## Results
 
-Every figure below is from a schematic netlist with estimated wire loads. No
-layout is drawn yet, so no figure is extracted. Read times run from the clock
-pin to dout0 into 20 fF and include the sequencer's OpenSTA clock-to-output
-delay from the synthesized netlist with an ideal clock (0.40 ns at tt,
-0.81 ns at ss_cold). The column, strike and leakage figures are from
-`signoff sim signoff/cirhold.toml BENCH --corner CORNER --samples 0` on
-2026-12-24, one run per corner and mode.
+The bit cell, column and macro figures below simulate the drawn 2 x 4 tile
+from its extraction (capacitance only) wherever a deck places a tile: the
+column bench builds column 0 from eight tiles, and the macro, supply and
+leakage benches build the array from 32. The other blocks are schematics.
+The strike figures are given both for the schematic cell and for cell xc01
+inside the extracted tile. Read times run from the clock pin to dout0 into
+20 fF and include the sequencer's OpenSTA clock-to-output delay from the
+synthesized netlist with an ideal clock (0.40 ns at tt, 0.81 ns at ss_cold).
+The completion margin also takes off its clear-to-output delay (0.35 ns at
+tt, 0.68 ns at ss_cold). The figures are from `signoff sim
+signoff/cirhold.toml BENCH --corner CORNER --samples 0` on 2026-12-24, one
+run per corner and mode, and the extracted strike from `signoff run
+signoff/cirhold_tile.toml`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_cold | Status |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Fast read, clock to dout (ns) | 3.5 | 1.65 | 2.57 | 2.55 | 1.31 | 2.28 | met |
-| Robust read (ns) | 6.0 | 1.78 | 2.76 | 2.75 | 1.40 | 2.43 | met |
-| Fast read, stretch (ns) | 2.5 | 1.65 | 2.57 | 2.55 | 1.31 | 2.28 | missed at ss_cold and ss_hot |
+| Fast read, clock to dout (ns) | 3.5 | 1.29 | 2.06 | 2.07 | 1.02 | 1.94 | met |
+| Robust read (ns) | 6.0 | 1.41 | 2.24 | 2.23 | 1.10 | 2.05 | met |
+| Fast read, stretch (ns) | 2.5 | 1.29 | 2.06 | 2.07 | 1.02 | 1.94 | met |
 | Column failures, both modes (count) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Bitline split at sense enable, fast (mV) | 5 offset sigma | 1847 | 1660 | 1596 | 2005 | 1664 | met |
-| Critical charge, worst node (fC) | 100 min | 317 | 203 | 488 | 1104 | 209 | met |
-| Recovery after 100 fC (ns) | 2.0 | 1.08 | 1.67 | 1.52 | 0.85 | 1.37 | met |
-| Critical charge, stretch (fC) | 1000 min | 317 | 203 | 488 | 1104 | 209 | met only at ff_hot |
-| Plain 6T critical charge, same devices (fC) | reference | 51.1 | 40.9 | 42.8 | 62.0 | 45.4 | reference |
-| Array hold leakage per bit (nA) | 25 | | | | 2.38 | | met |
-| Late-address glitch on another word line (mV) | 300 | | 1.0 | | | | met |
+| Bitline split at sense enable, fast (mV) | 5 offset sigma | 297 | 288 | 263 | 282 | 229 | met |
+| Bitline split at sense enable, robust (mV) | | 1121 | 1238 | 952 | 1009 | 800 | 2.5 times the largest fast split at least |
+| Bitline above vdd, both modes (mV) | 100 | 60 | 46 | 54 | 71 | 57 | met |
+| Completion margin to the next edge, fast (ns) | 0.5 min | 4.14 | 2.02 | 0.87 | 4.70 | 1.65 | met |
+| Critical charge, schematic cell (fC) | 100 min | 197 | 145 | 226 | 481 | 229 | met |
+| Critical charge, extracted tile (fC) | 100 min | 250 | 178 | 368 | 833 | 379 | met |
+| Recovery after 100 fC, schematic (ns) | 2.0 | 0.95 | 1.40 | 1.33 | 0.76 | 1.15 | met |
+| Recovery after 100 fC, extracted tile (ns) | 2.0 | 1.02 | 1.57 | 1.42 | 0.81 | 1.22 | met |
+| Critical charge, stretch (fC) | 1000 min | | | | | | missed at every corner |
+| Plain 6T critical charge, same devices (fC) | reference | 51.1 | 40.9 | 42.8 | 62.0 | 46.8 | reference |
+| Array hold leakage per bit (nA) | 25 | | | | 2.35 | | met |
+| Supply current, 100 MHz, writes and reads alternating (mA) | 0.5 | 0.852 | | | | | missed, open after attempt 2 |
 
-The whole-macro and mismatch figures below are from the sign-off run of
-`.ci/run` on a clean clone (wall time of `signoff run`: 5464 s for the
-specification check), whose column deck was an earlier eight-access version.
+The whole-macro and mismatch rows are judged by the sign-off run. Before it,
+single macro runs with the present cell and timer (before the write-drag
+replica was left idle on reads) read and wrote every word at fs_hot in fast
+mode (1,825 s of CPU) and at ss_hot in robust mode (1,131 s).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_cold | Status |
-|---|---|---|---|---|---|---|---|
-| Checkerboard and inverse, fast mode, 100 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Checkerboard, robust mode, 50 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Supply current, 100 MHz, writes and reads alternating (mA) | 0.5 | 1.16 | | | | | missed, open |
-| Column failures, 40 mismatch samples, both modes (count) | 0 | | 0 | 0 | | | met |
-| Smallest split at sense enable in mismatch (mV) | | | | 1536 | | | met |
-| Sense amplifier offset sigma, 40 samples (mV) | | | 7.09 | 8.00 | | | split over sigma 191.9, goal 5 |
-
-The first typical fast-mode macro run took 2105 s of CPU for 20340 time
-points, 318 points per access, and the slowest macro run (ss_cold, fast)
-2219 s. The benches' time-outs are 1.5 times these measured runs.
+The drawn tile is 68.76 by 16.36 um, 17.19 by 8.18 um a cell (140.6 um2),
+and the sign-off run gives its bounding box as 1142.1 um2. A 16 by 16 array
+of 32 tiles would take about 36,000 um2 before the periphery, which is an
+estimate and not drawn.
 
 ## Run time
 
@@ -109,11 +113,12 @@ macro bench together are 95% of the total.
 
 The macro decks limit the time step to 1 ns instead of ngspice's default,
 which is the 100 ps print step. Trials on an eight-access copy of the fast
-deck at tt (four writes, four reads) compared the step limits below. The CPU
-times are noisy because the machine was shared, so the time points are the
-measure. Every trial read every word correctly, and no clock-to-dout time of
-the 64 bit reads moved by more than 6.9 ps from the 100 ps run, whose own
-reads in one direction differ by up to 12 ps from access to access.
+deck at tt (four writes, four reads), with the timer and cell links that
+preceded the present ones, compared the step limits below. The CPU times are
+noisy because the machine was shared, so the time points are the measure.
+Every trial read every word correctly, and no clock-to-dout time of the 64
+bit reads moved by more than 6.9 ps from the 100 ps run, whose own reads in
+one direction differ by up to 12 ps from access to access.
 
 | Step limit | Time points | Accepted | CPU s |
 |---|---|---|---|
@@ -123,9 +128,10 @@ reads in one direction differ by up to 12 ps from access to access.
 
 The fast macro run at tt with the 1 ns limit took 1,733 s of CPU for 21,828
 time points (16,244 accepted), 341 per access, with 0 errors. The
-address-unique run took 1,021 s for 11,416 points, 357 per access, and the supply run 498 s for
-4,932 points. The decks save only dout or the supply currents, and the
-operating point and netlist set-up take about 80 s of each whole-macro run.
+address-unique run took 1,021 s for 11,416 points, 357 per access, and the
+supply run 498 s for 4,932 points. The decks save only dout or the supply
+currents, and the operating point and netlist set-up take about 80 s of each
+whole-macro run.
 
 ## Commands
 
@@ -135,7 +141,10 @@ machine that has the tools listed in the next section.
 | Command | Does |
 |---|---|
 | `make sim` | builds the sequencer's d_cosim library and its clock-to-output table, then runs the typical-corner column bench in fast and robust mode and prints its figures |
-| `make test` | checks the generated netlists and decks against their scripts, runs the tests of the strike bench and the read-time script, and runs `signoff run signoff/cirhold.toml` |
+| `make test` | checks the generated netlists and decks against their scripts, builds the tile's layout, runs the tests of the project's measurement scripts, and runs `signoff run` on `signoff/cirhold.toml` and `signoff/cirhold_tile.toml` |
+
+`make crossings` runs each block's shortest bench once at the crossing
+corners, outside CI, and its record is `doc/crossings.rst`.
 
 `signoff` is the project's sign-off tool and is needed to run both. Only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
@@ -145,18 +154,19 @@ failing item is on the list of open items in `signoff/pending`, which
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator,
-Icarus Verilog, Yosys, OpenSTA (`sta`), Python 3 with pytest, the sky130A PDK
-under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Debian and Python
+Icarus Verilog, Yosys, OpenSTA (`sta`), Magic, Netgen, KLayout, Python 3 with
+pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Debian and Python
 packages and stops if one of the other tools is missing.
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
-| netlist/ | one SPICE subcircuit a block; `make_netlists.py`, `make_rowdec.py` and `make_buffers.py` type the array, top, decoder and buffers |
+| netlist/ | one SPICE subcircuit a block; `make_netlists.py`, `make_rowdec.py`, `make_buffers.py` and `make_tile.py` type the array, top, decoder, buffers and tile schematic |
+| layout/ | the Magic script that draws the 2 x 4 tile, and the generator of its picture |
 | rtl/ | the sequencer, its d_cosim wrapper and its ngspice view |
 | bench/ | ngspice decks, the strike bench, the cell candidate script, the read-time script; `make_decks.py` types the column, macro, supply and leakage decks |
 | flow/ | synthesis and clock-to-output scripts |
 | signoff/ | the sign-off configuration, the limits copy and the open items |
-| tests/ | tests of the strike bench and read-time script, their cases and a planted fault |
-| doc/ | cell note, design review table, design failures, datasheet |
+| tests/ | tests of the project's measurement scripts, their cases and the planted faults |
+| doc/ | cell note, design review table, design failures, crossings record, datasheet, tile picture |
