@@ -376,3 +376,58 @@ sizings.
 
 The single device gives the lower critical charge and the longer recovery for
 both sizings, so it is the pessimistic model, and the netlist keeps it.
+
+6. Supply attempts
+==================
+
+The supply row (at most 0.5 mA at tt, 100 MHz, writes and reads
+alternating) is the one that the cell's sizes trade against the strike rows
+and the write time. Each attempt below gives the link sizes, the supply
+figure with its split by block from the supply bench (``signoff sim
+signoff/cirhold.toml supply --corner tt``), the worst critical charge and
+recovery from the strike bench, and the slowest write from the write-time
+bench of section 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Links, NMOS and PMOS (um)
+     - Supply at tt (mA)
+     - Worst Qcrit (fC)
+     - Longest recovery (ns)
+     - Slowest write (ns)
+   * - 1
+     - 2.86/5.1, 3.57/3.4
+     - 1.16
+     - 203 (ss_cold)
+     - 1.67 (ss_cold)
+     - 4.85 pulse, 6.70 held (fs_hot)
+   * - 2
+     - 2.4/3.5, 3.0/2.4
+     - 0.852
+     - 145 (ss_cold), 178 extracted
+     - 1.40 (ss_cold), 1.57 extracted
+     - 1.99 pulse, 3.16 held (fs_hot)
+
+Attempt 1 is the first cut, whose figure is from the sign-off run of its
+landing. Its split by block was measured outside the project (write drivers
+0.332, array 0.233, precharge 0.143, sense amplifiers 0.092, timer replica
+word line 0.058, write-drag replica 0.051, output latch and driver 0.039,
+decoder enable replica 0.037 and sequencer output buffers 0.045 mA). It
+also did not write a 1 over a 0 at fs_hot within the cycle (failure note
+1.7).
+
+Attempt 2 shortened the links so that the cell writes at fs_hot, which also
+cut their channel charge by 42%. Its figure is from the supply bench of
+2026-12-24 with the timer repaired (sense enable on the detector's edge and
+a split of 230 to 325 mV in fast mode) and the array built from the
+extracted tile. It splits as column I/O 0.320, timer 0.207, sense amplifiers
+0.107, array 0.093, decoder 0.074 and buffers 0.052 mA. The column I/O's
+share is mostly the write: a write costs about 0.73 pC per column at tt
+whatever the width of the write pull-ups (failure note 2.4), which alone is
+0.58 mA at this rate, because the high bitline feeds the cell's pull-down
+until its twin has been dragged. Attempt 3 must therefore make the cell's
+write cheaper, for example a weaker restoring pull-up on the twins so the
+drag ends sooner, and hold the strike rows, which have 45% of margin at
+ss_cold. It has not been made, and the row stays open.

@@ -82,8 +82,8 @@ the time left before the next edge once the bitlines are restored and
 
 The figures below are from ``signoff sim signoff/cirhold.toml BENCH --corner
 CORNER`` on 2026-12-24, with column 0 and the array built from the extracted
-tile and the other blocks as schematics (offset sigma from the sign-off run
-of the first cut, whose sense amplifier is unchanged). Read times run from
+tile and the other blocks as schematics (offset sigma from the clean-clone
+run of ``.ci/run`` on the same day). Read times run from
 the clock pin to dout crossing half the supply, into 20 fF, and include the
 sequencer's clock-to-output delay from OpenSTA on the synthesized netlist.
 

@@ -215,6 +215,18 @@ took 966 s of CPU for 131 ns, so a 652 ns macro run would take over an hour.
 KLU with device bypass halved the time of a 35 ns run, and sign-off now runs
 five simulations at a time.
 
+5.3 The sign-off run nearly filled CI's time
+--------------------------------------------
+
+With column 0 built from extracted tiles and a thirteenth whole-macro run for
+the address-unique pass, the clean-clone ``.ci/run`` of 2026-12-24 took
+107.5 minutes of CI's 120. ``signoff run`` starts runs in the order of the
+rows, so the whole-macro runs come last, five at a time for memory, and the
+address-unique run ran alone at the end for 14 minutes. It now runs by hand
+(``make address-unique``), and the column deck went from six accesses to
+five, with its idle-column gate loads merged and a 1 ns step limit (98 s to
+59 s of CPU a run).
+
 6. Timer
 ========
 

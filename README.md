@@ -64,10 +64,20 @@ signoff/cirhold_tile.toml`.
 | Array hold leakage per bit (nA) | 25 | | | | 2.35 | | met |
 | Supply current, 100 MHz, writes and reads alternating (mA) | 0.5 | 0.852 | | | | | missed, open after attempt 2 |
 
-The whole-macro and mismatch rows are judged by the sign-off run. Before it,
-single macro runs with the present cell and timer (before the write-drag
-replica was left idle on reads) read and wrote every word at fs_hot in fast
-mode (1,825 s of CPU) and at ss_hot in robust mode (1,131 s).
+The whole-macro and mismatch figures below are from the clean-clone run of
+`.ci/run` on 2026-12-24 (commit c97f9ad), which ended in `SIGNOFF OPEN` for
+`signoff/cirhold.toml`, with only the items of `signoff/pending` failing, and
+`SIGNOFF PASS` for `signoff/cirhold_tile.toml`.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Checkerboard and inverse, fast mode, 100 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Checkerboard, robust mode, 50 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Address-unique words, fast mode (errors) | 0 | 0 | | | | | met, now run by hand |
+| Column failures, 40 mismatch samples, both modes (count) | 0 | | 0 | 0 | | | met |
+| Smallest split at sense enable in mismatch (mV) | | | | 205.7 | | | split over sigma 25.7, goal 5 |
+| Sense amplifier offset sigma, 40 samples (mV) | | | 7.09 | 8.00 | | | |
+| Robust split over the largest fast split | 1.5 min | | | | | | 2.69, met |
 
 The drawn tile is 68.76 by 16.36 um, 17.19 by 8.18 um a cell (140.6 um2),
 and the sign-off run gives its bounding box as 1142.1 um2. A 16 by 16 array
@@ -77,39 +87,37 @@ estimate and not drawn.
 ## Run time
 
 A sign-off run has 60 minutes on the 8 cores of the CI machine, that is
-28,800 CPU seconds. A whole-macro simulation holds 4.4 GB of the machine's
+28,800 CPU seconds. A whole-macro simulation holds 4.0 GB of the machine's
 24 GB, so at most five of them can run at once, and `signoff run` takes one
-`-j` for every bench. Each bench runs once for every corner, mode and
-mismatch sample that its rows ask for. The table below multiplies these
-counts by the CPU time of one run at tt, measured on 2026-12-24 with `time`
-around `signoff sim signoff/cirhold.toml BENCH --corner tt --samples 0`
-while four to seven other simulations shared the machine.
+`-j` for every bench, so it runs at `-j 5`. It starts the runs in the order
+of the rows, so the whole-macro runs come last. The table below gives each
+bench's runs and their CPU time as ngspice reported it in the clean-clone
+run of `.ci/run` on 2026-12-24 (commit c97f9ad), whose `.ci/run` took 107.5
+minutes in all.
 
 | Bench | Runs | Made up of | CPU s a run | CPU s |
 |---|---|---|---|---|
-| column | 170 | 5 corners in 2 modes, 40 samples at ss_cold and ss_hot in 2 modes | 98 | 16,660 |
-| sense_offset | 80 | 40 samples at ss_cold and ss_hot | 2.1 | 168 |
-| strike | 5 | 5 corners | 12.2 | 61 |
-| strike under the planted fault | 5 | strike_charge at 5 corners | 12.2 | 61 |
-| leakage | 1 | ff_hot | 18.9 | 19 |
-| rowdec | 5 | 5 corners | 9.7 | 49 |
-| logic_reset | 1 | no corner | 1.1 | 1 |
-| supply | 1 | tt, fast mode | 498 | 498 |
-| macro | 10 | tt and 4 more corners in fast mode, 5 corners in robust mode | 1,733 | 17,330 |
-| macro_unique | 1 | tt, fast mode | 1,021 | 1,021 |
-| Total of `signoff/cirhold.toml` | 279 | | | 35,868 |
-| Drawn tile, strike on the extracted tile | 5 | 5 corners | about 90 | 450 |
+| column | 170 | 5 corners in 2 modes, 40 samples at ss_cold and ss_hot in 2 modes | 59 | 9,980 |
+| sense_offset | 80 | 40 samples at ss_cold and ss_hot | about 2 | about 170 |
+| strike, and strike under the planted fault | 10 | 5 corners each | about 12 | about 120 |
+| leakage | 1 | ff_hot | 14 | 14 |
+| rowdec | 5 | 5 corners | 9 | 46 |
+| supply | 1 | tt, fast mode | 422 | 422 |
+| macro, fast mode | 5 | 5 corners | 1,896 to 2,234 | 10,144 |
+| macro, robust mode | 5 | 5 corners | 1,013 to 1,208 | 5,536 |
+| macro_unique (in that run, now outside CI) | 1 | tt, fast mode | 954 | 954 |
+| Drawn tile, strike on the extracted tile | 5 | 5 corners, beside the macro's run on two cores | about 60 | about 300 |
 
-The macro figure is the typical fast-mode run. In the first cut's sign-off
-run the slowest corner took 5% more than tt. The model, the logic bench and
-the flow are not written, so they are not in the table.
-
-The total is 1.26 times the budget before the model, the logic bench and the
-flow are added. At `-j 5` the runs need at least 35,868 / 5 s, about 120
-minutes, which is the CI limit, and `-j 8` would let six whole-macro runs
-meet and exhaust the memory. The 12 whole-macro runs alone take three rounds
-of five. The column bench (now 16 cells in tiles, every load a cell) and the
-macro bench together are 95% of the total.
+The column runs ended 38 minutes into the sign-off, the five fast-mode macro
+runs then took 34 to 39 minutes side by side, and the robust-mode ones 17 to
+20 minutes more, so the specification's rows were done after about 94
+minutes. The address-unique run (0 errors) alone took 14 minutes after that,
+which is why it now runs by hand (`make address-unique`) and CI is
+expected to take about 95 minutes. The model, the logic bench and the flow are not written and not in
+the table. The 60-minute target is missed: the column and macro benches are
+95% of the CPU, the mismatch samples are fixed by the specification, and
+each whole-macro run is bound by memory, because every kit transistor
+carries its own copy of the binned models.
 
 The macro decks limit the time step to 1 ns instead of ngspice's default,
 which is the 100 ps print step. Trials on an eight-access copy of the fast
@@ -126,7 +134,16 @@ one direction differ by up to 12 ps from access to access.
 | 1 ns | 3,096 | 2,278 | 255 |
 | 2 ns | 3,091 | 2,268 | 271 |
 
-The fast macro run at tt with the 1 ns limit took 1,733 s of CPU for 21,828
+Both modes' pin sources sit in series in the macro deck, and ngspice cuts its
+step at every corner of a source, even one held at zero. Moving the corners
+of the unused mode's sources 1 ms past the end of the run was tried on short
+copies: on a four-access robust copy the time points fell from 1,646 to
+1,557, against 1,553 with no fast-mode sources at all, and no read time moved
+by more than 0.1 ps, while an eight-access fast copy gained nothing (2,774
+points against 2,784). It is not in the decks, because no whole macro run
+was made with it before the sign-off run.
+
+Run alone on 2026-12-24 with `signoff sim`, the fast macro run at tt with the 1 ns limit took 1,733 s of CPU for 21,828
 time points (16,244 accepted), 341 per access, with 0 errors. The
 address-unique run took 1,021 s for 11,416 points, 357 per access, and the
 supply run 498 s for 4,932 points. The decks save only dout or the supply
