@@ -40,6 +40,29 @@ foreach library $libraries {
 }
 
 # ------------------------------------------------------------------------------
+# Path helpers
+# ------------------------------------------------------------------------------
+proc worst_arrival {library label args} {
+    set path [lindex [find_timing_paths -corner $library {*}$args -path_delay max -sort_by_slack] 0]
+    if {$path eq ""} {
+        error "no $label path at $library"
+    }
+    set arrival [get_property [lindex [get_property $path points] end] arrival]
+    puts [format "%-14s %.3f ns  %s to %s" $library $arrival $label \
+              [get_full_name [get_property $path endpoint]]]
+    return $arrival
+}
+
+proc write_table {report corner_library delays} {
+    set file [open $report w]
+    dict for {corner library} $corner_library {
+        puts $file [format "%s %.3f" $corner [dict get $delays $library]]
+    }
+    close $file
+    puts "wrote $report"
+}
+
+# ------------------------------------------------------------------------------
 # Design and constraints
 # ------------------------------------------------------------------------------
 read_verilog $netlist
@@ -56,12 +79,7 @@ set_output_delay 0 -clock clk [all_outputs]
 set outputs [get_ports {wordline_enable address[*] write_enable precharge_n tap_long}]
 
 foreach library $libraries {
-    set path [lindex [find_timing_paths -corner $library -to $outputs \
-                          -path_delay max -sort_by_slack] 0]
-    set points [get_property $path points]
-    set delay($library) [get_property [lindex $points end] arrival]
-    puts [format "%-14s %.3f ns  %s" $library $delay($library) \
-              [get_full_name [get_property $path endpoint]]]
+    set delay($library) [worst_arrival $library clock -to $outputs]
 }
 
 # Sanity of the corners
@@ -75,12 +93,7 @@ if {!($delay(ff_100C_1v95) < $delay(tt_025C_1v80)
     error "clock to output does not order ff < tt < ss"
 }
 
-set file [open $report w]
-dict for {corner library} $corner_library {
-    puts $file [format "%s %.3f" $corner $delay($library)]
-}
-close $file
-puts "wrote $report"
+write_table $report $corner_library [array get delay]
 
 # ------------------------------------------------------------------------------
 # Worst clear to output
@@ -92,23 +105,10 @@ set_input_delay 0 -clock clk [get_ports done]
 set cleared [get_ports {wordline_enable write_enable precharge_n}]
 
 foreach library $libraries {
-    set path [lindex [find_timing_paths -corner $library -from [get_ports done] -to $cleared \
-                          -path_delay max -sort_by_slack] 0]
-    if {$path eq ""} {
-        error "no clear path from done at $library"
-    }
-    set points [get_property $path points]
-    set clear($library) [get_property [lindex $points end] arrival]
-    puts [format "%-14s %.3f ns  clear to %s" $library $clear($library) \
-              [get_full_name [get_property $path endpoint]]]
+    set clear($library) [worst_arrival $library clear -from [get_ports done] -to $cleared]
     if {!($clear($library) > 0)} {
         error "clear to output at $library is $clear($library)"
     }
 }
 
-set file [open $clear_report w]
-dict for {corner library} $corner_library {
-    puts $file [format "%s %.3f" $corner $clear($library)]
-}
-close $file
-puts "wrote $clear_report"
+write_table $clear_report $corner_library [array get clear]
