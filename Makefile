@@ -13,7 +13,7 @@ SIGNOFF       := signoff
 CONFIG        := signoff/cirhold.toml
 TILE_CONFIG   := signoff/cirhold_tile.toml
 
-.PHONY: all sim test pytest signoff netlists cell cosim clock-to-output logic-reset
+.PHONY: all sim test pytest signoff netlists cell cosim clock-to-output logic-reset logic-late
 
 all: cosim clock-to-output
 
@@ -99,6 +99,16 @@ logic-reset: $(SEQUENCER_DIR)/sequencer_reset.vvp
 	@vvp -n $<
 
 $(SEQUENCER_DIR)/sequencer_reset.vvp: $(SEQUENCER_RTL) bench/sequencer_reset.sv
+	@mkdir -p $(@D)
+	@iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Refused-access test, also run by pytest
+# ------------------------------------------------------------------------------
+logic-late: $(SEQUENCER_DIR)/sequencer_late.vvp
+	@vvp -n $<
+
+$(SEQUENCER_DIR)/sequencer_late.vvp: $(SEQUENCER_RTL) bench/sequencer_late.sv
 	@mkdir -p $(@D)
 	@iverilog -g2012 -o $@ $^
 

@@ -4,6 +4,7 @@ cirhold_buffers pin and sequencer buffer delays
 * ==============================================================================
 
 .include ../netlist/cirhold_buffers.sp
+.include ../netlist/cirhold_late_buffer.sp
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -68,6 +69,7 @@ rdata12      seq_source   seq_data12 1m
 rdata13      seq_source   seq_data13 1m
 rdata14      seq_source   seq_data14 1m
 rdata15      seq_source   seq_data15 1m
+rlate        seq_source   seq_late 1m
 
 * ------------------------------------------------------------------------------
 * Buffers and loads
@@ -83,6 +85,7 @@ xdut clk rst_n cs we robust addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din
 + wordline_enable write_enable tap_long address0 address1 address2 address3 data0 data1
 + data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14
 + data15 vdd 0 cirhold_buffers
+xlate seq_late late vdd 0 cirhold_late_buffer
 
 * Bridge inputs
 cclkbuf        clk_buf          0 3f
@@ -137,10 +140,13 @@ cdata13        data13           0 6f
 cdata14        data14           0 6f
 cdata15        data15           0 6f
 
+* Macro pin
+clate          late             0 20f
+
 * ------------------------------------------------------------------------------
 * Analysis and figures
 * ------------------------------------------------------------------------------
-.save v(clk) v(clk_buf) v(addr0) v(addr_buf0) v(seq_source) v(wordline_enable) v(precharge_n) v(write_enable) v(tap_long) v(data0) v(address0) v(address1) v(address2) v(address3)
+.save v(clk) v(clk_buf) v(addr0) v(addr_buf0) v(seq_source) v(wordline_enable) v(precharge_n) v(write_enable) v(tap_long) v(data0) v(address0) v(address1) v(address2) v(address3) v(late)
 .tran 2p 5n
 
 * Pin to bridge input
@@ -168,6 +174,8 @@ cdata15        data15           0 6f
 .meas tran tap_f                  trig v(seq_source) val={vdd/2} fall=1 targ v(tap_long) val={vdd/2} fall=1
 .meas tran data_r                 trig v(seq_source) val={vdd/2} rise=1 targ v(data0) val={vdd/2} rise=1
 .meas tran data_f                 trig v(seq_source) val={vdd/2} fall=1 targ v(data0) val={vdd/2} fall=1
+.meas tran late_r                 trig v(seq_source) val={vdd/2} rise=1 targ v(late) val={vdd/2} rise=1
+.meas tran late_f                 trig v(seq_source) val={vdd/2} fall=1 targ v(late) val={vdd/2} fall=1
 
 .meas tran clk_rise_ns                param='clk_r*1e9'
 .meas tran clk_fall_ns                param='clk_f*1e9'
@@ -187,6 +195,7 @@ cdata15        data15           0 6f
 .meas tran precharge_ns               param='max(precharge_r, precharge_f)*1e9'
 .meas tran tap_long_ns                param='max(tap_r, tap_f)*1e9'
 .meas tran data_ns                    param='max(data_r, data_f)*1e9'
+.meas tran late_ns                    param='max(late_r, late_f)*1e9'
 
 * Address edge against either wordline_enable edge, worst of the four bits
 .meas tran skew0                      param='max(max(max(abs(address0_r - wle_r), abs(address0_r - wle_f)), abs(address0_f - wle_r)), abs(address0_f - wle_f))'

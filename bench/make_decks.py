@@ -147,8 +147,25 @@ def dout_ic(value, instance):
     return lines
 
 
+def late_checks(stimulus, prefix):
+    """Measures that count the cycles that end with late high."""
+    lines, names = [], []
+    for index in range(len(stimulus.accesses)):
+        name = f"{prefix}late{index}"
+        lines.append(f".meas tran {name}v find v(late) at={stimulus.edge(index + 1) - 0.3:.2f}n")
+        lines.append(f".meas tran {name} param='{name}v > vdd/2'")
+        names.append(name)
+    sums = []
+    for start in range(0, len(names), 16):
+        sums.append(f"{prefix}late_sum{start}")
+        lines.append(f".meas tran {prefix}late_sum{start} param='{' + '.join(names[start:start + 16])}'")
+    lines.append(f".meas tran {prefix}late_cycles param='{' + '.join(sums)}'")
+    return lines
+
+
 def checks(stimulus, prefix, initial, toggle=BITS):
-    """Measures that count wrong reads and dout movement during writes.
+    """Measures that count wrong reads, dout movement during writes and
+    cycles with late high, which mark an access the macro refused.
 
     Every read must expect at least toggle bits other than dout holds before it,
     or the generation stops, because a read that finds its answer already on
@@ -184,7 +201,8 @@ def checks(stimulus, prefix, initial, toggle=BITS):
     for start in range(0, len(terms), 16):
         sums.append(f"{prefix}sum{start}")
         lines.append(f".meas tran {prefix}sum{start} param='{' + '.join(terms[start:start + 16])}'")
-    lines.append(f".meas tran {prefix}errors param='{' + '.join(sums)}'")
+    lines += late_checks(stimulus, prefix)
+    lines.append(f".meas tran {prefix}errors param='{' + '.join(sums + [f'{prefix}late_cycles'])}'")
     return lines
 
 
@@ -208,6 +226,11 @@ def mode_sources(stimulus, robust):
     return lines
 
 
+# The macro decks judge data only, so they run at twice ngspice's relative
+# tolerance. Read times, splits and margins come from the column bench, which
+# keeps the default.
+MACRO_TOLERANCE = ["* data checks only, at twice the default tolerance", ".option reltol=2e-3", ""]
+
 # Largest time step of the macro decks, ns. ngspice otherwise caps the step at
 # the 100 ps print step, which holds every idle stretch of a cycle to 100 ps.
 MACRO_STEP = 1
@@ -219,11 +242,12 @@ def macro_top(name, description, title):
               ".include ../netlist/cirhold.sp", ".include ../netlist/cirhold_array.sp",
               ".include ../netlist/cirhold_tile.sp", ".include ../rtl/cirhold_sequencer.spice", ""]
     lines += ["* time points and iterations at the end of the log", ".option acct", ""]
+    lines += MACRO_TOLERANCE
     lines += ["* " + "-" * 78, "* Macro and loads", "* " + "-" * 78,
               "vsupply vdd 0 {vdd}",
               "xmacro clk rst_n cs we robust " + " ".join(f"addr{b}" for b in range(4)) + " "
-              + " ".join(f"din{b}" for b in range(BITS)) + " " + " ".join(f"dout{b}" for b in range(BITS)) + " vdd 0 cirhold"]
-    lines += [f"cdout{b} dout{b} 0 20f" for b in range(BITS)]
+              + " ".join(f"din{b}" for b in range(BITS)) + " " + " ".join(f"dout{b}" for b in range(BITS)) + " late vdd 0 cirhold"]
+    lines += [f"cdout{b} dout{b} 0 20f" for b in range(BITS)] + ["clate late 0 20f"]
     pins = ["clk", "cs", "we"] + [f"addr{b}" for b in range(4)] + [f"din{b}" for b in range(BITS)]
     lines += ["", "* " + "-" * 78, "* Pins", "* " + "-" * 78]
     lines += ["vrobust robust_source 0 {robust*vdd}"] + resistors(["robust"] + pins) + ["rrst rst_source rst_n 1k"]
@@ -245,9 +269,10 @@ def macro_deck():
     lines += ["", "* " + "-" * 78, "* Start state and totals", "* " + "-" * 78]
     lines += dout_ic(initial, "xmacro")
     lines += ["", "* Each mode's checks run in both modes; only the selected mode counts.",
+              ".meas tran late_cycles param='(1-robust)*flate_cycles + robust*rlate_cycles'",
               ".meas tran errors param='(1-robust)*ferrors + robust*rerrors'",
               f".tran 100p {max(fast.stop(), robust.stop()):.1f}n 0 {MACRO_STEP}n", "",
-              ".save " + " ".join(f"v(dout{b})" for b in range(BITS)), "", ".end", ""]
+              ".save " + " ".join(f"v(dout{b})" for b in range(BITS)) + " v(late)", "", ".end", ""]
     return "\n".join(lines)
 
 
@@ -260,9 +285,9 @@ def macro_unique_deck():
     lines += [""] + checks(stimulus, "u", initial, toggle=1)
     lines += ["", "* " + "-" * 78, "* Start state and totals", "* " + "-" * 78]
     lines += dout_ic(initial, "xmacro")
-    lines += ["", ".meas tran errors param='uerrors'",
+    lines += ["", ".meas tran late_cycles param='ulate_cycles'", ".meas tran errors param='uerrors'",
               f".tran 100p {stimulus.stop():.1f}n 0 {MACRO_STEP}n", "",
-              ".save " + " ".join(f"v(dout{b})" for b in range(BITS)), "", ".end", ""]
+              ".save " + " ".join(f"v(dout{b})" for b in range(BITS)) + " v(late)", "", ".end", ""]
     return "\n".join(lines)
 
 
@@ -273,6 +298,29 @@ def macro_unique_deck():
 # Supply ports of cirhold_blocks, in order
 sys.path.insert(0, str(HERE.parent / "netlist"))
 from make_netlists import SUPPLIES as SUPPLY_BLOCKS
+
+
+def supply_start(stimulus):
+    """Array start state in which every write of the bench flips all 16 bits.
+
+    Without it the words first written inside the measured window start from
+    whatever the operating point leaves, so their write charge, and the
+    figure, changed from one netlist to the next.
+    """
+    held = {word: checkerboard(word) for word in range(WORDS)}
+    for kind, address, data in reversed(stimulus.accesses):
+        if kind == "write":
+            held[address] = data ^ 0xFFFF
+    lines = ["* " + "-" * 78, "* Array start state", "* " + "-" * 78]
+    for word in range(WORDS):
+        nodes = []
+        for bit in range(BITS):
+            one, zero = ("{vdd}", 0) if held[word] >> bit & 1 else (0, "{vdd}")
+            cell = f"xmacro.xarray.xt{word // 2}_{bit // 4}.xc{word % 2}{bit % 4}"
+            nodes += [f"v({cell}_q)={one}", f"v({cell}_qc)={one}", f"v({cell}_qb)={zero}", f"v({cell}_qbc)={zero}"]
+        for start in range(0, len(nodes), 16):
+            lines.append(".ic " + " ".join(nodes[start:start + 16]))
+    return lines + [""]
 
 
 def supply_deck():
@@ -293,16 +341,20 @@ def supply_deck():
               "* the macro's. The sequencer is an XSPICE model that draws from none."]
     lines += [f"vsupply_{block} vdd_{block} 0 {{vdd}}" for block in SUPPLY_BLOCKS]
     lines += ["xmacro clk rst_n cs we robust " + " ".join(f"addr{b}" for b in range(4)) + " "
-              + " ".join(f"din{b}" for b in range(BITS)) + " " + " ".join(f"dout{b}" for b in range(BITS)) + " "
+              + " ".join(f"din{b}" for b in range(BITS)) + " " + " ".join(f"dout{b}" for b in range(BITS)) + " late "
               + " ".join(f"vdd_{block}" for block in SUPPLY_BLOCKS) + " 0 cirhold_blocks"]
-    lines += [f"cdout{b} dout{b} 0 20f" for b in range(BITS)]
+    lines += [f"cdout{b} dout{b} 0 20f" for b in range(BITS)] + ["clate late 0 20f"]
     lines += [""] + pin_block(stimulus) + [""]
+    lines += supply_start(stimulus)
     lines += ["* " + "-" * 78, "* Measures", "* " + "-" * 78]
     for block in SUPPLY_BLOCKS:
         lines.append(f".meas tran supply_{block}_average avg i(vsupply_{block}) from={start:.1f}n to={stop:.1f}n")
         lines.append(f".meas tran supply_{block}_ma param='-supply_{block}_average*1e3'")
     lines.append(".meas tran current_ma param='" + " + ".join(f"supply_{block}_ma" for block in SUPPLY_BLOCKS) + "'")
-    lines += [f".tran 100p {stop + 1:.1f}n", ".save " + " ".join(f"i(vsupply_{block})" for block in SUPPLY_BLOCKS),
+    lines += ["", "* A refused access draws less current, so the refusals are counted too."]
+    lines += late_checks(stimulus, "s") + [".meas tran late_cycles param='slate_cycles'"]
+    lines += [f".tran 100p {stop + 1:.1f}n",
+              ".save " + " ".join(f"i(vsupply_{block})" for block in SUPPLY_BLOCKS) + " v(late)",
               "", ".end", ""]
     return "\n".join(lines)
 
@@ -410,7 +462,7 @@ def column_deck():
                  f"wordline_enable write_enable tap_long {bus('address', 4)} {bus('data')} vdd 0 cirhold_buffers")
     lines.append(f"xsequencer clk_buf rst_n_buf cs_buf we_buf robust_buf {bus('addr_buf', 4)} {bus('din_buf')} done "
                  f"seq_precharge_n seq_wordline_enable seq_write_enable seq_tap_long {bus('seq_address', 4)} "
-                 f"{bus('seq_data')} vdd 0 cirhold_sequencer_view")
+                 f"{bus('seq_data')} seq_late vdd 0 cirhold_sequencer_view")
     lines.append("xtimer wordline_enable precharge_n write_enable tap_long sense_enable column_precharge_n done vdd 0 cirhold_timer")
     lines.append(f"xrowdec {bus('address', 4)} wordline_enable {bus('wl', WORDS)} vdd 0 cirhold_rowdec")
     lines += ["", "* column 0 as eight tiles, whose columns 1 to 3 sit on precharged lines"]

@@ -54,7 +54,7 @@ xsequencer clk rst_n cs we robust five ten five ten
 + seq_address0 seq_address1 seq_address2 seq_address3
 + seq_data0  seq_data1  seq_data2  seq_data3  seq_data4  seq_data5  seq_data6
 + seq_data7  seq_data8  seq_data9  seq_data10 seq_data11 seq_data12 seq_data13
-+ seq_data14 seq_data15
++ seq_data14 seq_data15 seq_late
 + vdd 0 cirhold_sequencer_view
 
 .tran 10p 50n 0 5p
@@ -65,7 +65,7 @@ save vdd clk robust seq_precharge_n seq_wordline_enable seq_write_enable
 + seq_tap_long seq_address0 seq_address1 seq_address2 seq_address3
 + seq_data0 seq_data1 seq_data2 seq_data3 seq_data4 seq_data5 seq_data6
 + seq_data7 seq_data8 seq_data9 seq_data10 seq_data11 seq_data12 seq_data13
-+ seq_data14 seq_data15
++ seq_data14 seq_data15 seq_late
 run
 
 * Clock to output at the write edge
@@ -80,15 +80,16 @@ echo "address_delay_ps = $&address_delay_ps"
 
 * Output levels
 * Each word lists precharge_n, wordline_enable, write_enable, tap_long,
-* address0 to 3 and data0 to 15 as h (high), l (low) or r (the robust input).
+* address0 to 3, data0 to 15 and late as h (high), l (low) or r (the robust
+* input).
 set outputs = ( seq_precharge_n seq_wordline_enable seq_write_enable seq_tap_long
 + seq_address0 seq_address1 seq_address2 seq_address3
 + seq_data0 seq_data1 seq_data2 seq_data3 seq_data4 seq_data5 seq_data6 seq_data7
-+ seq_data8 seq_data9 seq_data10 seq_data11 seq_data12 seq_data13 seq_data14 seq_data15 )
++ seq_data8 seq_data9 seq_data10 seq_data11 seq_data12 seq_data13 seq_data14 seq_data15 seq_late )
 set times    = ( 3n 13n 16n 26n 27.9n 30n 36n 40n 46n )
-set expected = ( llllllllllllllllllllllll llllllllllllllllllllllll llllllllllllllllllllllll
-+ hhhhhlhlhlhllhlhhlhllhlh lllhhlhlhlhllhlhhlhllhlh lllhhlhlhlhllhlhhlhllhlh
-+ hhlrlhlhlhlhhlhllhlhhlhl lllrlhlhlhlhhlhllhlhhlhl lllrlhlhlhlhhlhllhlhhlhl )
+set expected = ( lllllllllllllllllllllllll lllllllllllllllllllllllll lllllllllllllllllllllllll
++ hhhhhlhlhlhllhlhhlhllhlhl lllhhlhlhlhllhlhhlhllhlhl lllhhlhlhlhllhlhhlhllhlhl
++ hhlrlhlhlhlhhlhllhlhhlhll lllrlhlhlhlhhlhllhlhhlhll lllrlhlhlhlhhlhllhlhhlhll )
 
 * Samples are read from a uniform grid at the .tran step, so no measure prints
 * a line per sample.

@@ -20,9 +20,10 @@ module sequencer_reset;
     logic        tap_long;
     logic [3:0]  address;
     logic [15:0] data;
+    logic        late;
 
-    logic [23:0] outputs;
-    logic [23:0] unknown;
+    logic [24:0] outputs;
+    logic [24:0] unknown;
     integer      seed;
     integer      unknowns;
 
@@ -40,10 +41,11 @@ module sequencer_reset;
         .write_enable    (write_enable),
         .tap_long        (tap_long),
         .address         (address),
-        .data            (data)
+        .data            (data),
+        .late            (late)
     );
 
-    assign outputs = {precharge_n, wordline_enable, write_enable, tap_long, address, data};
+    assign outputs = {precharge_n, wordline_enable, write_enable, tap_long, address, data, late};
 
     initial begin
         seed    = 1;
@@ -77,7 +79,7 @@ module sequencer_reset;
         end
 
         unknowns = 0;
-        for (int bit_index = 0; bit_index < 24; bit_index++) begin
+        for (int bit_index = 0; bit_index < 25; bit_index++) begin
             if (unknown[bit_index] !== 1'b0) begin
                 unknowns = unknowns + 1;
             end

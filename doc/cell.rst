@@ -405,10 +405,16 @@ bench of section 5.
      - 4.85 pulse, 6.70 held (fs_hot)
    * - 2
      - 2.4/3.5, 3.0/2.4
-     - 0.852
+     - 0.852 with an undefined start state, 1.218 with every write flipping 16 bits
      - 145 (ss_cold), 178 extracted
      - 1.40 (ss_cold), 1.57 extracted
      - 1.99 pulse, 3.16 held (fs_hot)
+   * - 3
+     - 2.4/3.5, 3.0/2.4 (cell frozen), timer replica word lines at half size
+     - 1.163 with every write flipping 16 bits
+     - unchanged from attempt 2 (cell and column I/O untouched)
+     - unchanged from attempt 2
+     - unchanged from attempt 2
 
 Attempt 1 is the first cut, whose figure is from the sign-off run of its
 landing. Its split by block was measured outside the project (write drivers
@@ -419,15 +425,68 @@ also did not write a 1 over a 0 at fs_hot within the cycle (failure note
 1.7).
 
 Attempt 2 shortened the links so that the cell writes at fs_hot, which also
-cut their channel charge by 42%. Its figure is from the supply bench of
-2026-12-24 with the timer repaired (sense enable on the detector's edge and
-a split of 230 to 325 mV in fast mode) and the array built from the
-extracted tile. It splits as column I/O 0.320, timer 0.207, sense amplifiers
-0.107, array 0.093, decoder 0.074 and buffers 0.052 mA. The column I/O's
-share is mostly the write: a write costs about 0.73 pC per column at tt
-whatever the width of the write pull-ups (failure note 2.4), which alone is
-0.58 mA at this rate, because the high bitline feeds the cell's pull-down
-until its twin has been dragged. Attempt 3 must therefore make the cell's
-write cheaper, for example a weaker restoring pull-up on the twins so the
-drag ends sooner, and hold the strike rows, which have 45% of margin at
-ss_cold. It has not been made, and the row stays open.
+cut their channel charge by 42%. Its first figure, 0.852 mA (column I/O
+0.320, timer 0.207, sense amplifiers 0.107, array 0.093, decoder 0.074 and
+buffers 0.052 mA), came from a supply bench that set no start state in the
+array, so part of its written cells already held the data (failure note
+6.3). The bench now starts every word holding the inverse of the first value
+written to it. With that start state attempt 2 draws 1.218 mA: array 0.271,
+column I/O 0.507, timer 0.207, sense amplifiers 0.107, decoder 0.074 and
+buffers 0.052 mA (the deck of ``signoff sim signoff/cirhold.toml supply
+--corner tt``, 2026-12-24, run with ngspice under signoff's settings). The
+column I/O's share is mostly the write: a write costs about 0.73 pC per
+column at tt whatever the width of the write pull-ups (failure note 2.4),
+because the high bitline feeds the cell's pull-down until its twin has been
+dragged.
+
+Attempt 3 left the cell as drawn, because the tile is drawn from it, and went
+after the periphery. A copy of the supply deck, run outside the project with
+a branch for every group of devices, gave the charge of one access at tt below, in pC. No group draws much more
+than its switched capacitance, so no crowbar current was found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Write
+     - Read
+   * - Array
+     - 1.99
+     - 0
+   * - Column I/O, 16 columns
+     - 4.22
+     - 1.84
+   * - Sense amplifiers
+     - 0.04
+     - 2.10
+   * - Timer
+     - 2.02
+     - 2.13
+   * - Row decoder
+     - 0.82
+     - 0.65
+   * - Buffers
+     - 0.71
+     - 0.33
+
+The timer change halved every device and load of the replica word line's
+predecode copy, margin stages, enable-line dummies, NAND3 copy and driver
+(its wire from 68 to 34 fF), halved the sense word line's NAND3 copy and
+driver with a 24 fF wire, and turned the sense word line off on writes. The
+timer's charge fell to 1.36 pC a write and 1.67 pC a read, and the supply
+bench gave 1.163 mA (timer 0.152 mA, every other block within 1 uA). The
+column bench met every row at all five corners in both modes (fast reads
+10 to 15 ps faster, fast split 180 to 229 mV, robust split at least 736 mV,
+completion margin at least 0.86 ns at ss_hot). It was not adopted, because
+no whole-macro or mismatch run was made with it in the time available, and it
+takes 5% off a row that is missed by more than twice.
+
+The 0.5 mA limit leaves 40 pC for the bench's 80 ns, four writes and four
+reads, against about 63 pC in attempt 3. A write needs about 6.2 pC for the
+cell's own flip (2.0 pC) and the column I/O (4.2 pC), and a read about
+6.1 pC for the sense amplifiers (2.1 pC), bitlines that swing nearly fully
+because the word line stays up 0.78 ns after sense enable (1.6 pC), the
+timer (1.7 pC) and the decoder and buffers (1.0 pC). Cutting the array's word
+line at sense enable would save about 1.3 pC a read, which still leaves the
+row far out of reach. The row is missed after three attempts,
+and its best figure is 1.163 mA.

@@ -48,6 +48,9 @@ The macro's pins are listed below.
    * - dout[15:0]
      - out
      - last word read; a write leaves it unchanged
+   * - late
+     - out
+     - high for one cycle after an edge whose access was refused
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
@@ -72,10 +75,14 @@ writes only. ``done`` clears the sequencer's word-line, write and
 precharge-release registers, and the columns precharge again once the
 replica word line is below 10% of vdd.
 
-A clock edge that arrives while an access is still running is ignored, and
-the sequencer does not yet report it. The completion margin in section 4 is
-the time left before the next edge once the bitlines are restored and
-``done`` is low, with the sequencer's own delays taken off.
+A clock edge with cs high that arrives while the previous access still
+runs, or while its ``done`` is still high, starts no access. The sequencer
+then raises ``late`` for the next cycle, and the processor must repeat the
+access. ``late`` is registered at every edge and cleared by rst_n, and the
+macro benches count every cycle that ends with it high as an error. The
+completion margin in section 4 is the time left before the next edge once
+the bitlines are restored and ``done`` is low, with the sequencer's own
+delays taken off.
 
 4. Electrical characteristics
 =============================
@@ -131,13 +138,15 @@ sequencer's clock-to-output delay from OpenSTA on the synthesized netlist.
      - 2.35 nA
      - 25 nA
    * - Supply current
-     - tt, 100 MHz, writes and reads alternating
-     - 0.852 mA
+     - tt, 100 MHz, writes and reads alternating, every write flipping 16 bits
+     - 1.218 mA
      - 0.5 mA
 
-The supply current by block is given below, from ``signoff sim
-signoff/cirhold.toml supply --corner tt`` on 2026-12-24, in which each block
-draws from its own source.
+The supply current by block is given below, from the supply deck that
+``signoff sim signoff/cirhold.toml supply --corner tt`` wrote on 2026-12-24,
+run with ngspice under signoff's settings, in which each block
+draws from its own source and every word starts holding the inverse of the
+first value written to it, so that every write flips all 16 bits.
 
 .. list-table::
    :header-rows: 1
@@ -145,9 +154,9 @@ draws from its own source.
    * - Block
      - Current (mA)
    * - Array
-     - 0.093
+     - 0.271
    * - Column I/O, precharge and write drivers
-     - 0.320
+     - 0.507
    * - Sense amplifiers and output latches
      - 0.107
    * - Timer
@@ -157,7 +166,7 @@ draws from its own source.
    * - Pin and sequencer buffers
      - 0.052
    * - Total
-     - 0.852
+     - 1.218
 
 5. Strike tolerance
 ===================

@@ -173,9 +173,14 @@ plan. Their numbers continue those of section 1.
      - The column bench prints the slack from restored bitlines and from
        ``done`` low to the next edge, and its post script takes off the
        sequencer's OpenSTA clock-to-output and clear-to-output at that
-       corner. A late ``done`` is not yet reported by the sequencer.
-     - project row ``completion_margin``; reporting a late ``done`` is
-       pending (``late_done_report``)
+       corner. An edge with cs high that the sequencer refuses, because the
+       access before it still runs or ``done`` is still high, raises the
+       ``late`` pin for the next cycle, and the macro decks add every cycle
+       with ``late`` high to their error count.
+     - project row ``completion_margin``; ``make logic-late`` and
+       ``tests/test_sequencer.py`` (a refused edge raises ``late``);
+       ``tests/test_decks.py`` (one late cycle counts as one error); the
+       ``function_*`` rows
    * - 16
      - The decks' idle word-line and bitline loads used a 1.0 um access
        device tied to vdd.
@@ -222,7 +227,10 @@ plan. Their numbers continue those of section 1.
        mostly link channel charge.
      - breaks supply_current
      - Attempt 2 shortened the links, which also made the cell writable at
-       fs_hot. Attempt 3 is not made yet.
+       fs_hot. Attempt 3 halved the timer's replica word lines (1.163 mA,
+       not adopted). The supply bench now starts every word opposite to its
+       first write, so every write flips all 16 bits (1.218 mA). The row is
+       missed after three attempts.
      - supply bench; cell attempts in ``doc/cell.rst``; ``supply_current`` is
        pending
    * - 22

@@ -190,6 +190,17 @@ Synthesis merged the word-line and precharge registers, which hold the same
 value, and the merged flop drove 25 fF, 0.44 ns at tt. The synthesis script
 keeps both and fails if the flop count changes.
 
+4.2 The late pin unpowered the buffers
+--------------------------------------
+
+With ``late`` added to ``cirhold_buffers``, its instance line reached 102
+nodes and the buffers bench failed every measure. On an instance line of
+more than 100 nodes, ngspice 45 reads a node past the hundredth that shares
+a parameter's name as that parameter, so ``vdd`` became a node named
+``{vdd}`` and the block had no supply. The ``late`` buffer is its own cell,
+``cirhold_late_buffer``, and a test fails on any instance line of more than
+100 nodes.
+
 5. Whole macro
 ==============
 
@@ -263,5 +274,22 @@ switch each time. A series NMOS gated by write_enable in its first stage left
 it idle on reads, and every column run still met its rows, but the supply
 bench at tt rose from 0.852 mA to 0.938 mA (array 0.093 to 0.136 mA, column
 I/O 0.320 to 0.370 mA, timer 0.207 to 0.199 mA) in two runs of 2026-12-24
-whose netlists differed in that device alone. The cause was not found in the
-time available, and the change was reverted.
+whose netlists differed in that device alone, and the change was reverted.
+The half-size replica word lines of attempt 3 (section 6 of the cell note)
+met the same kind of jump, in one sequencer build and not in another.
+
+The supply bench set no start state in the array. The four words written
+inside its measured window are written nowhere before it, so how many of
+their cells flipped depended on where the operating point left them, and
+that moved with any change to the netlist. The supply deck now starts every
+word holding the inverse of the first value written to it, so every write
+of the bench flips all 16 bits. With that start state the committed timer
+gave 1.218 mA and the attempt-3 timer 1.163 mA, with the array (0.271 mA)
+and the column I/O (0.506 and 0.507 mA) nearly equal in both. The figures of 0.852 mA and
+below were measured on cells that partly held the written data already.
+
+The supply bench with a branch for each group of the timer shows why idling
+the drag replica on reads gains little. On a read the replica word line
+falls before the first stage has dragged its twin, so only that stage
+switches, for 0.15 pC against 0.56 pC for the three stages of a write. Idling
+it on reads can save at most 0.6 pC in the bench's 80 ns, about 8 uA.

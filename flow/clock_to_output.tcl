@@ -95,6 +95,11 @@ if {!($delay(ff_100C_1v95) < $delay(tt_025C_1v80)
 
 write_table $report $corner_library [array get delay]
 
+# late starts no access, so its delay goes to the log and not to the table.
+foreach library $libraries {
+    worst_arrival $library clock -to [get_ports late]
+}
+
 # ------------------------------------------------------------------------------
 # Worst clear to output
 # ------------------------------------------------------------------------------

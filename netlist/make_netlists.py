@@ -52,7 +52,7 @@ def top(split=False):
     name = "cirhold_blocks" if split else "cirhold"
     supply = (lambda block: f"vdd_{block}") if split else (lambda block: "vdd")
     supplies = " ".join(f"vdd_{block}" for block in SUPPLIES) if split else "vdd"
-    pins = f"clk rst_n cs we robust {bus('addr', 4)} {bus('din', BITS)} {bus('dout', BITS)} {supplies} vss"
+    pins = f"clk rst_n cs we robust {bus('addr', 4)} {bus('din', BITS)} {bus('dout', BITS)} late {supplies} vss"
     lines = [wrap(f".subckt {name} {pins}")]
     lines += ["", "* pin and sequencer buffers"]
     lines.append(wrap(f"xbuffers clk rst_n cs we robust {bus('addr', 4)} {bus('din', BITS)} "
@@ -61,10 +61,11 @@ def top(split=False):
                       f"{bus('seq_address', 4)} {bus('seq_data', BITS)} "
                       f"precharge_n wordline_enable write_enable tap_long {bus('address', 4)} {bus('data', BITS)} "
                       f"{supply('buffers')} vss cirhold_buffers"))
+    lines.append(f"xlate seq_late late {supply('buffers')} vss cirhold_late_buffer")
     lines += ["", "* access sequencer"]
     lines.append(wrap(f"xsequencer clk_buf rst_n_buf cs_buf we_buf robust_buf {bus('addr_buf', 4)} {bus('din_buf', BITS)} "
                       f"done seq_precharge_n seq_wordline_enable seq_write_enable seq_tap_long "
-                      f"{bus('seq_address', 4)} {bus('seq_data', BITS)} {supply('buffers')} vss cirhold_sequencer_view"))
+                      f"{bus('seq_address', 4)} {bus('seq_data', BITS)} seq_late {supply('buffers')} vss cirhold_sequencer_view"))
     lines += ["", "* replica timer"]
     lines.append(f"xtimer wordline_enable precharge_n write_enable tap_long sense_enable column_precharge_n done "
                  f"{supply('timer')} vss cirhold_timer")

@@ -8,7 +8,7 @@
 + seq_tap_long seq_address0 seq_address1 seq_address2 seq_address3 seq_data0
 + seq_data1 seq_data2 seq_data3 seq_data4 seq_data5 seq_data6 seq_data7
 + seq_data8 seq_data9 seq_data10 seq_data11 seq_data12 seq_data13 seq_data14
-+ seq_data15 vdd vss
++ seq_data15 seq_late vdd vss
 
 * ------------------------------------------------------------------------------
 * Models
@@ -77,7 +77,7 @@ a_sequencer [d_clk d_rst_n d_cs d_we d_robust d_addr3 d_addr2 d_addr1 d_addr0
 + [d_precharge_n d_wordline_enable d_write_enable d_tap_long d_address3
 + d_address2 d_address1 d_address0 d_data15 d_data14 d_data13 d_data12
 + d_data11 d_data10 d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3
-+ d_data2 d_data1 d_data0]
++ d_data2 d_data1 d_data0 d_late]
 + cirhold_sequencer_logic
 
 * ------------------------------------------------------------------------------
@@ -107,5 +107,6 @@ a_out_data12          [d_data12]          [seq_data12]          cirhold_sequence
 a_out_data13          [d_data13]          [seq_data13]          cirhold_sequencer_dac
 a_out_data14          [d_data14]          [seq_data14]          cirhold_sequencer_dac
 a_out_data15          [d_data15]          [seq_data15]          cirhold_sequencer_dac
+a_out_late            [d_late]            [seq_late]            cirhold_sequencer_dac
 
 .ends cirhold_sequencer_view

@@ -16,7 +16,8 @@ module cirhold_sequencer (
     output logic        write_enable,
     output logic        tap_long,
     output logic [3:0]  address,
-    output logic [15:0] data
+    output logic [15:0] data,
+    output logic        late
 );
 
     logic        release_q;
@@ -25,16 +26,30 @@ module cirhold_sequencer (
     logic        tap_q;
     logic [3:0]  address_q;
     logic [15:0] data_q;
+    logic        late_q;
     logic        start;
     logic        clear_n;
 
     // Access start
     // A clock edge that meets done still high belongs to no access, so it is
-    // ignored to keep the address and data registers in step with the word line.
+    // refused to keep the address and data registers in step with the word line.
+    // An edge with cs high that is refused, for this reason or because the
+    // access before it still runs, raises late for the next cycle.
     assign start = cs & ~release_q & ~done;
 
     // done clears the access asynchronously, timed as recovery and removal.
     assign clear_n = rst_n & ~done;
+
+    // Refused access
+    // late sits on rst_n alone, because done would otherwise clear the report
+    // of the very edge that it made late.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            late_q <= 1'b0;
+        end else begin
+            late_q <= cs & ~start;
+        end
+    end
 
     // Access registers
     always_ff @(posedge clk or negedge clear_n) begin
@@ -70,6 +85,7 @@ module cirhold_sequencer (
         tap_long        = tap_q;
         address         = address_q;
         data            = data_q;
+        late            = late_q;
     end
 
 endmodule

@@ -9,18 +9,18 @@
 //
 // | d_cosim input | Bit    | Signal    |   | d_cosim output | Bit    | Signal          |
 // |---------------|--------|-----------|---|----------------|--------|-----------------|
-// | 0             | 25     | clk       |   | 0              | 23     | precharge_n     |
-// | 1             | 24     | rst_n     |   | 1              | 22     | wordline_enable |
-// | 2             | 23     | cs        |   | 2              | 21     | write_enable    |
-// | 3             | 22     | we        |   | 3              | 20     | tap_long        |
-// | 4             | 21     | robust    |   | 4 to 7         | 19..16 | address[3:0]    |
-// | 5 to 8        | 20..17 | addr[3:0] |   | 8 to 23        | 15..0  | data[15:0]      |
-// | 9 to 24       | 16..1  | din[15:0] |   |                |        |                 |
+// | 0             | 25     | clk       |   | 0              | 24     | precharge_n     |
+// | 1             | 24     | rst_n     |   | 1              | 23     | wordline_enable |
+// | 2             | 23     | cs        |   | 2              | 22     | write_enable    |
+// | 3             | 22     | we        |   | 3              | 21     | tap_long        |
+// | 4             | 21     | robust    |   | 4 to 7         | 20..17 | address[3:0]    |
+// | 5 to 8        | 20..17 | addr[3:0] |   | 8 to 23        | 16..1  | data[15:0]      |
+// | 9 to 24       | 16..1  | din[15:0] |   | 24             | 0      | late            |
 // | 25            | 0      | done      |   |                |        |                 |
 
 module cirhold_sequencer_cosim (
     input  logic [25:0] digital_in,
-    output logic [23:0] digital_out
+    output logic [24:0] digital_out
 );
 
     logic        clk;
@@ -37,6 +37,7 @@ module cirhold_sequencer_cosim (
     logic        tap_long;
     logic [3:0]  address;
     logic [15:0] data;
+    logic        late;
 
     assign {clk, rst_n, cs, we, robust, addr, din, done} = digital_in;
 
@@ -54,9 +55,10 @@ module cirhold_sequencer_cosim (
         .write_enable    (write_enable),
         .tap_long        (tap_long),
         .address         (address),
-        .data            (data)
+        .data            (data),
+        .late            (late)
     );
 
-    assign digital_out = {precharge_n, wordline_enable, write_enable, tap_long, address, data};
+    assign digital_out = {precharge_n, wordline_enable, write_enable, tap_long, address, data, late};
 
 endmodule

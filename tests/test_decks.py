@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -117,3 +118,71 @@ def test_total_current_adds_every_block():
     for block in make_netlists.SUPPLIES:
         assert f"avg i(vsupply_{block})" in deck
         assert f"supply_{block}_ma param='-supply_{block}_average*1e3'" in deck
+
+
+# ------------------------------------------------------------------------------
+# Refused accesses
+# ------------------------------------------------------------------------------
+
+def test_late_cycles_count_as_errors():
+    stimulus = make_decks.macro_patterns(0)
+    lines = make_decks.checks(stimulus, "f", make_decks.first_read(stimulus) ^ 0xFFFF)
+    samples = [line for line in lines if "find v(late)" in line]
+    assert len(samples) == len(stimulus.accesses)
+    errors = next(line for line in lines if line.startswith(".meas tran ferrors "))
+    assert "flate_cycles" in errors
+
+
+def test_every_macro_deck_loads_and_saves_late():
+    for deck in (make_decks.macro_deck(), make_decks.macro_unique_deck(), make_decks.supply_deck()):
+        assert re.search(r"^xmacro .* dout15 late ", deck, re.M)
+        assert "\nclate late 0 20f\n" in deck
+        assert "v(late)" in deck.split("\n.save ")[-1].splitlines()[0]
+        assert re.search(r"^\.meas tran late_cycles ", deck, re.M)
+
+
+def test_no_instance_has_more_than_100_nodes():
+    # ngspice 45 reads nodes past the 100th of an instance as parameters, so vdd there is lost
+    texts = [make_netlists.tops(), make_decks.column_deck(), make_decks.macro_deck(), make_decks.supply_deck()]
+    texts += [(ROOT / "bench" / name).read_text() for name in ("buffers.sp", "sequencer.sp")]
+    for text in texts:
+        for line in re.sub(r"\n\+\s*", " ", text).splitlines():
+            if line.lower().startswith(("x", ".subckt")):
+                assert len(line.split()) - 2 <= 100, line[:60]
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("late_cycle", [None, 1])
+def test_ngspice_counts_a_late_cycle_as_an_error(tmp_path, late_cycle):
+    stimulus = make_decks.Stimulus(10.0)
+    stimulus.write(0, 0xAAAA)
+    stimulus.write(1, 0x5555)
+    stimulus.read(0)
+    stimulus.read(1)
+    held = [0x5555, 0x5555, 0x5555, 0xAAAA, 0x5555]
+
+    # dout follows each read 1 ns after its edge, late stands high through one cycle
+    lines = ["* late count check", ".param vdd=1.8"]
+    for bit in range(make_decks.BITS):
+        points = [f"0 {1.8 * (held[0] >> bit & 1)}"]
+        for index in (2, 3):
+            edge = stimulus.edge(index)
+            points += [f"{edge + 1}n {1.8 * (held[index] >> bit & 1)}",
+                       f"{edge + 1.1}n {1.8 * (held[index + 1] >> bit & 1)}"]
+        lines.append(f"vdout{bit} dout{bit} 0 pwl({' '.join(points)})")
+    if late_cycle is None:
+        lines.append("vlate late 0 0")
+    else:
+        edge = stimulus.edge(late_cycle)
+        lines.append(f"vlate late 0 pwl(0 0 {edge + 0.5}n 0 {edge + 0.6}n 1.8 {edge + 10.2}n 1.8 {edge + 10.3}n 0)")
+    lines += make_decks.checks(stimulus, "f", held[0])
+    lines += [f".tran 100p {stimulus.stop():.1f}n", ".end", ""]
+    deck = tmp_path / "late.sp"
+    deck.write_text("\n".join(lines))
+
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.M))
+    count = 0 if late_cycle is None else 1
+    assert float(figures["flate_cycles"]) == count
+    assert float(figures["ferrors"]) == count
+    assert float(figures["fsum0"]) == 0

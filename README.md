@@ -19,7 +19,7 @@ more bitline split. Supply is 1.62 to 1.98 V from -40 to 125 C.
    |                 |
  input buffers --> sequencer (SystemVerilog, d_cosim) --> output buffers
                       ^ done            | precharge_n, wordline_enable, write_enable, tap_long,
-                      |                 | address[3:0], data[15:0]
+                      |                 | address[3:0], data[15:0], late (pin)
    timer <------------+--------+--------+-----------------+
   (replica bitline)   |        v                          v
      | sense_enable   |   row decoder --> wl[15:0] --> array 16 x 16 (32 tiles of 2 x 4 cells)
@@ -62,7 +62,7 @@ signoff/cirhold_tile.toml`.
 | Critical charge, stretch (fC) | 1000 min | | | | | | missed at every corner |
 | Plain 6T critical charge, same devices (fC) | reference | 51.1 | 40.9 | 42.8 | 62.0 | 46.8 | reference |
 | Array hold leakage per bit (nA) | 25 | | | | 2.35 | | met |
-| Supply current, 100 MHz, writes and reads alternating (mA) | 0.5 | 0.852 | | | | | missed, open after attempt 2 |
+| Supply current, 100 MHz, writes and reads alternating, every write flipping 16 bits (mA) | 0.5 | 1.218 | | | | | missed after attempt 3 (best 1.163, not adopted) |
 
 The whole-macro and mismatch figures below are from the clean-clone run of
 `.ci/run` on 2026-12-24 (commit c97f9ad), which ended in `SIGNOFF OPEN` for
@@ -89,11 +89,15 @@ estimate and not drawn.
 A sign-off run has 60 minutes on the 8 cores of the CI machine, that is
 28,800 CPU seconds. A whole-macro simulation holds 4.0 GB of the machine's
 24 GB, so at most five of them can run at once, and `signoff run` takes one
-`-j` for every bench, so it runs at `-j 5`. It starts the runs in the order
-of the rows, so the whole-macro runs come last. The table below gives each
-bench's runs and their CPU time as ngspice reported it in the clean-clone
-run of `.ci/run` on 2026-12-24 (commit c97f9ad), whose `.ci/run` took 107.5
-minutes in all.
+`-j` for every bench, so it runs at `-j 5`, with the tile's configuration
+beside it at `-j 2`. It starts the runs in the order of the rows, so the
+whole-macro runs come last. The plan below gives each bench's runs and their
+CPU time as ngspice reported it. The column, sense, strike, leakage and
+decoder figures are from the clean-clone run of `.ci/run` on 2026-12-24
+(commit c97f9ad, 107.5 minutes in all). The macro figures are from
+`signoff sim` runs at ss_hot on 2026-12-24 with the macro decks' present
+tolerance (below), and the other corners are taken to scale as they did in
+that clean-clone run.
 
 | Bench | Runs | Made up of | CPU s a run | CPU s |
 |---|---|---|---|---|
@@ -103,21 +107,35 @@ minutes in all.
 | leakage | 1 | ff_hot | 14 | 14 |
 | rowdec | 5 | 5 corners | 9 | 46 |
 | supply | 1 | tt, fast mode | 422 | 422 |
-| macro, fast mode | 5 | 5 corners | 1,896 to 2,234 | 10,144 |
-| macro, robust mode | 5 | 5 corners | 1,013 to 1,208 | 5,536 |
-| macro_unique (in that run, now outside CI) | 1 | tt, fast mode | 954 | 954 |
+| macro, fast mode | 5 | 5 corners | about 1,650 (1,646 at ss_hot) | about 8,200 |
+| macro, robust mode | 5 | 5 corners | about 960 (963 at ss_hot) | about 4,800 |
+| macro_unique (by hand, outside CI) | 1 | tt, fast mode | 954 before the tolerance change | |
 | Drawn tile, strike on the extracted tile | 5 | 5 corners, beside the macro's run on two cores | about 60 | about 300 |
 
-The column runs ended 38 minutes into the sign-off, the five fast-mode macro
-runs then took 34 to 39 minutes side by side, and the robust-mode ones 17 to
-20 minutes more, so the specification's rows were done after about 94
-minutes. The address-unique run (0 errors) alone took 14 minutes after that,
-which is why it now runs by hand (`make address-unique`) and CI is
-expected to take about 95 minutes. The model, the logic bench and the flow are not written and not in
-the table. The 60-minute target is missed: the column and macro benches are
-95% of the CPU, the mismatch samples are fixed by the specification, and
-each whole-macro run is bound by memory, because every kit transistor
-carries its own copy of the binned models.
+That is about 24,000 CPU seconds, 84% of the budget, but the budget cannot
+be filled. The column phase takes about 36 minutes at `-j 5`, then the five
+fast-mode macro runs about 28 minutes side by side and the robust-mode ones
+about 16 more, so CI is expected to take about 85 minutes, over the
+60-minute target. The model, the logic bench and the flow are not written
+and not in the plan. Three things keep the target out of reach: the column
+and macro benches are 95% of the CPU, the mismatch samples are fixed by the
+specification, and each whole-macro run is bound by memory, because every
+kit transistor carries its own copy of the binned models. The columns cannot
+share the machine with the macro runs, because `signoff run` starts runs in
+row order at one `-j`.
+
+The macro decks judge data only (errors and refused accesses), so they run
+at a relative tolerance of 2e-3, twice ngspice's default, and take about 20%
+less CPU. Read times, splits, overshoot and margins come from the column
+bench, which keeps the default. On the first 230 ns of the fast-mode macro
+deck at ss_hot (16 writes and 6 reads, 2026-12-24), the time points fell from
+7,553 to 5,583 and the CPU from 674 s to 554 s. The clock-to-dout crossings of
+dout0 moved by at most 9.0 ps, sense_enable by 18 ps, the bitline crossings
+by 25.5 ps and `done` by 59 ps. The whole fast and robust decks at ss_hot
+with the new tolerance read every word correctly (0 errors). The same
+tolerance in the column bench at ss_hot would have saved 12% of its CPU
+(51 s against 59 s) and moved the read by 2.8 ps and the split by 2 mV. It
+was not adopted there, because that bench sets the timing rows.
 
 The macro decks limit the time step to 1 ns instead of ngspice's default,
 which is the 100 ps print step. Trials on an eight-access copy of the fast
@@ -143,12 +161,13 @@ by more than 0.1 ps, while an eight-access fast copy gained nothing (2,774
 points against 2,784). It is not in the decks, because no whole macro run
 was made with it before the sign-off run.
 
-Run alone on 2026-12-24 with `signoff sim`, the fast macro run at tt with the 1 ns limit took 1,733 s of CPU for 21,828
+Run alone on 2026-12-24 with `signoff sim`, before the tolerance change, the fast
+macro run at tt with the 1 ns limit took 1,733 s of CPU for 21,828
 time points (16,244 accepted), 341 per access, with 0 errors. The
 address-unique run took 1,021 s for 11,416 points, 357 per access, and the
-supply run 498 s for 4,932 points. The decks save only dout or the supply
-currents, and the operating point and netlist set-up take about 80 s of each
-whole-macro run.
+supply run 498 s for 4,932 points. The decks save only late and either dout
+or the supply currents, and the operating point and netlist set-up take
+about 80 s of each whole-macro run.
 
 ## Commands
 
