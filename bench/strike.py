@@ -168,10 +168,12 @@ class Session:
 
     def __init__(self, deck_path, log_path):
         self.log = open(log_path, "w")
+        # Without a terminal type, readline scrolls a long command sideways and
+        # echoes it, which would read as an error from alter.
         self.process = subprocess.Popen(
             ["stdbuf", "-oL", "ngspice", "-p", str(deck_path)],
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-            text=True, bufsize=1)
+            text=True, bufsize=1, env={**os.environ, "TERM": "xterm"})
         self.marker = 0
         try:
             check(self.command("set num_threads=1"), f"loading {Path(deck_path).name}")

@@ -77,6 +77,14 @@ The shortest word-line pulse that writes is now 2.0 ns at fs_hot, and the
 critical charge at ss_cold fell from 203 fC to 145 fC (section 5 of the cell
 note and attempt 2 there).
 
+1.8 The strike bench failed without a terminal type
+----------------------------------------------------
+
+Run with an empty environment, the strike bench's injection test stopped on
+its own alter command. With no terminal type, readline scrolled the long
+command sideways and echoed it, and the bench took the echo for an error
+from alter. The ngspice session now gets a terminal type of its own.
+
 2. Column I/O
 =============
 
