@@ -139,11 +139,3 @@ $(LAYOUT_DIR)/cirhold_tile.gds: layout/cirhold_tile.tcl
 crossings: cosim clock-to-output layout
 	$(PYTHON) bench/crossings.py --folder build/runs/crossings
 
-# ------------------------------------------------------------------------------
-# Address-unique pass, outside CI
-# ------------------------------------------------------------------------------
-
-.PHONY: address-unique
-
-address-unique: cosim clock-to-output layout
-	$(SIGNOFF) sim $(CONFIG) macro_unique --corner tt --at robust=0 --samples 0 --out build/address_unique

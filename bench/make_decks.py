@@ -231,6 +231,15 @@ def mode_sources(stimulus, robust):
 # keeps the default.
 MACRO_TOLERANCE = ["* data checks only, at twice the default tolerance", ".option reltol=2e-3", ""]
 
+# ngspice cuts trtol from its default of 7 to 1 in any circuit that holds an
+# XSPICE device, which the sequencer's bridges are, and that trebles the time
+# points. The macro decks judge data only and take the default back. The
+# column keeps 2, which stays within 4 ps of access time and 11 mV of split of
+# a run with a 5 ps step.
+MACRO_TRUNCATION = ["* truncation error tolerance of an analog circuit", ".control", "set xtrtol=7", ".endc", ""]
+COLUMN_TRUNCATION = ["* truncation error tolerance, between the analog and XSPICE ones",
+                     ".control", "set xtrtol=2", ".endc", ""]
+
 # Largest time step of the macro decks, ns. ngspice otherwise caps the step at
 # the 100 ps print step, which holds every idle stretch of a cycle to 100 ps.
 MACRO_STEP = 1
@@ -243,6 +252,7 @@ def macro_top(name, description, title):
               ".include ../netlist/cirhold_tile.sp", ".include ../rtl/cirhold_sequencer.spice", ""]
     lines += ["* time points and iterations at the end of the log", ".option acct", ""]
     lines += MACRO_TOLERANCE
+    lines += MACRO_TRUNCATION
     lines += ["* " + "-" * 78, "* Macro and loads", "* " + "-" * 78,
               "vsupply vdd 0 {vdd}",
               "xmacro clk rst_n cs we robust " + " ".join(f"addr{b}" for b in range(4)) + " "
@@ -565,8 +575,9 @@ def column_deck():
     lines.append(f".meas tran blb_peak max v(blb0) from={FIRST_EDGE:.2f}n")
     lines.append(".meas tran overshoot_mv param='(max(bl_peak, blb_peak) - vdd)*1e3'")
     lines.append(f".meas tran failures param='{' + '.join(failures)}'")
-    lines += ["* time points and iterations at the end of the log", ".option acct",
-              f".tran 100p {stimulus.stop():.1f}n 0 {MACRO_STEP}n",
+    lines += ["* time points and iterations at the end of the log", ".option acct", ""]
+    lines += COLUMN_TRUNCATION
+    lines += [f".tran 100p {stimulus.stop():.1f}n 0 {MACRO_STEP}n",
               ".save v(clk) v(dout0) v(bl0) v(blb0) v(sense_enable) v(done) v(column_precharge_n) "
               f"v(wl{ROW_A}) v(wl{ROW_B}) v(xsense0.set) v(xsense0.reset) "
               + " ".join(f"v({cell_path(row)}.{n})" for row in (ROW_A, ROW_B) for n in ("q", "qc", "qb", "qbc")), "", ".end", ""]

@@ -195,9 +195,8 @@ plan. Their numbers continue those of section 1.
      - A physical checkerboard, the inverse read in descending order, output
        latches started opposite to the first read, and an address-unique pass
        at tt.
-     - macro rows; the address-unique pass by ``make address-unique``,
-       outside CI for its run time; the generator refuses a read that could
-       not fail
+     - macro rows and the address_unique row; the generator refuses a read
+       that could not fail
    * - 18
      - With its current source renamed, the strike bench printed "no such
        device" from ``alter`` and reported 2000 fC and 0 ns.

@@ -246,6 +246,24 @@ address-unique run ran alone at the end for 14 minutes. It now runs by hand
 five, with its idle-column gate loads merged and a 1 ns step limit (98 s to
 59 s of CPU a run).
 
+5.4 The sequencer's bridges tightened every time step
+-----------------------------------------------------
+
+ngspice lowers its truncation error tolerance (trtol) from 7 to 1 in any
+circuit that holds an XSPICE device, and the sequencer's bridges are such
+devices, so every run with the sequencer took about three times the time
+points that its analog part needs. At ss_hot the fast-mode macro run made
+64,517 iterations over 12,169 accepted points. The control variable
+``xtrtol`` sets the tolerance back. The macro decks, which judge data only,
+now run at ngspice's analog default of 7: at ss_hot the fast run fell to
+35,034 iterations and the robust one from 37,011 to 21,728, with no error and
+no late cycle in either. The column deck, which sets the timing rows, runs at
+2. Against a run with a 5 ps step it stays within 4 ps of access time, 11 mV
+of split and 53 ps of the cycle slacks at ss_hot and ff_hot, where the
+default of 1 stays within 8 ps, 6 mV and 23 ps, and it takes 27 to 32% less
+transient time. At 7 the column's split moved by up to 41 mV, so 7 is kept to
+the macro decks. With this, the address-unique pass is back in CI.
+
 6. Timer
 ========
 

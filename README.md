@@ -73,7 +73,7 @@ The whole-macro and mismatch figures below are from the clean-clone run of
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse, fast mode, 100 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Checkerboard, robust mode, 50 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Address-unique words, fast mode (errors) | 0 | 0 | | | | | met, now run by hand |
+| Address-unique words, fast mode (errors) | 0 | 0 | | | | | met |
 | Column failures, 40 mismatch samples, both modes (count) | 0 | | 0 | 0 | | | met |
 | Smallest split at sense enable in mismatch (mV) | | | | 205.7 | | | split over sigma 25.7, goal 5 |
 | Sense amplifier offset sigma, 40 samples (mV) | | | 7.09 | 8.00 | | | |
@@ -90,44 +90,69 @@ A sign-off run has 60 minutes on the 8 cores of the CI machine, that is
 28,800 CPU seconds. A whole-macro simulation holds 4.0 GB of the machine's
 24 GB, so at most five of them can run at once, and `signoff run` takes one
 `-j` for every bench, so it runs at `-j 5`, with the tile's configuration
-beside it at `-j 2`. It starts the runs in the order of the rows, so the
-whole-macro runs come last. The plan below gives each bench's runs and their
-CPU time as ngspice reported it. The column, sense, strike, leakage and
-decoder figures are from the clean-clone run of `.ci/run` on 2026-12-24
-(commit c97f9ad, 107.5 minutes in all). The macro figures are from
-`signoff sim` runs at ss_hot on 2026-12-24 with the macro decks' present
-tolerance (below), and the other corners are taken to scale as they did in
-that clean-clone run.
+beside it at `-j 2`. Five column runs side by side already fill the memory
+bandwidth: at eight they took 85 to 100 s each against 59 s at five, so a
+higher `-j` would not help. It starts the runs in the order of the rows, so
+the whole-macro runs come last. The plan below gives each bench's runs and
+their CPU time as ngspice reported it. The sense, strike, leakage and decoder
+figures are from the clean-clone run of `.ci/run` on 2026-12-24 (commit
+c97f9ad). The column and macro figures are from `signoff sim` runs on
+2026-12-25 with the decks' present tolerances (below), at ss_hot, the slowest
+corner, with four to six simulations sharing the machine, and the other
+corners are counted at the same cost.
 
 | Bench | Runs | Made up of | CPU s a run | CPU s |
 |---|---|---|---|---|
-| column | 170 | 5 corners in 2 modes, 40 samples at ss_cold and ss_hot in 2 modes | 59 | 9,980 |
+| column | 170 | 5 corners in 2 modes, 40 samples at ss_cold and ss_hot in 2 modes | about 44 | about 7,500 |
 | sense_offset | 80 | 40 samples at ss_cold and ss_hot | about 2 | about 170 |
 | strike, and strike under the planted fault | 10 | 5 corners each | about 12 | about 120 |
 | leakage | 1 | ff_hot | 14 | 14 |
 | rowdec | 5 | 5 corners | 9 | 46 |
 | supply | 1 | tt, fast mode | 422 | 422 |
-| macro, fast mode | 5 | 5 corners | about 1,650 (1,646 at ss_hot) | about 8,200 |
-| macro, robust mode | 5 | 5 corners | about 960 (963 at ss_hot) | about 4,800 |
-| macro_unique (by hand, outside CI) | 1 | tt, fast mode | 954 before the tolerance change | |
+| macro, fast mode | 5 | 5 corners | about 700 (695 at ss_hot) | about 3,500 |
+| macro, robust mode | 5 | 5 corners | about 430 (428 at ss_hot) | about 2,150 |
+| macro_unique | 1 | tt, fast mode | about 350 (331 s of transient) | about 350 |
 | Drawn tile, strike on the extracted tile | 5 | 5 corners, beside the macro's run on two cores | about 60 | about 300 |
 
-That is about 24,000 CPU seconds, 84% of the budget, but the budget cannot
-be filled. The column phase takes about 36 minutes at `-j 5`, then the five
-fast-mode macro runs about 28 minutes side by side and the robust-mode ones
-about 16 more, so CI is expected to take about 85 minutes, over the
-60-minute target. The model, the logic bench and the flow are not written
-and not in the plan. Three things keep the target out of reach: the column
-and macro benches are 95% of the CPU, the mismatch samples are fixed by the
-specification, and each whole-macro run is bound by memory, because every
-kit transistor carries its own copy of the binned models. The columns cannot
-share the machine with the macro runs, because `signoff run` starts runs in
-row order at one `-j`.
+That is about 14,600 CPU seconds, half of the budget. At `-j 5` the column
+phase takes about 25 minutes and the ten macro runs about 20 more, so the
+whole run is expected to take about 50 minutes.
+
+The decks hold the sequencer as XSPICE bridges around a `d_cosim` instance,
+and ngspice then lowers its truncation error tolerance (trtol) from 7 to 1
+for the whole circuit, which took about three times the time points that the
+analog part needs. The control variable `xtrtol` sets it back. The macro
+decks run at 7, ngspice's default for analog circuits, and the column deck at
+2. The supply deck keeps the XSPICE tolerance of 1, because the supply row
+has no margin to spare. The comparison below, from `signoff sim` decks at ss_hot run by hand with
+`ngspice -b` on 2026-12-25, is what chose them. The reference run kept the
+tolerance at 1 and limited the step to 5 ps (12,557 points). The column
+figures compared are its read time, the splits of its three reads, the
+overshoot and the cycle slacks.
+
+| Deck | xtrtol | Accepted points | Transient s | Largest time error | Largest split error |
+|---|---|---|---|---|---|
+| column, fast mode | 1 (XSPICE default) | 1,277 | 45.5 | 23 ps | 5.5 mV |
+| column, fast mode | 2 | 1,002 | 33.3 | 53 ps | 10.4 mV |
+| column, fast mode | 4 | 808 | 29.4 | 79 ps | 21.2 mV |
+| column, fast mode | 7 | 675 | 24.2 | 170 ps | 41.3 mV |
+| macro, fast mode | 1 | 12,169 | 1,258 | | |
+| macro, fast mode | 7 | 6,297 | 678 | | |
+| macro, robust mode | 1 | 7,564 | 737 | | |
+| macro, robust mode | 7 | 4,492 | 408 | | |
+
+The read time itself moved by at most 4 ps at xtrtol 2 and 8 ps at 1; the
+larger time errors are the cycle slacks, which end on slow bitline and done
+edges. At ff_hot the column at 2 stayed within 39 ps and 7.6 mV of its own
+reference. Both macro runs at 7 read every word correctly with no late
+cycle, as at 1, and every strobed dout sat at a rail (0.81 V from the
+threshold) in both. The address-unique pass at tt, back in CI, read every
+word correctly in 331 s of transient (`signoff sim`, 2026-12-25).
 
 The macro decks judge data only (errors and refused accesses), so they run
 at a relative tolerance of 2e-3, twice ngspice's default, and take about 20%
 less CPU. Read times, splits, overshoot and margins come from the column
-bench, which keeps the default. On the first 230 ns of the fast-mode macro
+bench, which keeps the default relative tolerance. On the first 230 ns of the fast-mode macro
 deck at ss_hot (16 writes and 6 reads, 2026-12-24), the time points fell from
 7,553 to 5,583 and the CPU from 674 s to 554 s. The clock-to-dout crossings of
 dout0 moved by at most 9.0 ps, sense_enable by 18 ps, the bitline crossings
