@@ -93,6 +93,14 @@ $(SEQUENCER_DIR)/clear_to_output.txt: $(SEQUENCER_DIR)/clock_to_output.txt
 	cat $@
 
 # ------------------------------------------------------------------------------
+# Stock flow and routed timing
+# ------------------------------------------------------------------------------
+.PHONY: flow
+
+flow: $(SEQUENCER_DIR)/cirhold_sequencer.v
+	@$(PYTHON) flow/sequencer_flow.py
+
+# ------------------------------------------------------------------------------
 # Reset test
 # ------------------------------------------------------------------------------
 logic-reset: $(SEQUENCER_DIR)/sequencer_reset.vvp

@@ -301,3 +301,58 @@ the drag replica on reads gains little. On a read the replica word line
 falls before the first stage has dragged its twin, so only that stage
 switches, for 0.15 pC against 0.56 pC for the three stages of a write. Idling
 it on reads can save at most 0.6 pC in the bench's 80 ns, about 8 uA.
+
+7. Routed sequencer
+===================
+
+The figures in this section are from ``make flow`` on 2026-12-25, which
+takes the sequencer through the stock flow and times the routed block at
+``ss_100C_1v60`` and ``ff_n40C_1v95`` with a 5% derate.
+
+7.1 Detailed placement failed after global routing
+--------------------------------------------------
+
+With the core sized for 40% utilization, the flow put a
+``clkdlybuf4s15_1`` on each of the 50 signal ports, which took the core from
+45% to 75% before the clock tree. The repair buffers added after global
+routing then left four instances without a legal site (DPL-0036). The core
+is now sized for 25%, and the routed block ends at 55%.
+
+7.2 done is released too late for the start enable
+--------------------------------------------------
+
+``done`` enters the start enable, which selects the load of all 25 registers
+through a gate, a buffer and a mux select each. At ``ss_100C_1v60`` that
+path takes about 1.8 ns, so ``done`` must be released about 1.6 ns before
+the edge at the clock port, while the row completion_margin only holds it
+0.5 ns before (0.87 ns measured at ss_hot in the column runs of 2026-12-24).
+The setup slack is -1.067 ns, and the flow's own repair after the tree
+stopped at -0.99 ns, without the derate. A release inside that window can
+let some registers load and others not, which is the out-of-step access that
+the refusal of an edge with ``done`` high is meant to prevent. No fix is
+carried yet. Either the RTL takes ``done`` off the wide enable path, or the
+timer releases it earlier.
+
+7.3 Clock to output over its budget
+-----------------------------------
+
+Every output arrives 1.64 to 1.70 ns after the edge at the clock port at
+``ss_100C_1v60``, against the 1.15 ns that the read path budgets for the
+sequencer with its tree and port buffer. The tree takes 0.58 ns, the
+``dfrtp_1`` clock to Q up to 0.84 ns and the port buffer 0.24 ns. The flow
+keeps the register footprint, and a run with ``MATCH_CELL_FOOTPRINT=0``
+left every register at ``dfrtp_1`` and the slack where it was. By estimate
+the fast read at ss_cold would move from 2.06 ns to about 2.9 ns, still
+inside the 3.5 ns row but outside the 2.5 ns stretch. No fix is carried
+yet.
+
+7.4 The address trails wordline_enable by twice what the decoder covers
+-----------------------------------------------------------------------
+
+The latest address output arrives at 1.687 ns and the earliest rise of
+``wordline_enable`` at 1.392 ns at ``ss_100C_1v60``, a skew of 0.295 ns
+(0.090 ns at ``ff_n40C_1v95``). The registers fall more slowly than they
+rise, and the derate adds about 0.15 ns between a late and an early path.
+The row late_address_glitch holds the decoder with the address only 0.15 ns
+late. No fix is carried yet. The decoder's row can be run at the routed
+skew, or the rise of ``wordline_enable`` delayed to match.

@@ -1,0 +1,47 @@
+# ==============================================================================
+# sequencer.sdc      sequencer constraints inside the macro
+# ==============================================================================
+
+set period 10.0
+
+# ------------------------------------------------------------------------------
+# Clock
+# ------------------------------------------------------------------------------
+create_clock -name clk -period $period [get_ports clk]
+
+# ------------------------------------------------------------------------------
+# Drivers and loads
+# ------------------------------------------------------------------------------
+# The pins reach the sequencer through two-inverter buffers, and each output
+# drives the first inverter of an output buffer (4.8 um of gate) and its wire.
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
+set_load 0.010 [all_outputs]
+
+# ------------------------------------------------------------------------------
+# Port budgets
+# ------------------------------------------------------------------------------
+# The processor launches cs, we, robust, addr, din and the release of rst_n on
+# the same edge, from registers that the chip's tree balances with this one,
+# so these budgets count from the mean clock arrival at the registers. The
+# processor's wiring and the macro's pin buffers take 0.1 to 2 ns.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+set inputs  [get_ports {rst_n cs we robust addr[*] din[*]}]
+
+set_input_delay {*}$outside -max 2.0 $inputs
+set_input_delay {*}$outside -min 0.1 $inputs
+
+# done is released at least 0.5 ns before the next edge (row
+# completion_margin), which counts the sequencer's own delays from this port.
+# The column bench at ff_hot in fast mode puts the earliest release 1.57 ns
+# after the edge with a sequencer of no delay, taken as 1.0 ns here because
+# the fast Liberty is cold.
+set_input_delay -clock clk -max [expr {$period - 0.5}] [get_ports done]
+set_input_delay -clock clk -min 1.0 [get_ports done]
+
+# The read path gives the sequencer 1.15 ns from its clock port to the output
+# buffers, tree and port buffer included, and every output is held to it. No
+# output has a hold budget, because the blocks inside the macro hold nothing
+# at the next edge and late only changes after it.
+set_output_delay -clock clk -max [expr {$period - 1.15}] [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]

@@ -84,6 +84,22 @@ and the sign-off run gives its bounding box as 1142.1 um2. A 16 by 16 array
 of 32 tiles would take about 36,000 um2 before the periphery, which is an
 estimate and not drawn.
 
+The sequencer's routed figures below are from `signoff sim
+signoff/cirhold.toml logic_flow --out build/sim_flow` on 2026-12-25. The
+stock flow places the synthesized netlist, builds its clock tree, routes it
+and extracts it, and OpenSTA then times it at `ss_100C_1v60` and
+`ff_n40C_1v95`, one Liberty at a time, with a 5% derate. Each figure is the
+worse of the two corners.
+
+| Row | Limit | Routed | Status |
+|---|---|---|---|
+| Setup slack (ns) | 0 min | -1.067 at ss_100C_1v60 | missed, `done` to the start enable and every output |
+| Hold slack (ns) | 0 min | 0.122 | met |
+| Routing and antenna violations (count) | 0 | 0 | met |
+| Recovery slack of `done` (ns) | 0 min | 0.498 | met |
+| Removal slack of `done` (ns) | 0 min | 0.409 | met |
+| Address skew margin, 0.15 ns less the skew (ns) | 0 min | -0.145 (skew 0.295) | missed |
+
 ## Run time
 
 A sign-off run has 60 minutes on the 8 cores of the CI machine, that is
@@ -111,13 +127,14 @@ that clean-clone run.
 | macro, robust mode | 5 | 5 corners | about 960 (963 at ss_hot) | about 4,800 |
 | macro_unique (by hand, outside CI) | 1 | tt, fast mode | 954 before the tolerance change | |
 | Drawn tile, strike on the extracted tile | 5 | 5 corners, beside the macro's run on two cores | about 60 | about 300 |
+| logic_flow, stock flow and routed timing (`signoff sim`, 2026-12-25, 81 s) | 1 | two threads | 100 | 100 |
 
 That is about 24,000 CPU seconds, 84% of the budget, but the budget cannot
 be filled. The column phase takes about 36 minutes at `-j 5`, then the five
 fast-mode macro runs about 28 minutes side by side and the robust-mode ones
 about 16 more, so CI is expected to take about 85 minutes, over the
-60-minute target. The model, the logic bench and the flow are not written
-and not in the plan. Three things keep the target out of reach: the column
+60-minute target. The model and the logic bench are not written and not in
+the plan. Three things keep the target out of reach: the column
 and macro benches are 95% of the CPU, the mismatch samples are fixed by the
 specification, and each whole-macro run is bound by memory, because every
 kit transistor carries its own copy of the binned models. The columns cannot
@@ -182,6 +199,9 @@ machine that has the tools listed in the next section.
 `make crossings` runs each block's shortest bench once at the crossing
 corners, outside CI, and its record is `doc/crossings.rst`.
 
+`make flow` takes the sequencer through the stock OpenROAD flow under
+`build/flow/` and prints its routed figures, as the `logic_flow` bench does.
+
 `signoff` is the project's sign-off tool and is needed to run both. Only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is on the list of open items in `signoff/pending`, which
@@ -191,7 +211,8 @@ failing item is on the list of open items in `signoff/pending`, which
 
 The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator,
 Icarus Verilog, Yosys, OpenSTA (`sta`), Magic, Netgen, KLayout, Python 3 with
-pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Debian and Python
+pytest, the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under
+`$FLOW_HOME`, and `signoff`. `.ci/run` installs the Debian and Python
 packages and stops if one of the other tools is missing.
 
 ## Repository
@@ -202,7 +223,7 @@ packages and stops if one of the other tools is missing.
 | layout/ | the Magic script that draws the 2 x 4 tile, and the generator of its picture |
 | rtl/ | the sequencer, its d_cosim wrapper and its ngspice view |
 | bench/ | ngspice decks, the strike bench, the cell candidate script, the read-time script; `make_decks.py` types the column, macro, supply and leakage decks |
-| flow/ | synthesis and clock-to-output scripts |
+| flow/ | synthesis and clock-to-output scripts, the stock-flow script with its settings, constraints and routed-timing script |
 | signoff/ | the sign-off configuration, the limits copy and the open items |
 | tests/ | tests of the project's measurement scripts, their cases and the planted faults |
 | doc/ | cell note, design review table, design failures, crossings record, datasheet, tile picture |
