@@ -272,11 +272,59 @@ plan. Their numbers continue those of section 1.
        faults.
      - breaks CI
      - A table of runs times measured CPU in the README, against the memory
-       limit on parallel runs.
-     - README CPU table
+       limit on parallel runs. The decks set ngspice's truncation tolerance,
+       which its XSPICE bridges had cut to 1, back to 7 in the macro decks
+       and to 2 in the column.
+     - README CPU table and the whole ``.ci/run``
    * - 27
      - The model and the transistor figure both add the same OpenSTA clock-
        to-output, so a timer term a third off would still pass 15 %.
      - a model row that proves little
      - ``error_pct`` is to be taken on the transistor-timed part alone.
      - pending (model)
+
+3. Routed sequencer
+===================
+
+The first run of the sequencer through the kit's stock flow (``make flow``,
+2026-12-25) found the cases below. Their numbers continue those of section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 28
+     - ``done`` is released only 0.5 ns before the edge (completion_margin),
+       but it reaches all 25 registers through the start enable, which takes
+       about 1.8 ns at ss_100C_1v60, so some registers can load and others
+       not.
+     - an out-of-step access in silicon
+     - None yet. The RTL must take ``done`` off the wide enable path, or the
+       timer must release it about 1.6 ns before the edge.
+     - ``logic_setup_slack`` (-1.067 ns); pending
+   * - 29
+     - The routed clock to output is 1.64 to 1.70 ns at ss_100C_1v60 (tree
+       0.58, register 0.84, port buffer 0.24 ns), against 1.15 ns budgeted.
+     - about 0.5 ns more read time and less completion margin
+     - None yet. The read times still add the synthesized figure.
+     - ``logic_setup_slack``; pending (routed_clock_to_output)
+   * - 30
+     - The routed address outputs trail the earliest rise of
+       ``wordline_enable`` by 0.295 ns at ss_100C_1v60 with the derate, and
+       the decoder is only shown clean with 0.15 ns.
+     - a glitch on an unselected word line
+     - None yet. Run the decoder's row at the routed skew, or delay the rise
+       of ``wordline_enable``.
+     - ``address_skew_margin`` (-0.145 ns); pending
+   * - 31
+     - At 40% core utilization the flow's buffers on all 50 ports filled the
+       core to 75% before the clock tree, and detailed placement failed after
+       global routing (DPL-0036).
+     - the flow stops
+     - The core is sized for 25%.
+     - ``make flow``, ``logic_flow`` bench

@@ -84,6 +84,22 @@ and the sign-off run gives its bounding box as 1142.1 um2. A 16 by 16 array
 of 32 tiles would take about 36,000 um2 before the periphery, which is an
 estimate and not drawn.
 
+The sequencer's routed figures below are from `signoff sim
+signoff/cirhold.toml logic_flow --out build/sim_flow` on 2026-12-25. The
+stock flow places the synthesized netlist, builds its clock tree, routes it
+and extracts it, and OpenSTA then times it at `ss_100C_1v60` and
+`ff_n40C_1v95`, one Liberty at a time, with a 5% derate. Each figure is the
+worse of the two corners.
+
+| Row | Limit | Routed | Status |
+|---|---|---|---|
+| Setup slack (ns) | 0 min | -1.067 at ss_100C_1v60 | missed, `done` to the start enable and every output |
+| Hold slack (ns) | 0 min | 0.122 | met |
+| Routing and antenna violations (count) | 0 | 0 | met |
+| Recovery slack of `done` (ns) | 0 min | 0.498 | met |
+| Removal slack of `done` (ns) | 0 min | 0.409 | met |
+| Address skew margin, 0.15 ns less the skew (ns) | 0 min | -0.145 (skew 0.295) | missed |
+
 ## Run time
 
 A sign-off run has 60 minutes on the 8 cores of the CI machine, that is
@@ -113,8 +129,9 @@ corners are counted at the same cost.
 | macro, robust mode | 5 | 5 corners | about 430 (428 at ss_hot) | about 2,150 |
 | macro_unique | 1 | tt, fast mode | about 350 (331 s of transient) | about 350 |
 | Drawn tile, strike on the extracted tile | 5 | 5 corners, beside the macro's run on two cores | about 60 | about 300 |
+| logic_flow, stock flow and routed timing (`signoff sim`, 2026-12-25, 81 s) | 1 | two threads | 100 | 100 |
 
-That is about 14,600 CPU seconds, half of the budget. At `-j 5` the column
+That is about 14,700 CPU seconds, half of the budget. At `-j 5` the column
 phase takes about 25 minutes and the ten macro runs about 20 more, so the
 whole run is expected to take about 50 minutes.
 
@@ -207,6 +224,9 @@ machine that has the tools listed in the next section.
 `make crossings` runs each block's shortest bench once at the crossing
 corners, outside CI, and its record is `doc/crossings.rst`.
 
+`make flow` takes the sequencer through the stock OpenROAD flow under
+`build/flow/` and prints its routed figures, as the `logic_flow` bench does.
+
 `signoff` is the project's sign-off tool and is needed to run both. Only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is on the list of open items in `signoff/pending`, which
@@ -216,7 +236,8 @@ failing item is on the list of open items in `signoff/pending`, which
 
 The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator,
 Icarus Verilog, Yosys, OpenSTA (`sta`), Magic, Netgen, KLayout, Python 3 with
-pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Debian and Python
+pytest, the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under
+`$FLOW_HOME`, and `signoff`. `.ci/run` installs the Debian and Python
 packages and stops if one of the other tools is missing.
 
 ## Repository
@@ -227,7 +248,7 @@ packages and stops if one of the other tools is missing.
 | layout/ | the Magic script that draws the 2 x 4 tile, and the generator of its picture |
 | rtl/ | the sequencer, its d_cosim wrapper and its ngspice view |
 | bench/ | ngspice decks, the strike bench, the cell candidate script, the read-time script; `make_decks.py` types the column, macro, supply and leakage decks |
-| flow/ | synthesis and clock-to-output scripts |
+| flow/ | synthesis and clock-to-output scripts, the stock-flow script with its settings, constraints and routed-timing script |
 | signoff/ | the sign-off configuration, the limits copy and the open items |
 | tests/ | tests of the project's measurement scripts, their cases and the planted faults |
 | doc/ | cell note, design review table, design failures, crossings record, datasheet, tile picture |
