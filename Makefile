@@ -13,7 +13,8 @@ SIGNOFF       := signoff
 CONFIG        := signoff/cirhold.toml
 TILE_CONFIG   := signoff/cirhold_tile.toml
 
-.PHONY: all sim test pytest signoff netlists cell cosim clock-to-output logic-reset logic-late
+.PHONY: all sim test pytest signoff netlists cell cosim clock-to-output logic-reset logic-late logic-bench \
+        model-figures
 
 all: cosim clock-to-output
 
@@ -109,6 +110,29 @@ logic-late: $(SEQUENCER_DIR)/sequencer_late.vvp
 	@vvp -n $<
 
 $(SEQUENCER_DIR)/sequencer_late.vvp: $(SEQUENCER_RTL) bench/sequencer_late.sv
+	@mkdir -p $(@D)
+	@iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Real-number model and the sequencer bench around it
+# ------------------------------------------------------------------------------
+# The sequencer carries no timescale, so it is compiled after the model and the
+# bench and takes theirs.
+
+MODEL_DIR        := build/model
+MODEL_RTL        := model/cirhold_model.sv
+MODEL_PARAMETERS ?= model/params/tt.params
+
+model-figures: $(MODEL_DIR)/figures.vvp
+
+$(MODEL_DIR)/figures.vvp: $(MODEL_RTL) model/cirhold_model_figures.sv
+	@mkdir -p $(@D)
+	@iverilog -g2012 -o $@ $^
+
+logic-bench: $(MODEL_DIR)/logic_bench.vvp
+	@vvp -n $< +parameters=$(MODEL_PARAMETERS)
+
+$(MODEL_DIR)/logic_bench.vvp: $(MODEL_RTL) bench/logic_bench.sv $(SEQUENCER_RTL)
 	@mkdir -p $(@D)
 	@iverilog -g2012 -o $@ $^
 
