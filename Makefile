@@ -147,3 +147,22 @@ crossings: cosim clock-to-output layout
 
 address-unique: cosim clock-to-output layout
 	$(SIGNOFF) sim $(CONFIG) macro_unique --corner tt --at robust=0 --samples 0 --out build/address_unique
+
+# ------------------------------------------------------------------------------
+# Model parameters at the typical corner, outside CI
+# ------------------------------------------------------------------------------
+# The model bench writes the parameter set of its corner into its run folder
+# before it runs the model, and the typical set is kept for the logic bench.
+
+MODEL_PARAMS_DIR := build/model_params
+
+.PHONY: model-params
+
+model-params: cosim clock-to-output layout
+	rm -rf $(MODEL_PARAMS_DIR)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(MODEL_PARAMS_DIR)
+	@mkdir -p model/params
+	@set -- $(MODEL_PARAMS_DIR)/spec/model/tt*/tt.params; \
+	test $$# -eq 1 && test -s "$$1" || { echo "model-params: no single tt.params in $(MODEL_PARAMS_DIR)"; false; }; \
+	cp "$$1" model/params/tt.params
+	cat model/params/tt.params
