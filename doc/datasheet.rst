@@ -84,63 +84,125 @@ completion margin in section 4 is the time left before the next edge once
 the bitlines are restored and ``done`` is low, with the sequencer's own
 delays taken off.
 
+The diagram below shows a fast-mode read followed by a write, one clock
+period each. Edges are drawn in order, not to scale.
+
+.. code-block:: text
+
+   addr, we     ====X A, read ====================X B, write =====================
+                       _________                     _________
+   clk          ______|         |___________________|         |___________________
+                          ______________                ______________
+   precharge_n  _________|              |______________|              |___________
+                             _________                     _________
+   word line    ____________|         |___________________|         |_____________
+                                 _________
+   sense_enable ________________|         |_______________________________________
+                                     _______                       ______
+   done         ____________________|       |_____________________|      |________
+   dout         ===================X word A ======================================
+
+On a read the word line falls on ``done``, one decision after
+``sense_enable``, and ``sense_enable`` ends when the columns' precharge
+returns. On a write ``sense_enable`` stays low, ``done`` follows the
+write-drag replica, and dout keeps the last word read.
+
 4. Electrical characteristics
 =============================
 
-The figures below are from ``signoff sim signoff/cirhold.toml BENCH --corner
-CORNER`` on 2026-12-24, with column 0 and the array built from the extracted
-tile and the other blocks as schematics (offset sigma from the clean-clone
-run of ``.ci/run`` on the same day). Read times run from
-the clock pin to dout crossing half the supply, into 20 fF, and include the
-sequencer's clock-to-output delay from OpenSTA on the synthesized netlist.
+Every row of the specification is given below at each corner, from the
+clean-clone run of ``.ci/run`` on 2026-12-25 (commit 3fc2061), which ended in
+``SIGNOFF OPEN`` for the macro, with only the rows of ``signoff/pending``
+failing, and ``SIGNOFF PASS`` for the tile. Signoff calls a figure schematic
+when any block of its deck is a schematic. In those decks column 0 of the
+column bench and the whole array of the macro and supply benches are built
+from the drawn tile's extraction (capacitance only), and every other block is
+a schematic. The extracted rows simulate a cell inside the extracted tile on
+its own. Read times run from the clock pin to dout crossing half the supply,
+into 20 fF, and include the sequencer's clock-to-output from OpenSTA on the
+synthesized netlist with an ideal clock, not yet the routed one. Two figures
+in one cell are fast mode, then robust mode.
+
+.. include:: results.rst
+
+4.1 Read waveform
+-----------------
+
+A fast-mode read at ss_cold is plotted below (``python3 doc/plots.py read``,
+2026-12-25, the column bench's deck rerun for its waveform). The split is
+taken when ``sense_enable`` rises. The word line stays high for about 1 ns
+after that, until ``done``, so the cell carries the low bitline on to
+ground, and that charge is part of the supply current.
+
+.. image:: read_ss_cold.png
+
+4.2 Split against the offset
+----------------------------
+
+The fast-mode split at sense enable in the 40 mismatch samples at ss_cold and
+ss_hot is plotted below against five times the sense amplifier's offset
+sigma from the 40 samples of the same run (``python3 doc/plots.py split``
+on the spec folder of the clean-clone run of 2026-12-25). The smallest
+split, 208.7 mV at ss_hot, is 26 offset sigmas.
+
+.. image:: split_mismatch.png
+
+4.3 Energy and leakage from the model
+-------------------------------------
+
+The model bench gives the energy of one 16-bit read and one 16-bit write,
+and the hold leakage of the macro, from its block decks at each corner, in
+the same run. They are below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Condition
-     - Value
-     - Limit
-   * - Fast-mode read time
-     - ss_hot, 1.62 V, 125 C
-     - 2.07 ns
-     - 3.5 ns
-   * - Fast-mode read time
-     - tt, 1.80 V, 27 C
-     - 1.29 ns
-     -
-   * - Robust-mode read time
-     - ss_cold, 1.62 V, -40 C
-     - 2.24 ns
-     - 6.0 ns
-   * - Bitline split at sense enable, fast mode
-     - fs_hot, smallest
-     - 229 mV
-     - 5 offset sigma
-   * - Bitline split at sense enable, robust mode
-     - fs_hot, smallest
-     - 800 mV
-     -
-   * - Bitline above vdd
-     - ff_hot, highest
-     - 71 mV
-     - 100 mV
-   * - Completion margin to the next edge
-     - ss_hot, fast mode
-     - 0.87 ns
-     - 0.5 ns
-   * - Sense amplifier offset sigma
-     - ss_cold, 40 samples
-     - 7.09 mV
-     -
-   * - Array hold leakage per bit
-     - ff_hot, 1.98 V, 125 C
-     - 2.35 nA
-     - 25 nA
-   * - Supply current
-     - tt, 100 MHz, writes and reads alternating, every write flipping 16 bits
-     - 1.218 mA
-     - 0.5 mA
+   * - Corner
+     - Read energy (pJ)
+     - Write energy (pJ)
+     - Hold leakage (uA)
+     - Model against column, fast (ns)
+     - Model error, robust (%)
+   * - tt
+     - 13.5
+     - 23.5
+     - 0.076
+     - 0.916 against 0.895
+     - 1.37
+   * - ss_cold
+     - 10.8
+     - 16.8
+     - 0.0056
+     - 1.269 against 1.265
+     - 0.27
+   * - ss_hot
+     - 11.3
+     - 21.7
+     - 1.28
+     - 1.287 against 1.254
+     - 1.76
+   * - ff_hot
+     - 17.8
+     - 29.9
+     - 92.4
+     - 0.770 against 0.749
+     - 1.53
+   * - fs_hot
+     - 11.6
+     - 26.7
+     - 18.6
+     - 1.150 against 1.122
+     - 1.78
+
+At tt the model's write and read pair costs 37.0 pJ, against 43.8 pJ from
+the supply bench (1.218 mA for two 10 ns cycles, one write and one read, at
+1.80 V), so the model's block energies come to 84% of the whole macro's. The
+block decks count the charge of each block on its own supply and scale the
+16-column blocks and the cells from one copy each. The difference has not
+been broken down by block.
+
+4.4 Supply current by block
+---------------------------
 
 The supply current by block is given below, from the supply deck that
 ``signoff sim signoff/cirhold.toml supply --corner tt`` wrote on 2026-12-24,
@@ -171,8 +233,9 @@ first value written to it, so that every write flips all 16 bits.
 5. Strike tolerance
 ===================
 
-The smallest critical charge over the four storage nodes and both stored
-values, and the longest return to within 10% of the rail after 100 fC, are
+The figures below are from the same clean-clone run. The smallest critical
+charge over the four storage nodes and both stored values, and the longest
+return to within 10% of the rail after 100 fC, are
 given below for each corner, for the schematic cell and for a cell inside
 the extracted tile. A plain 6T cell with the same access and core devices is
 the reference.
@@ -211,6 +274,14 @@ the reference.
      - 1.22 ns
      - 46.8 fC
 
+The critical charge of each storage node of cell xc01 in the extracted
+tile, in both stored states, is plotted below against the plain 6T cell at
+each corner (``python3 doc/plots.py strike`` on the tile's spec folder of
+the same clean-clone run). A bar at 2000 fC is the top of the strike bench's
+range, which that case held.
+
+.. image:: strike_qcrit.png
+
 6. Area
 =======
 
@@ -222,7 +293,53 @@ estimate, because the array and the periphery are not drawn.
 
 .. image:: tile_layout.png
 
-7. Open items
+7. Crossing corners
+===================
+
+Each block's shortest bench was run once at seven crossings of process,
+supply, temperature and passives on 2026-12-24 (``make crossings``, before
+the truncation tolerance of the column deck changed). Every binding row that
+was measured there was met. The worst figures are below, and the run record
+"cirhold crossing corners, run record", section 3, holds every figure with its
+command and time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Crossing
+   * - Fast read
+     - 1.927 ns
+     - sf_cold (sf, 1.62 V, -40 C)
+   * - Robust read
+     - 2.075 ns
+     - sf_cold
+   * - Critical charge, schematic cell
+     - 144.5 fC
+     - sf_cold
+   * - Recovery after 100 fC
+     - 1.460 ns
+     - sf_cold
+   * - Held write
+     - 2.601 ns
+     - sf_hot (sf, 1.62 V, 125 C)
+   * - Completion margin
+     - 1.727 ns
+     - sf_hot
+   * - Smallest fast-mode split
+     - 249.8 mV
+     - ff_low_hot (ff, 1.62 V, 125 C)
+   * - Hold leakage per bit
+     - 1.865 nA
+     - ff_low_hot
+
+The two passive crossings gave the same figures in every bench, because no
+bench path holds a kit resistor or capacitor and the tile's extraction is
+capacitance only, so the crossing of passives against transistors is not
+covered.
+
+8. Open items
 =============
 
 The macro's open items, with their figures where they exist, are listed in

@@ -328,3 +328,48 @@ The first run of the sequencer through the kit's stock flow (``make flow``,
      - the flow stops
      - The core is sized for 25%.
      - ``make flow``, ``logic_flow`` bench
+
+4. Model and logic bench
+========================
+
+Building the model, its characterization and the sequencer's bench around it
+(2026-12-25) found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 32
+     - With trapezoidal integration the block decks' supply currents rang by
+       about 34 uA, and a hold current came out with the wrong sign.
+     - energy and leakage terms wrong
+     - The model's block decks integrate with Gear. The sense figures moved
+       by about 10 ps.
+     - ``model`` bench, every corner
+   * - 33
+     - The model's bitline split is about twice the column's (600 mV against
+       300 mV at tt), because the slope is taken with the word line fully
+       up, while the array's word line is still rising at sense enable.
+     - split figures of the model off by that factor, access time by about
+       10 ps
+     - None yet. No row reads the model's split.
+     - ``model`` bench prints model_split_fast_mv beside the column's
+   * - 34
+     - The column's transistor time runs from the clock pin and so holds the
+       clock input buffer and the bridge edge, which no block term held.
+     - a model about 0.1 ns fast
+     - decoder_ns is taken from the clock pin, and the parameter file says
+       so.
+     - ``model_agreement``, every corner
+   * - 35
+     - A sequencer with ``done`` left out of ``start`` swallows the access
+       of an edge that meets ``done`` still high, with no ``late``.
+     - an access lost unseen
+     - The logic bench checks that every edge with cs high either starts an
+       access or raises ``late``.
+     - ``logic_bench``, and the planted fault ``start_ignores_done``

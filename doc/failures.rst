@@ -374,3 +374,25 @@ rise, and the derate adds about 0.15 ns between a late and an early path.
 The row late_address_glitch holds the decoder with the address only 0.15 ns
 late. No fix is carried yet. The decoder's row can be run at the routed
 skew, or the rise of ``wordline_enable`` delayed to match.
+
+8. Real-number model
+====================
+
+8.1 Block supply currents rang under trapezoidal integration
+------------------------------------------------------------
+
+The model's block decks first integrated with ngspice's trapezoidal rule,
+and their supply currents rang by about 34 uA from step to step, enough to
+give one block's hold current the wrong sign. The block decks now integrate
+with Gear, after which every hold current drawn from a supply has the sign
+of a load. The sense amplifier's delay terms moved by about 10 ps.
+
+8.2 The model's split is twice the column's
+-------------------------------------------
+
+The bitline slope is measured between 200 and 400 mV of split with the word
+line fully up, while at sense enable the array's word line is still rising.
+Slope times the timer's delay gives about 600 mV at tt where the column
+bench measures 300 mV. The access time moves by only about 10 ps through the
+sense amplifier's logarithm, so model agreement holds, but the model's split
+figures are not used. No fix is carried yet.

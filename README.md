@@ -31,53 +31,53 @@ more bitline split. Supply is 1.62 to 1.98 V from -40 to 125 C.
 
 ## Results
 
-The bit cell, column and macro figures below simulate the drawn 2 x 4 tile
-from its extraction (capacitance only) wherever a deck places a tile: the
-column bench builds column 0 from eight tiles, and the macro, supply and
-leakage benches build the array from 32. The other blocks are schematics.
-The strike figures are given both for the schematic cell and for cell xc01
+The figures below are from the clean-clone run of `.ci/run` on 2026-12-25
+(commit 3fc2061, 59.4 minutes), which ended in `SIGNOFF OPEN` for
+`signoff/cirhold.toml`, with only the rows of `signoff/pending` failing, and
+`SIGNOFF PASS` for `signoff/cirhold_tile.toml`. The datasheet
+(`doc/datasheet.rst`, section 4) gives every row at every corner, generated
+from that run's output by `doc/results_table.py`. The bit cell, column and
+macro decks build column 0 and the array from the drawn 2 x 4 tile's
+extraction (capacitance only), and the other blocks are schematics. The
+strike figures are given both for the schematic cell and for cell xc01
 inside the extracted tile. Read times run from the clock pin to dout0 into
 20 fF and include the sequencer's OpenSTA clock-to-output delay from the
-synthesized netlist with an ideal clock (0.40 ns at tt, 0.81 ns at ss_cold).
-The completion margin also takes off its clear-to-output delay (0.35 ns at
-tt, 0.68 ns at ss_cold). The figures are from `signoff sim
-signoff/cirhold.toml BENCH --corner CORNER --samples 0` on 2026-12-24, one
-run per corner and mode, and the extracted strike from `signoff run
-signoff/cirhold_tile.toml`.
+synthesized netlist with an ideal clock (0.39 ns at tt, 0.80 ns at ss_cold),
+not yet the routed one. The completion margin also takes off its
+clear-to-output delay.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Fast read, clock to dout (ns) | 3.5 | 1.29 | 2.06 | 2.07 | 1.02 | 1.94 | met |
-| Robust read (ns) | 6.0 | 1.41 | 2.24 | 2.23 | 1.10 | 2.05 | met |
-| Fast read, stretch (ns) | 2.5 | 1.29 | 2.06 | 2.07 | 1.02 | 1.94 | met |
-| Column failures, both modes (count) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Bitline split at sense enable, fast (mV) | 5 offset sigma | 297 | 288 | 263 | 282 | 229 | met |
-| Bitline split at sense enable, robust (mV) | | 1121 | 1238 | 952 | 1009 | 800 | 2.5 times the largest fast split at least |
-| Bitline above vdd, both modes (mV) | 100 | 60 | 46 | 54 | 71 | 57 | met |
-| Completion margin to the next edge, fast (ns) | 0.5 min | 4.14 | 2.02 | 0.87 | 4.70 | 1.65 | met |
+| Fast read, clock to dout (ns) | 3.5 | 1.29 | 2.07 | 2.06 | 1.02 | 1.93 | met |
+| Robust read (ns) | 6.0 | 1.40 | 2.24 | 2.21 | 1.10 | 2.05 | met |
+| Fast read, stretch (ns) | 2.5 | 1.29 | 2.07 | 2.06 | 1.02 | 1.93 | met |
+| Bitline split at sense enable, fast (mV) | 600 | 301 | 289 | 266 | 286 | 232 | met |
+| Bitline split at sense enable, robust (mV) | | 1119 | 1235 | 948 | 1011 | 797 | 2.65 times the largest fast split, goal 1.5 |
+| Bitline above vdd, both modes (mV) | 100 | 59 | 46 | 53 | 71 | 56 | met |
+| Completion margin to the next edge (ns) | 0.5 min | 4.21 | 2.02 | 1.02 | 4.70 | 1.69 | met |
 | Critical charge, schematic cell (fC) | 100 min | 197 | 145 | 226 | 481 | 229 | met |
 | Critical charge, extracted tile (fC) | 100 min | 250 | 178 | 368 | 833 | 379 | met |
 | Recovery after 100 fC, schematic (ns) | 2.0 | 0.95 | 1.40 | 1.33 | 0.76 | 1.15 | met |
-| Recovery after 100 fC, extracted tile (ns) | 2.0 | 1.02 | 1.57 | 1.42 | 0.81 | 1.22 | met |
+| Recovery after 100 fC, extracted tile (ns) | 2.0 | | 1.57 at worst | | | | met |
 | Critical charge, stretch (fC) | 1000 min | | | | | | missed at every corner |
 | Plain 6T critical charge, same devices (fC) | reference | 51.1 | 40.9 | 42.8 | 62.0 | 46.8 | reference |
-| Array hold leakage per bit (nA) | 25 | | | | 2.35 | | met |
-| Supply current, 100 MHz, writes and reads alternating, every write flipping 16 bits (mA) | 0.5 | 1.218 | | | | | missed after attempt 3 (best 1.163, not adopted) |
-
-The whole-macro and mismatch figures below are from the clean-clone run of
-`.ci/run` on 2026-12-24 (commit c97f9ad), which ended in `SIGNOFF OPEN` for
-`signoff/cirhold.toml`, with only the items of `signoff/pending` failing, and
-`SIGNOFF PASS` for `signoff/cirhold_tile.toml`.
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot | Status |
-|---|---|---|---|---|---|---|---|
 | Checkerboard and inverse, fast mode, 100 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Checkerboard, robust mode, 50 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Address-unique words, fast mode (errors) | 0 | 0 | | | | | met |
-| Column failures, 40 mismatch samples, both modes (count) | 0 | | 0 | 0 | | | met |
-| Smallest split at sense enable in mismatch (mV) | | | | 205.7 | | | split over sigma 25.7, goal 5 |
-| Sense amplifier offset sigma, 40 samples (mV) | | | 7.09 | 8.00 | | | |
-| Robust split over the largest fast split | 1.5 min | | | | | | 2.69, met |
+| Model fast-mode access against the transistors (%) | 15 | 2.36 | 0.32 | 2.58 | 2.88 | 2.51 | met |
+| Unselected word line, address 0.15 ns late (mV) | 300 | 3.1 | 2.3 | 2.8 | 10.4 | 2.9 | met |
+| Array hold leakage per bit (nA) | 25 | | | | 2.35 | | met |
+| Supply current, 100 MHz, writes and reads alternating, every write flipping 16 bits (mA) | 0.5 | 1.218 | | | | | missed after attempt 3 (best 1.163, not adopted) |
+
+The mismatch and logic figures of the same run are below.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Column failures, 40 mismatch samples at ss_cold and ss_hot, both modes (count) | 0 | 0 | met |
+| Smallest split at sense enable in mismatch (mV) | | 208.7 at ss_hot | split over sigma 26, goal 5 |
+| Sense amplifier offset sigma, 40 samples (mV) | | 7.09 at ss_cold, 8.00 at ss_hot | |
+| Sequencer bench around the model (failures) | 0 | 0 of 2,161 checks | met |
+| Unknown sequencer outputs after reset (count) | 0 | 0 | met |
 
 The drawn tile is 68.76 by 16.36 um, 17.19 by 8.18 um a cell (140.6 um2),
 and the sign-off run gives its bounding box as 1142.1 um2. A 16 by 16 array
@@ -153,10 +153,13 @@ corners are counted at the same cost.
 | column under the swapped-tap fault | 5 | 5 corners, fast mode | about 50 | about 250 |
 | logic_bench, logic_reset, and logic_bench under its fault | 3 | Icarus | under 5 | under 15 |
 
-That is about 15,700 CPU seconds, 55% of the budget. At `-j 5` the column
-phase takes about 25 minutes and the ten macro runs about 20 more, and the
-model's runs follow them, so the whole run is expected to take about 55
-minutes.
+That is about 15,700 CPU seconds, 55% of the budget, but runs in row order
+leave cores idle at the end. The clean-clone run of `.ci/run` on 2026-12-25
+(commit 3fc2061, empty HOME, 8 cores) took 59.4 minutes (3,562 s) in all,
+inside the 60-minute target with little to spare. Its column phase took
+about 29 minutes, the supply and whole-macro runs about 21, and the
+address-unique run, which follows the model and logic rows, ran nearly alone
+at the end for 6 minutes, with the planted faults' reruns after it for 3.
 
 The decks hold the sequencer as XSPICE bridges around a `d_cosim` instance,
 and ngspice then lowers its truncation error tolerance (trtol) from 7 to 1
@@ -250,6 +253,11 @@ corners, outside CI, and its record is `doc/crossings.rst`.
 `make model-params` runs the model bench at tt and writes the model's
 typical parameter set, and `make logic-bench` runs the sequencer's bench
 around the model.
+
+`python3 doc/plots.py read`, `split` and `strike` draw the datasheet's
+plots, and `python3 doc/results_table.py` writes its results table, from a
+sign-off run's output (`--runs` and `--folder` name it). They need
+matplotlib, which `.ci/run` does not install, because CI does not run them.
 
 `make flow` takes the sequencer through the stock OpenROAD flow under
 `build/flow/` and prints its routed figures, as the `logic_flow` bench does.
