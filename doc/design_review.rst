@@ -318,8 +318,9 @@ The first run of the sequencer through the kit's stock flow (``make flow``,
        ``wordline_enable`` by 0.295 ns at ss_100C_1v60 with the derate, and
        the decoder is only shown clean with 0.15 ns.
      - a glitch on an unselected word line
-     - None yet. Run the decoder's row at the routed skew, or delay the rise
-       of ``wordline_enable``.
+     - None yet. The decoder glitched by more than 1.1 V at every corner
+       with the address 0.35 ns late, so the rise of ``wordline_enable``
+       must be delayed or the decoder's replica lengthened.
      - ``address_skew_margin`` (-0.145 ns); pending
    * - 31
      - At 40% core utilization the flow's buffers on all 50 ports filled the

@@ -372,8 +372,13 @@ The latest address output arrives at 1.687 ns and the earliest rise of
 (0.090 ns at ``ff_n40C_1v95``). The registers fall more slowly than they
 rise, and the derate adds about 0.15 ns between a late and an early path.
 The row late_address_glitch holds the decoder with the address only 0.15 ns
-late. No fix is carried yet. The decoder's row can be run at the routed
-skew, or the rise of ``wordline_enable`` delayed to match.
+late. The decoder bench run by hand with the address 0.35 ns and 0.50 ns
+late (``signoff sim`` of a copy of the rowdec deck at the five corners,
+2026-12-25) let the old row's word line rise by 1.19 to 2.01 V at every
+corner, so the decoder cannot be shown clean at the routed skew as it is.
+No fix is carried yet. The rise of ``wordline_enable`` must be delayed to
+match the address registers, or the decoder's replica lengthened, and either
+adds to the read time.
 
 8. Real-number model
 ====================

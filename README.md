@@ -117,7 +117,8 @@ The sequencer's self-checking bench (`bench/logic_bench.sv`, `make
 logic-bench`) runs the sequencer RTL around the model with the typical set,
 at 100 MHz in fast mode and 50 MHz in robust mode, with reset, a mode change,
 chip select low, address and data changing at the edge and two late `done`
-cases. It made 2,161 checks with 0 failures on 2026-12-25.
+cases. It made 2,161 checks with 0 failures on 2026-12-25. The Icarus reset test
+(`make logic-reset`) runs on the RTL, not on the routed netlist.
 
 ## Run time
 
