@@ -373,6 +373,48 @@ def supply_deck():
 # Column deck
 # ------------------------------------------------------------------------------
 
+# Gates that one column's I/O and sense amplifier hang on the shared control
+# lines, as sized in cirhold_column_io and cirhold_sense: name, gate net,
+# device, width and length (um), drain or source area (um2) and perimeter (um)
+COLUMN_GATES = [
+    ("xpre_t", "precharge_n",  "pfet", 1.2,  0.15, 0.348,  2.98),
+    ("xpre_c", "precharge_n",  "pfet", 1.2,  0.15, 0.348,  2.98),
+    ("xequ",   "precharge_n",  "pfet", 1.5,  0.15, 0.435,  3.58),
+    ("xenp_a", "write_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
+    ("xenp_b", "precharge_n",  "pfet", 0.84, 0.15, 0.2436, 2.26),
+    ("xenn_a", "write_enable", "nfet", 0.84, 0.15, 0.2436, 2.26),
+    ("xenn_b", "precharge_n",  "nfet", 0.84, 0.15, 0.2436, 2.26),
+    ("xtail",  "sense_enable", "nfet", 3.0,  0.15, 0.87,   6.58),
+    ("xrst_t", "sense_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
+    ("xrst_c", "sense_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
+    ("xrsd_t", "sense_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
+    ("xrsd_c", "sense_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
+]
+
+
+def merged_gate(name, gate, kind, width, length, area, perimeter, count):
+    """One device standing for the same gate in count columns, junctions included."""
+    rail = "vdd" if kind == "pfet" else "vss"
+    return (f"{name:<8} {rail} {gate:<12} {rail} {rail} sky130_fd_pr__{kind}_01v8 w={width * count:g} l={length} "
+            f"ad={area * count:g} as={area * count:g} pd={perimeter * count:g} ps={perimeter * count:g}")
+
+
+def merged_columns(name, gates, count):
+    """Subcircuit of the gates of count columns on their shared lines."""
+    nets = list(dict.fromkeys(gate[1] for gate in gates))
+    body = [merged_gate(*gate, count) for gate in gates]
+    return [f".subckt {name} {' '.join(nets)} vdd vss"] + body + [f".ends {name}"]
+
+
+# Gates that one column hangs on its own data line
+IDLE_DATA = """.subckt idle_data data vdd vss
+xdinv_p  vdd data         vdd vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdinv_n  vss data         vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwdn_c   vss data         vss vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=0.75 as=1.45 pd=10.3 ps=10.58
+xupn_tb  vss data         vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
+xupp_tb  vdd data         vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends idle_data"""
+
 IDLE_LOADS = """* ------------------------------------------------------------------------------
 * Idle loads
 * ------------------------------------------------------------------------------
@@ -389,30 +431,8 @@ xcell vdd vdd wl vdd vss cirhold_bitcell
 
 * The gates that 15 idle columns hang on the shared control lines are merged
 * into one device of 15 times the width, junctions included, because they
-* load the lines alike. Each column's data gates sit on its own data line.
-.subckt idle_columns precharge_n write_enable sense_enable vdd vss
-xpre_t   vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=44.7 ps=44.7
-xpre_c   vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=44.7 ps=44.7
-xequ     vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.15 ad=6.525 as=6.525 pd=53.7 ps=53.7
-xenp_a   vdd write_enable vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
-xenp_b   vdd precharge_n  vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
-xenn_a   vss write_enable vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
-xenn_b   vss precharge_n  vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
-xtail    vss sense_enable vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=98.7 ps=98.7
-xrst_t   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
-xrst_c   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
-xrsd_t   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
-xrsd_c   vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=33.9 ps=33.9
-.ends idle_columns
-
-.subckt idle_data data vdd vss
-xdinv_p  vdd data         vdd vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdinv_n  vss data         vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwdn_c   vss data         vss vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=0.75 as=1.45 pd=10.3 ps=10.58
-xupn_tb  vss data         vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
-xupp_tb  vdd data         vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends idle_data
-""".split("\n")
+* load the lines alike. Each column's data gates sit on its own data line.""".split("\n") + merged_columns("idle_columns", COLUMN_GATES, 15) + \
+    [""] + IDLE_DATA.split("\n") + [""]
 
 
 # Word-line wire of one drawn cell, from the extracted tile (signoff extract

@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 from access import clock_to_output  # noqa: E402
+from make_decks import COLUMN_GATES, IDLE_DATA, merged_columns  # noqa: E402
 from strike import FATAL, SimulationError, subcircuits, tile_names  # noqa: E402
 
 COLUMN_DECK    = ROOT / "bench" / "column.sp"
@@ -253,45 +254,13 @@ def pwl(initial, edges, edge_ns=EDGE_NS):
     return "pwl(" + " ".join(points) + ")"
 
 
-def scaled_gate(name, gate, kind, width, length, area, perimeter, count):
-    rail = "vdd" if kind == "pfet" else "vss"
-    return (f"{name:<8} {rail} {gate:<18} {rail} {rail} sky130_fd_pr__{kind}_01v8 w={width * count:g} l={length} "
-            f"ad={area * count:g} as={area * count:g} pd={perimeter * count:g} ps={perimeter * count:g}")
-
-
-# Gates that one column's I/O and sense amplifier hang on the shared control
-# lines, as sized in cirhold_column_io and cirhold_sense
-COLUMN_GATES = [
-    ("xpre_t", "precharge_n",  "pfet", 1.2,  0.15, 0.348,  2.98),
-    ("xpre_c", "precharge_n",  "pfet", 1.2,  0.15, 0.348,  2.98),
-    ("xequ",   "precharge_n",  "pfet", 1.5,  0.15, 0.435,  3.58),
-    ("xenp_b", "precharge_n",  "pfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xenn_b", "precharge_n",  "nfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xenp_a", "write_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xenn_a", "write_enable", "nfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xtail",  "sense_enable", "nfet", 3.0,  0.15, 0.87,   6.58),
-    ("xrst_t", "sense_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xrst_c", "sense_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xrsd_t", "sense_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xrsd_c", "sense_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
-]
-
+# Column loads, from the decks' merged idle columns
+IO_GATES    = [gate for gate in COLUMN_GATES if gate[1] != "sense_enable"]
 SENSE_GATES = [gate for gate in COLUMN_GATES if gate[1] == "sense_enable"]
 
 
 def gate_subcircuit(name, gates, count):
-    nets = sorted({gate[1] for gate in gates}, key=[gate[1] for gate in gates].index)
-    body = "\n".join(scaled_gate(*gate, count) for gate in gates)
-    return f".subckt {name} {' '.join(nets)} vdd vss\n{body}\n.ends {name}"
-
-
-DATA_GATES = """.subckt data_gates data vdd vss
-xdinv_p  vdd data vdd vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.35 ad=0.725  as=0.725  pd=5.58 ps=5.58
-xdinv_n  vss data vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwdn_c   vss data vss vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=0.75   as=1.45   pd=10.3 ps=10.58
-xupn_tb  vss data vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126  as=0.2436 pd=1.98 ps=2.26
-xupp_tb  vdd data vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends data_gates"""
+    return "\n".join(merged_columns(name, gates, count))
 
 
 # ------------------------------------------------------------------------------
@@ -375,7 +344,7 @@ def front_deck(header, netlist, view, netlist_text):
 
 {gate_subcircuit("column_gates", COLUMN_GATES, COLUMNS)}
 
-{DATA_GATES}
+{IDLE_DATA}
 
 vbuffers vdd_buffers 0 {{vdd}}
 vrowdec  vdd_rowdec  0 {{vdd}}
@@ -389,7 +358,7 @@ xsequencer {' '.join(buffered)} done {' '.join(sequenced)} seq_late vdd_buffers 
 xrowdec {' '.join(f'address{b}' for b in bits)} wordline_enable {' '.join(f'wl{r}' for r in range(16))} vdd_rowdec 0 cirhold_rowdec
 xtimer wordline_enable precharge_n write_enable tap_long sense_enable column_precharge_n done vdd_timer 0 cirhold_timer
 xgates column_precharge_n write_enable sense_enable vdd_loads 0 column_gates
-{chr(10).join(f'xdata{d} data{d} vdd_loads 0 data_gates' for d in data)}
+{chr(10).join(f'xdata{d} data{d} vdd_loads 0 idle_data' for d in data)}
 
 {chr(10).join(tiles)}
 
@@ -536,7 +505,7 @@ def bitline_deck(header, netlist, netlist_text, events):
 .include "{header}"
 .include "{netlist}"
 
-{gate_subcircuit("other_columns", COLUMN_GATES[:7], COLUMNS - 1)}
+{gate_subcircuit("other_columns", IO_GATES, COLUMNS - 1)}
 
 vcolumn  vdd_column 0 {{vdd}}
 vcells   vdd_cells  0 {{vdd}}
