@@ -401,3 +401,13 @@ Slope times the timer's delay gives about 600 mV at tt where the column
 bench measures 300 mV. The access time moves by only about 10 ps through the
 sense amplifier's logarithm, so model agreement holds, but the model's split
 figures are not used. No fix is carried yet.
+
+8.3 The model's energies fall short of the supply bench
+--------------------------------------------------------
+
+At tt the model's read and write cost 13.5 and 23.5 pJ, 37.0 pJ for the pair,
+while the supply bench draws 1.218 mA over two 10 ns cycles at 1.80 V, that
+is 43.8 pJ (clean-clone run of 2026-12-25). The block decks count each
+block's charge on its own supply and scale the 16-column blocks and the cells
+from one copy, while the supply bench measures the whole macro at once. The
+difference has not been broken down by block, and no fix is carried yet.
