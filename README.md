@@ -160,7 +160,10 @@ leave cores idle at the end. The clean-clone run of `.ci/run` on 2026-12-25
 inside the 60-minute target with little to spare. Its column phase took
 about 29 minutes, the supply and whole-macro runs about 21, and the
 address-unique run, which follows the model and logic rows, ran nearly alone
-at the end for 6 minutes, with the planted faults' reruns after it for 3.
+at the end for 6 minutes, with the planted faults' reruns after it for 3. A
+second clean-clone run of the same kind on commit 5cbd8b5, whose model bench
+takes its column loads from the deck generator, took 54.4 minutes (3,261 s)
+and gave every figure of both configurations unchanged to the last digit.
 
 The decks hold the sequencer as XSPICE bridges around a `d_cosim` instance,
 and ngspice then lowers its truncation error tolerance (trtol) from 7 to 1
