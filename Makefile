@@ -76,15 +76,25 @@ $(COSIM_LIBRARY): $(SEQUENCER_RTL) $(COSIM_RTL)
 	mv $(COSIM_DIR)/.so $@
 
 # ------------------------------------------------------------------------------
-# Synthesis and clock to output
+# Synthesis, stock flow and clock to output
 # ------------------------------------------------------------------------------
+# The access times take the routed block's clock to output, so the flow runs
+# before sign-off. Its bench prints the figures of that run while its sources
+# are unchanged.
+FLOW_SOURCES   := flow/sequencer_flow.py flow/config.mk flow/sequencer.sdc flow/post_cts.tcl flow/routed_timing.tcl
+FLOW_FIGURES   := $(SEQUENCER_DIR)/flow_figures.txt
+
 clock-to-output: $(SEQUENCER_DIR)/clock_to_output.txt $(SEQUENCER_DIR)/clear_to_output.txt
 
 $(SEQUENCER_DIR)/cirhold_sequencer.v: $(SEQUENCER_RTL) flow/synth.tcl
 	mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(SEQUENCER_DIR)/synth.log -c flow/synth.tcl
 
-$(SEQUENCER_DIR)/clock_to_output.txt: $(SEQUENCER_DIR)/cirhold_sequencer.v flow/clock_to_output.tcl
+$(FLOW_FIGURES): $(SEQUENCER_DIR)/cirhold_sequencer.v $(FLOW_SOURCES)
+	$(PYTHON) flow/sequencer_flow.py > $@.part
+	mv $@.part $@
+
+$(SEQUENCER_DIR)/clock_to_output.txt: $(FLOW_FIGURES) flow/clock_to_output.tcl
 	sta -no_init -exit flow/clock_to_output.tcl > $(SEQUENCER_DIR)/clock_to_output.log
 	cat $@
 
@@ -93,13 +103,10 @@ $(SEQUENCER_DIR)/clear_to_output.txt: $(SEQUENCER_DIR)/clock_to_output.txt
 	@test -s $@ || { cat $(SEQUENCER_DIR)/clock_to_output.log; false; }
 	cat $@
 
-# ------------------------------------------------------------------------------
-# Stock flow and routed timing
-# ------------------------------------------------------------------------------
 .PHONY: flow
 
-flow: $(SEQUENCER_DIR)/cirhold_sequencer.v
-	@$(PYTHON) flow/sequencer_flow.py
+flow: $(FLOW_FIGURES)
+	@cat $<
 
 # ------------------------------------------------------------------------------
 # Reset test

@@ -59,10 +59,11 @@ module sequencer_late;
         {cs, we, addr} = {1'b1, 1'b0, 4'd5};
         cycle(1'b1, 1'b1, 4'd3, 2);
 
-        // Read of word 6 with done still high across the edge, also refused
+        // Read of word 6 with done still high across the edge, also refused.
+        // The address register loads while the word line stays low.
         #1 done = 1'b1;
         addr = 4'd6;
-        cycle(1'b1, 1'b0, 4'd3, 3);
+        cycle(1'b1, 1'b0, 4'd6, 3);
         done = 1'b0;
 
         // The repeated read starts and clears late

@@ -1,10 +1,10 @@
 # ==============================================================================
-# clock_to_output.tcl      sequencer clock and clear to output
+# clock_to_output.tcl      routed sequencer clock and clear to output
 # ==============================================================================
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set lib_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-set netlist $root/build/sequencer/cirhold_sequencer.v
+set results $root/build/flow/results/sky130hd/cirhold_sequencer/base
 set report  $root/build/sequencer/clock_to_output.txt
 set clear_report $root/build/sequencer/clear_to_output.txt
 
@@ -63,15 +63,26 @@ proc write_table {report corner_library delays} {
 }
 
 # ------------------------------------------------------------------------------
-# Design and constraints
+# Routed block
 # ------------------------------------------------------------------------------
-read_verilog $netlist
+# The routed netlist with its clock tree and extracted wiring, under the flow's
+# own constraints and with no derate, so that each figure is the nominal delay
+# of its Liberty. The constraints hold the timing exceptions, which keep the
+# access registers' impossible falls at a clock edge out of the figures.
+foreach file {6_final.v 6_final.spef} {
+    if {![file isfile $results/$file]} {
+        error "no routed $file in $results (make flow)"
+    }
+}
+read_verilog $results/6_final.v
 link_design cirhold_sequencer
+foreach library $libraries {
+    read_spef -corner $library $results/6_final.spef
+}
 
-create_clock -name clk -period 10 [get_ports clk]
-set_input_transition 0.1 [all_inputs]
-set_load 0.01 [all_outputs]
-set_output_delay 0 -clock clk [all_outputs]
+set ::clock_tree_built 1
+source $root/flow/sequencer.sdc
+set_propagated_clock [all_clocks]
 
 # ------------------------------------------------------------------------------
 # Worst clock to output

@@ -18,10 +18,12 @@ export SDC_FILE            = $(FLOW_DIR)/sequencer.sdc
 # ------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------
-# The flow buffers all 50 signal ports, which takes a 40% core to 75% before
-# the tree and leaves no room for repair, so the core is sized for 25%.
-export CORE_UTILIZATION = 25
-export PLACE_DENSITY    = 0.60
+# The ports are left unbuffered. The macro's own transistor buffers drive and
+# take every pin, and a port buffer costs 0.2 to 0.5 ns on the clear from done
+# and on every output. Placement at 45% and 60% gave the same timing.
+export DONT_BUFFER_PORTS = 1
+export CORE_UTILIZATION  = 25
+export PLACE_DENSITY     = 0.60
 
 # ------------------------------------------------------------------------------
 # Corners and repair

@@ -34,14 +34,26 @@ set_input_delay {*}$outside -min 0.1 $inputs
 # done is released at least 0.5 ns before the next edge (row
 # completion_margin), which counts the sequencer's own delays from this port.
 # The column bench at ff_hot in fast mode puts the earliest release 1.57 ns
-# after the edge with a sequencer of no delay, taken as 1.0 ns here because
-# the fast Liberty is cold.
+# after the edge with a sequencer of no delay. The sequencer's own clock to
+# output and clear to output, at least 0.5 ns at the fast Liberty, come before
+# it in silicon, and 1.5 ns leaves room for a fast corner colder than ff_hot.
 set_input_delay -clock clk -max [expr {$period - 0.5}] [get_ports done]
-set_input_delay -clock clk -min 1.0 [get_ports done]
+set_input_delay -clock clk -min 1.5 [get_ports done]
 
 # The read path gives the sequencer 1.15 ns from its clock port to the output
-# buffers, tree and port buffer included, and every output is held to it. No
-# output has a hold budget, because the blocks inside the macro hold nothing
-# at the next edge and late only changes after it.
-set_output_delay -clock clk -max [expr {$period - 1.15}] [all_outputs]
+# buffers, tree included, and every output that starts or steers an access is
+# held to it. late is read by the processor at the next edge, through the same
+# pin buffers and wiring as the inputs. No output has a hold budget, because
+# the blocks inside the macro hold nothing at the next edge and late only
+# changes after it.
+set access [get_ports {precharge_n wordline_enable write_enable tap_long address[*] data[*]}]
+set_output_delay -clock clk -max [expr {$period - 1.15}] $access
+set_output_delay -clock clk -max [expr {$period - 2.0}] [get_ports late]
 set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# ------------------------------------------------------------------------------
+# Timing exceptions
+# ------------------------------------------------------------------------------
+# The access registers load only ones at a clock edge, and fall only through
+# their clear from done, so their outputs have no falling clock-to-output path.
+set_false_path -from [all_registers] -fall_to [get_ports {precharge_n wordline_enable write_enable}]

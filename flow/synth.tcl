@@ -32,7 +32,8 @@ abc -liberty $liberty {*}$dont_use
 opt_clean -purge
 
 # Reports and netlist
-select -assert-count 25 t:sky130_fd_sc_hd__dfrtp_*
+select -assert-count 4  t:sky130_fd_sc_hd__dfrtp_*
+select -assert-count 21 t:sky130_fd_sc_hd__dfxtp_*
 tee -o $output/synth_check.txt check -assert
 tee -o $output/synth_stat.txt stat -liberty $liberty
 write_verilog -noattr $output/cirhold_sequencer.v

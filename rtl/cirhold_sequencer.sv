@@ -27,15 +27,18 @@ module cirhold_sequencer (
     logic [3:0]  address_q;
     logic [15:0] data_q;
     logic        late_q;
-    logic        start;
+    logic        accept;
+    logic        refused;
     logic        clear_n;
 
     // Access start
-    // A clock edge that meets done still high belongs to no access, so it is
-    // refused to keep the address and data registers in step with the word line.
-    // An edge with cs high that is refused, for this reason or because the
-    // access before it still runs, raises late for the next cycle.
-    assign start = cs & ~release_q & ~done;
+    // An edge with cs high is refused while the access before it still runs,
+    // or while its done is still high. done then holds the access registers
+    // clear, so only late takes done at its input. The other registers load on
+    // such an edge, which is harmless because the same clear took write_enable
+    // and wordline_enable low before it, and it keeps done off their enables.
+    assign accept  = cs & ~release_q;
+    assign refused = cs & (release_q | done);
 
     // done clears the access asynchronously, timed as recovery and removal.
     assign clear_n = rst_n & ~done;
@@ -47,7 +50,7 @@ module cirhold_sequencer (
         if (!rst_n) begin
             late_q <= 1'b0;
         end else begin
-            late_q <= cs & ~start;
+            late_q <= refused;
         end
     end
 
@@ -57,7 +60,7 @@ module cirhold_sequencer (
             release_q  <= 1'b0;
             wordline_q <= 1'b0;
             write_q    <= 1'b0;
-        end else if (start) begin
+        end else if (accept) begin
             release_q  <= 1'b1;
             wordline_q <= 1'b1;
             write_q    <= we;
@@ -65,12 +68,15 @@ module cirhold_sequencer (
     end
 
     // Address, data and tap registers
-    always_ff @(posedge clk or negedge rst_n) begin
+    // These take rst_n at the clock edge, because a register without a reset
+    // pin changes its output sooner and so keeps the address ahead of
+    // wordline_enable. Nothing reads them while the access registers are clear.
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             tap_q     <= 1'b0;
             address_q <= '0;
             data_q    <= '0;
-        end else if (start) begin
+        end else if (accept) begin
             tap_q     <= we | robust;
             address_q <= addr;
             data_q    <= din;
