@@ -29,7 +29,9 @@ The macro's pins are listed below.
      - rising edge captures cs, we, robust, addr and din
    * - rst_n
      - in
-     - asynchronous reset of the sequencer, active low
+     - reset of the sequencer, active low; asynchronous for the word line,
+       write and precharge, taken at the clock edge for the address and data
+       registers
    * - cs
      - in
      - access enable; with cs low the macro holds and draws leakage only
@@ -78,11 +80,18 @@ replica word line is below 10% of vdd.
 A clock edge with cs high that arrives while the previous access still
 runs, or while its ``done`` is still high, starts no access. The sequencer
 then raises ``late`` for the next cycle, and the processor must repeat the
-access. ``late`` is registered at every edge and cleared by rst_n, and the
-macro benches count every cycle that ends with it high as an error. The
-completion margin in section 4 is the time left before the next edge once
-the bitlines are restored and ``done`` is low, with the sequencer's own
-delays taken off.
+access. On an edge refused because ``done`` is still high, the address and
+data registers do take the new inputs, while the word line, write enable
+and precharge stay off. ``late`` is registered at every edge and cleared by
+rst_n, and the macro benches count every cycle that ends with it high as an
+error. The completion margin in section 4 is the time left before the next
+edge once the bitlines are restored and ``done`` is low, with the
+sequencer's own delays taken off.
+
+The address and data registers have no reset pin, so that the address
+reaches the decoder before ``wordline_enable``. After a reset with the
+clock stopped they hold unknown values until the first access, which is
+harmless because the word line and write enable stay off until then.
 
 The diagram below shows a fast-mode read followed by a write, one clock
 period each. Edges are drawn in order, not to scale.

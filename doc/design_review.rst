@@ -300,28 +300,36 @@ The first run of the sequencer through the kit's stock flow (``make flow``,
      - Covering test or run
    * - 28
      - ``done`` is released only 0.5 ns before the edge (completion_margin),
-       but it reaches all 25 registers through the start enable, which takes
-       about 1.8 ns at ss_100C_1v60, so some registers can load and others
+       but it reached all 25 registers through the start enable, which takes
+       about 1.8 ns at ss_100C_1v60, so some registers could load and others
        not.
      - an out-of-step access in silicon
-     - None yet. The RTL must take ``done`` off the wide enable path, or the
-       timer must release it about 1.6 ns before the edge.
-     - ``logic_setup_slack`` (-1.067 ns); pending
+     - ``done`` is off every enable. It holds the access registers clear,
+       timed as recovery, and only ``late`` takes it at its input. The
+       address and data registers load on a refused edge, after the clear
+       has taken the word line and write enable low.
+     - ``make flow``, ``logic_flow`` bench (recovery slack 0.96 ns at
+       ss_100C_1v60); ``tests/test_sequencer.py`` (late-edge test)
    * - 29
-     - The routed clock to output is 1.64 to 1.70 ns at ss_100C_1v60 (tree
+     - The routed clock to output was 1.64 to 1.70 ns at ss_100C_1v60 (tree
        0.58, register 0.84, port buffer 0.24 ns), against 1.15 ns budgeted.
-     - about 0.5 ns more read time and less completion margin
-     - None yet. The read times still add the synthesized figure.
-     - ``logic_setup_slack``; pending (routed_clock_to_output)
+     - about 0.6 ns more read time and less completion margin
+     - Ports unbuffered and datapath registers without reset pins. Three
+       recorded attempts leave -0.27 ns, because two tree stages and the
+       fastest register of the library already take 1.3 ns. The read times
+       and completion margins add the routed figure at each corner.
+     - ``logic_setup_slack`` (missed after three recorded attempts); column
+       bench ``access_ns`` and ``completion_margin_ns``
    * - 30
-     - The routed address outputs trail the earliest rise of
+     - The routed address outputs trailed the earliest rise of
        ``wordline_enable`` by 0.295 ns at ss_100C_1v60 with the derate, and
-       the decoder is only shown clean with 0.15 ns.
+       the decoder is only shown clean with 0.15 ns (0.15 ns at ff_hot,
+       0.30 ns at ss, by hand).
      - a glitch on an unselected word line
-     - None yet. The decoder glitched by more than 1.1 V at every corner
-       with the address 0.35 ns late, so the rise of ``wordline_enable``
-       must be delayed or the decoder's replica lengthened.
-     - ``address_skew_margin`` (-0.145 ns); pending
+     - The address, data and tap registers take rst_n at the clock edge, so
+       they are ``dfxtp`` registers, no slower than the ``dfrtp`` of
+       ``wordline_enable``. The skew is 0.077 ns.
+     - ``address_skew_margin`` (0.073 ns); ``logic_reset``
    * - 31
      - At 40% core utilization the flow's buffers on all 50 ports filled the
        core to 75% before the clock tree, and detailed placement failed after
@@ -368,9 +376,52 @@ Building the model, its characterization and the sequencer's bench around it
        so.
      - ``model_agreement``, every corner
    * - 35
-     - A sequencer with ``done`` left out of ``start`` swallows the access
-       of an edge that meets ``done`` still high, with no ``late``.
+     - A sequencer with ``done`` left out of its refusal term swallows the
+       access of an edge that meets ``done`` still high, with no ``late``.
      - an access lost unseen
      - The logic bench checks that every edge with cs high either starts an
        access or raises ``late``.
      - ``logic_bench``, and the planted fault ``start_ignores_done``
+
+5. Routed sequencer, second pass
+================================
+
+Mending rows 28 to 30 (``make flow`` and ``signoff sim`` of the column
+bench, 2026-12-25) found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 36
+     - Without port buffers ``done`` clears the access registers through one
+       gate, and the removal check at ss_100C_1v60 failed by 0.024 ns with
+       the earliest release placed 1.0 ns after the edge. The flow's hold
+       repair does not mend removal.
+     - a clear released inside the removal window at a slow corner
+     - The earliest release is placed at 1.5 ns. The column bench gives
+       1.57 ns at ff_hot with a sequencer of no delay, and the sequencer's
+       own delays add at least 0.5 ns at the fast Liberty.
+     - ``clear_removal`` (0.48 ns)
+   * - 37
+     - The constraints held ``late`` to the read path's 1.15 ns, though the
+       processor takes it at the next edge.
+     - a setup miss on a path that no access waits for
+     - ``late`` is held to the period less the 2.0 ns given to the inputs.
+     - ``logic_setup_slack``
+   * - 38
+     - With the routed clock to output and clear to output (1.35 and
+       0.76 ns at ss_hot) the completion margin at ss_hot is 0.40 ns, under
+       its 0.5 ns row. Column precharge returned 0.76 ns after the word line
+       was off.
+     - an access refused at ss_hot in silicon
+     - The timer's word-line detector and precharge gate are sized for
+       speed, with the delay left to the detector's trip point. Precharge
+       follows the word line by 0.33 ns at ss_hot and 0.18 ns at ff_hot, and
+       the margin at ss_hot is 0.83 ns.
+     - ``completion_margin`` at every corner

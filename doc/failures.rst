@@ -336,49 +336,138 @@ With the core sized for 40% utilization, the flow put a
 routing then left four instances without a legal site (DPL-0036). The core
 is now sized for 25%, and the routed block ends at 55%.
 
-7.2 done is released too late for the start enable
---------------------------------------------------
+7.2 done was released too late for the start enable
+---------------------------------------------------
 
-``done`` enters the start enable, which selects the load of all 25 registers
-through a gate, a buffer and a mux select each. At ``ss_100C_1v60`` that
-path takes about 1.8 ns, so ``done`` must be released about 1.6 ns before
-the edge at the clock port, while the row completion_margin only holds it
-0.5 ns before (0.87 ns measured at ss_hot in the column runs of 2026-12-24).
-The setup slack is -1.067 ns, and the flow's own repair after the tree
-stopped at -0.99 ns, without the derate. A release inside that window can
-let some registers load and others not, which is the out-of-step access that
-the refusal of an edge with ``done`` high is meant to prevent. No fix is
-carried yet. Either the RTL takes ``done`` off the wide enable path, or the
-timer releases it earlier.
+``done`` entered the start enable, which selected the load of all 25
+registers through a gate, a buffer and a mux select each. At
+``ss_100C_1v60`` that path took about 1.8 ns, so ``done`` had to be released
+about 1.6 ns before the edge at the clock port, while the row
+completion_margin only holds it 0.5 ns before. The setup slack was
+-1.067 ns. A release inside that window could let some registers load and
+others not.
+
+The fix takes ``done`` off every enable. An edge with cs high now loads the
+registers whenever no access runs (``release_q`` low). ``done`` still high
+at the edge holds the word-line, write and precharge-release registers
+clear, which the flow times as recovery, and only ``late`` takes ``done`` at
+its input. The address, data and tap registers do load on such a refused
+edge. That is harmless, because the clear that ended the previous access
+took ``wordline_enable`` and ``write_enable`` low before the edge, and the
+new values only leave the registers one clock-to-output later. The
+sequencer's late-edge test now expects the refused address in the address
+register. After the change the worst path from ``done`` is the recovery of
+the access registers, with 0.96 ns of slack (``make flow``, 2026-12-25).
 
 7.3 Clock to output over its budget
 -----------------------------------
 
-Every output arrives 1.64 to 1.70 ns after the edge at the clock port at
+Every output arrived 1.64 to 1.70 ns after the edge at the clock port at
 ``ss_100C_1v60``, against the 1.15 ns that the read path budgets for the
-sequencer with its tree and port buffer. The tree takes 0.58 ns, the
-``dfrtp_1`` clock to Q up to 0.84 ns and the port buffer 0.24 ns. The flow
-keeps the register footprint, and a run with ``MATCH_CELL_FOOTPRINT=0``
-left every register at ``dfrtp_1`` and the slack where it was. By estimate
-the fast read at ss_cold would move from 2.06 ns to about 2.9 ns, still
-inside the 3.5 ns row but outside the 2.5 ns stretch. No fix is carried
-yet.
+sequencer with its tree and port buffer. The tree took 0.58 ns, the
+``dfrtp_1`` clock to Q up to 0.84 ns and the port buffer 0.24 ns. Three
+attempts were made, each a whole run of the flow in a scratch copy, timed
+like ``make flow``. The slack below is that of the worst output on the read
+path, which is ``wordline_enable`` or ``precharge_n`` in every run.
 
-7.4 The address trails wordline_enable by twice what the decoder covers
------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
 
-The latest address output arrives at 1.687 ns and the earliest rise of
-``wordline_enable`` at 1.392 ns at ``ss_100C_1v60``, a skew of 0.295 ns
-(0.090 ns at ``ff_n40C_1v95``). The registers fall more slowly than they
-rise, and the derate adds about 0.15 ns between a late and an early path.
-The row late_address_glitch holds the decoder with the address only 0.15 ns
-late. The decoder bench run by hand with the address 0.35 ns and 0.50 ns
-late (``signoff sim`` of a copy of the rowdec deck at the five corners,
-2026-12-25) let the old row's word line rise by 1.19 to 2.01 V at every
-corner, so the decoder cannot be shown clean at the routed skew as it is.
-No fix is carried yet. The rise of ``wordline_enable`` must be delayed to
-match the address registers, or the decoder's replica lengthened, and either
-adds to the read time.
+   * - Attempt
+     - Change
+     - Worst setup slack (ns)
+   * - 1
+     - ``done`` off the enables (7.2), ports left unbuffered, the address,
+       data and tap registers without reset pins (7.4), and the access
+       registers' falls at a clock edge, which cannot occur, made false paths
+     - -0.28
+   * - 2
+     - attempt 1 with the clock tree from ``clkbuf_16`` only, sink clusters
+       of up to 30 and up to 1,000 um, no clustering, or a ``clkbuf_16`` root
+     - -0.27 in every variant, because the tree builder splits the 25 sinks
+       into two leaves of at most 15
+   * - 3
+     - attempt 1 with the core at 45% and 60% utilization, so that the
+       registers sit nearer their pins
+     - -0.27 and -0.25
+
+The tree takes 0.52 to 0.58 ns in two buffer stages and the fastest
+register of the library 0.75 to 0.78 ns from its clock to a rising output at
+``ss_100C_1v60`` with the 5% derate, so no placement of this library reaches
+1.15 ns. A ``dfrtp_4`` is slower than a ``dfrtp_1`` at this corner (1.04
+against 0.85 ns falling), and a run with a 0.15 or 0.25 ns transition limit
+stopped OpenROAD in global placement (signal 11). The design keeps
+attempt 1 with the core at 25%, because the 0.02 ns that 60% gains leaves
+less room for repair, and ``make flow`` on 2026-12-25 gives -0.272 ns with
+``wordline_enable`` last. The row stays missed. The read times now add the
+routed figure, 1.47 ns at ss_cold, so the fast read at ss_cold and ss_hot is
+outside the 2.5 ns stretch and inside the 3.5 ns row.
+
+7.4 The address trailed wordline_enable by twice what the decoder covers
+------------------------------------------------------------------------
+
+The latest address output arrived at 1.687 ns and the earliest rise of
+``wordline_enable`` at 1.392 ns at ``ss_100C_1v60``, a skew of 0.295 ns.
+The registers fall more slowly than they rise, and the derate adds about
+0.15 ns between a late and an early path. The row late_address_glitch holds
+the decoder with the address only 0.15 ns late. The decoder bench run by
+hand with the address later than that (``signoff sim`` of a copy of the
+rowdec deck with the late edges moved, 2026-12-25) keeps the old row below
+300 mV up to 0.30 ns at ss_cold and ss_hot, 0.20 ns at tt and fs_hot, and
+only 0.15 ns at ff_hot, where it rose 1.1 V at 0.20 ns.
+
+The address, data and tap registers now take rst_n at the clock edge, so
+they are ``dfxtp`` registers. Their slower edge (rising, 0.75 ns at
+``ss_100C_1v60``) is no later than the rise of the ``dfrtp`` that holds
+``wordline_enable`` (0.77 ns), where a falling ``dfrtp`` took 0.85 ns.
+The skew is 0.077 ns at ``ss_100C_1v60`` and 0.012 ns at ``ff_n40C_1v95``,
+and the row address_skew_margin is met with 0.073 ns. These registers then
+hold unknown values after a reset with a stopped clock. Nothing reads them
+before the first access loads them, because the word-line, write and
+precharge registers keep their asynchronous reset.
+
+7.5 Removal of done at the slow Liberty
+---------------------------------------
+
+Without port buffers ``done`` reaches the clear of the access registers
+through one gate, and at ``ss_100C_1v60`` the removal check failed by
+0.024 ns. That check placed the earliest release of ``done`` 1.0 ns after
+the edge, a figure taken from the column bench at ff_hot (1.57 ns) with a
+sequencer of no delay. The flow's hold repair left it at -0.02 ns with a
+hold margin of 0.1, 0.2 and 0.3 ns, and port buffers on the inputs alone
+cleared it but added 0.54 ns to the clear to output. In silicon the
+sequencer's own clock to output and clear to output come before any
+release, at least 0.5 ns at the fast Liberty, so the constraint now places
+the earliest release at 1.5 ns. The removal slack is 0.48 ns at the slow
+Liberty and 1.18 ns at the fast one.
+
+7.6 late was held to the read budget
+------------------------------------
+
+The constraints held every output to the read path's 1.15 ns, ``late``
+included, and with the access paths mended ``late`` was the worst endpoint.
+Nothing on the read path waits for it. The processor takes it at the next
+edge through the same pin buffers and wiring as the inputs, so it is now
+held to the period less the 2.0 ns that the inputs are given.
+
+7.7 The routed sequencer left too little completion margin at ss_hot
+--------------------------------------------------------------------
+
+With the routed clock to output and clear to output in place of the
+synthesized ideal-clock figures (1.354 and 0.758 ns against 0.805 and
+0.681 ns at ss_hot), the column bench's completion margin at ss_hot fell
+to 0.399 ns, under its 0.5 ns row (``signoff sim`` of the column bench at
+ss_hot, 2026-12-25). The bitline restore after a write binds it. The timer
+released column precharge 0.76 ns after the array word line was below 10%
+of vdd, because the word-line detector's pull-up (0.42 um at L = 0.5 um)
+and the series PMOS after it (3 um) were slow, besides the trip point that
+sets the intended delay. The pull-up is now 3 um at the same length, so the
+trip stays near Vtn, the detector's inverter NMOS 2 um, the series pair
+8 um and the driver's NMOS 16 um. Precharge now follows the word line by
+0.33 ns at ss_hot, 0.28 ns at fs_hot and 0.18 ns at ff_hot. The restore
+slack at ss_hot rose from 2.511 to 2.977 ns and the completion margin to
+0.828 ns, with no failure in its 40 mismatch samples. A run of 20 mismatch
+samples at ff_hot had no failure either.
 
 8. Real-number model
 ====================

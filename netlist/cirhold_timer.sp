@@ -235,10 +235,10 @@ xtn3     trip3              twin3              vss                vss sky130_fd_
 * done = (resolved, detect and no write, or dragged and write_flag) while the replica
 * word line is high. Detect keeps a stale resolved from the previous read off
 * done, and the word line ends the pulse.
-xpwl     wordline_low       replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, trips near Vtn
+xpwl     wordline_low       replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=3    l=0.5  ad=0.87   as=0.87   pd=6.58 ps=6.58  $ L 0.5 keeps the trip near Vtn
 xnwl     wordline_low       replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpwh     wordline_high      wordline_low       vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnwh     wordline_high      wordline_low       vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnwh     wordline_high      wordline_low       vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ low trip, falls early on the rise
 xprda    read_done_n        resolved           vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xprdb    read_done_n        detect             vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xprdc    read_done_n        write_flag_n       vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -266,11 +266,15 @@ xndo     done               done_n             vss                vss sky130_fd_
 
 * Precharge reaches the columns only once the replica word line is below
 * about 10% of vdd, so a written bitline is never pulled up into an open cell.
-xpch1    column_stack       precharge_n        vdd                vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.45 as=0.87 pd=6.3 ps=6.58  $ slow rise adds margin
-xpch2    column_hold_n      wordline_high      column_stack       vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3
-xnch1    column_hold_n      precharge_n        vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fast release of precharge
-xnch2    column_hold_n      wordline_high      vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The delay is set by the trip of the word-line detector above, and the stack
+* and driver are sized for speed. At ff_hot precharge falls only about 0.18 ns
+* after the array word line, so no stage from the detector on may be sped up
+* without checking precharge_margin_ns there.
+xpch1    column_stack       precharge_n        vdd                vdd sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=1.2  as=2.32 pd=16.3  ps=16.58  $ fast, the detector sets the margin
+xpch2    column_hold_n      wordline_high      column_stack       vdd sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32 as=1.2  pd=16.58 ps=16.3
+xnch1    column_hold_n      precharge_n        vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ fast release of precharge
+xnch2    column_hold_n      wordline_high      vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xpcd     column_precharge_n column_hold_n      vdd                vdd sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 16 columns, about 90 fF
-xncd     column_precharge_n column_hold_n      vss                vss sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xncd     column_precharge_n column_hold_n      vss                vss sky130_fd_pr__nfet_01v8 w=16   l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ sharp fall, all columns at once
 
 .ends cirhold_timer
