@@ -306,11 +306,11 @@ estimate, because the array and the periphery are not drawn.
 ===================
 
 Each block's shortest bench was run once at seven crossings of process,
-supply, temperature and passives on 2026-12-24 (``make crossings``, before
-the truncation tolerance of the column deck changed). Every binding row that
-was measured there was met. The worst figures are below, and the run record
-"cirhold crossing corners, run record", section 3, holds every figure with its
-command and time.
+supply, temperature and passives on 2026-12-25 (``make crossings`` at commit
+2d250e0, with the routed sequencer's delays of the nearest CI corner added).
+Every binding row that was measured there was met. The worst figures are
+below, and the run record "cirhold crossing corners, run record", section 3,
+holds every figure with its command and time.
 
 .. list-table::
    :header-rows: 1
@@ -319,10 +319,10 @@ command and time.
      - Worst
      - Crossing
    * - Fast read
-     - 1.927 ns
+     - 2.586 ns
      - sf_cold (sf, 1.62 V, -40 C)
    * - Robust read
-     - 2.075 ns
+     - 2.736 ns
      - sf_cold
    * - Critical charge, schematic cell
      - 144.5 fC
@@ -334,10 +334,10 @@ command and time.
      - 2.601 ns
      - sf_hot (sf, 1.62 V, 125 C)
    * - Completion margin
-     - 1.727 ns
+     - 1.395 ns
      - sf_hot
    * - Smallest fast-mode split
-     - 249.8 mV
+     - 249.1 mV
      - ff_low_hot (ff, 1.62 V, 125 C)
    * - Hold leakage per bit
      - 1.865 nA
