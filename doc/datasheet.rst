@@ -120,7 +120,7 @@ write-drag replica, and dout keeps the last word read.
 =============================
 
 Every row of the specification is given below at each corner, from the
-clean-clone run of ``.ci/run`` on 2026-12-25 (commit 3fc2061), which ended in
+clean-clone run of ``.ci/run`` on 2026-12-25 (commit ed24495), which ended in
 ``SIGNOFF OPEN`` for the macro, with only the rows of ``signoff/pending``
 failing, and ``SIGNOFF PASS`` for the tile. Signoff calls a figure schematic
 when any block of its deck is a schematic. In those decks column 0 of the
@@ -129,8 +129,11 @@ from the drawn tile's extraction (capacitance only), and every other block is
 a schematic. The extracted rows simulate a cell inside the extracted tile on
 its own. Read times run from the clock pin to dout crossing half the supply,
 into 20 fF, and include the sequencer's clock-to-output from OpenSTA on the
-synthesized netlist with an ideal clock, not yet the routed one. Two figures
-in one cell are fast mode, then robust mode.
+routed block with its clock tree and extracted wiring, at each corner's
+Liberty and without derate (1.470 ns at ss_cold, 1.354 ns at ss_hot and
+fs_hot, 0.728 ns at tt and 0.500 ns at ff_hot). The completion margin also
+takes off the routed clear-to-output. Two figures in one cell are fast mode,
+then robust mode.
 
 .. include:: results.rst
 
@@ -138,7 +141,9 @@ in one cell are fast mode, then robust mode.
 -----------------
 
 A fast-mode read at ss_cold is plotted below (``python3 doc/plots.py read``,
-2026-12-25, the column bench's deck rerun for its waveform). The split is
+2026-12-25 at commit ed24495, the column bench's deck rerun for its
+waveform). The deck runs the sequencer with no delay of its own, so the
+routed clock-to-output comes on top of the times shown. The split is
 taken when ``sense_enable`` rises. The word line stays high for about 1 ns
 after that, until ``done``, so the cell carries the low bitline on to
 ground, and that charge is part of the supply current.
@@ -152,7 +157,7 @@ The fast-mode split at sense enable in the 40 mismatch samples at ss_cold and
 ss_hot is plotted below against five times the sense amplifier's offset
 sigma from the 40 samples of the same run (``python3 doc/plots.py split``
 on the spec folder of the clean-clone run of 2026-12-25). The smallest
-split, 208.7 mV at ss_hot, is 26 offset sigmas.
+split, 206.5 mV at ss_hot, is 26 offset sigmas.
 
 .. image:: split_mismatch.png
 
@@ -173,39 +178,39 @@ the same run. They are below.
      - Model against column, fast (ns)
      - Model error, robust (%)
    * - tt
-     - 13.5
-     - 23.5
+     - 13.7
+     - 24.4
      - 0.076
-     - 0.916 against 0.895
-     - 1.37
+     - 0.916 against 0.896
+     - 1.17
    * - ss_cold
-     - 10.8
-     - 16.8
-     - 0.0056
-     - 1.269 against 1.265
-     - 0.27
+     - 10.9
+     - 17.3
+     - 0.0051
+     - 1.269 against 1.263
+     - 0.16
    * - ss_hot
-     - 11.3
-     - 21.7
+     - 11.4
+     - 22.4
      - 1.28
-     - 1.287 against 1.254
-     - 1.76
+     - 1.286 against 1.255
+     - 1.86
    * - ff_hot
-     - 17.8
-     - 29.9
+     - 18.0
+     - 30.9
      - 92.4
      - 0.770 against 0.749
-     - 1.53
+     - 1.49
    * - fs_hot
-     - 11.6
-     - 26.7
+     - 11.8
+     - 27.5
      - 18.6
      - 1.150 against 1.122
-     - 1.78
+     - 1.67
 
-At tt the model's write and read pair costs 37.0 pJ, against 43.8 pJ from
-the supply bench (1.218 mA for two 10 ns cycles, one write and one read, at
-1.80 V), so the model's block energies come to 84% of the whole macro's. The
+At tt the model's write and read pair costs 38.1 pJ, against 44.3 pJ from
+the supply bench (1.232 mA for two 10 ns cycles, one write and one read, at
+1.80 V), so the model's block energies come to 86% of the whole macro's. The
 block decks count the charge of each block on its own supply and scale the
 16-column blocks and the cells from one copy each. The difference has not
 been broken down by block.
@@ -217,7 +222,11 @@ The supply current by block is given below, from the supply deck that
 ``signoff sim signoff/cirhold.toml supply --corner tt`` wrote on 2026-12-24,
 run with ngspice under signoff's settings, in which each block
 draws from its own source and every word starts holding the inverse of the
-first value written to it, so that every write flips all 16 bits.
+first value written to it, so that every write flips all 16 bits. The timer
+and column I/O figures are from the same bench run again on 2026-12-25 after
+the timer's precharge gate was widened, and the other four are those of
+2026-12-24. The six add up to the 1.232 mA of the clean-clone run within
+1 uA.
 
 .. list-table::
    :header-rows: 1
@@ -227,17 +236,17 @@ first value written to it, so that every write flips all 16 bits.
    * - Array
      - 0.271
    * - Column I/O, precharge and write drivers
-     - 0.507
+     - 0.511
    * - Sense amplifiers and output latches
      - 0.107
    * - Timer
-     - 0.207
+     - 0.216
    * - Row decoder
      - 0.074
    * - Pin and sequencer buffers
      - 0.052
    * - Total
-     - 1.218
+     - 1.231
 
 5. Strike tolerance
 ===================

@@ -467,7 +467,11 @@ trip stays near Vtn, the detector's inverter NMOS 2 um, the series pair
 0.33 ns at ss_hot, 0.28 ns at fs_hot and 0.18 ns at ff_hot. The restore
 slack at ss_hot rose from 2.511 to 2.977 ns and the completion margin to
 0.828 ns, with no failure in its 40 mismatch samples. A run of 20 mismatch
-samples at ff_hot had no failure either.
+samples at ff_hot had no failure either. The wider detector also shortens
+``done``. In the column deck at ff_hot it stays above half the supply for
+0.68 to 0.72 ns, against 0.75 to 0.80 ns before, and the routed clear to
+output adds 0.26 ns in silicon. The access registers need a clear pulse of
+0.19 ns at ``ff_100C_1v95``.
 
 8. Real-number model
 ====================
@@ -494,9 +498,9 @@ figures are not used. No fix is carried yet.
 8.3 The model's energies fall short of the supply bench
 --------------------------------------------------------
 
-At tt the model's read and write cost 13.5 and 23.5 pJ, 37.0 pJ for the pair,
-while the supply bench draws 1.218 mA over two 10 ns cycles at 1.80 V, that
-is 43.8 pJ (clean-clone run of 2026-12-25). The block decks count each
-block's charge on its own supply and scale the 16-column blocks and the cells
-from one copy, while the supply bench measures the whole macro at once. The
-difference has not been broken down by block, and no fix is carried yet.
+At tt the model's read and write cost 13.7 and 24.4 pJ, 38.1 pJ for the pair,
+while the supply bench draws 1.232 mA over two 10 ns cycles at 1.80 V, that
+is 44.3 pJ (clean-clone run of 2026-12-25, commit ed24495). The block decks
+count each block's charge on its own supply and scale the 16-column blocks
+and the cells from one copy, while the supply bench measures the whole macro
+at once. The difference has not been broken down by block, and no fix is carried yet.

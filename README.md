@@ -32,7 +32,7 @@ more bitline split. Supply is 1.62 to 1.98 V from -40 to 125 C.
 ## Results
 
 The figures below are from the clean-clone run of `.ci/run` on 2026-12-25
-(commit 3fc2061, 59.4 minutes), which ended in `SIGNOFF OPEN` for
+(commit ed24495, 53.4 minutes), which ended in `SIGNOFF OPEN` for
 `signoff/cirhold.toml`, with only the rows of `signoff/pending` failing, and
 `SIGNOFF PASS` for `signoff/cirhold_tile.toml`. The datasheet
 (`doc/datasheet.rst`, section 4) gives every row at every corner, generated
@@ -41,20 +41,19 @@ macro decks build column 0 and the array from the drawn 2 x 4 tile's
 extraction (capacitance only), and the other blocks are schematics. The
 strike figures are given both for the schematic cell and for cell xc01
 inside the extracted tile. Read times run from the clock pin to dout0 into
-20 fF and include the sequencer's OpenSTA clock-to-output delay from the
-synthesized netlist with an ideal clock (0.39 ns at tt, 0.80 ns at ss_cold),
-not yet the routed one. The completion margin also takes off its
-clear-to-output delay.
+20 fF and include the routed sequencer's OpenSTA clock-to-output delay, with
+its clock tree and extracted wiring (0.73 ns at tt, 1.47 ns at ss_cold). The
+completion margin also takes off its clear-to-output delay.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Fast read, clock to dout (ns) | 3.5 | 1.29 | 2.07 | 2.06 | 1.02 | 1.93 | met |
-| Robust read (ns) | 6.0 | 1.40 | 2.24 | 2.21 | 1.10 | 2.05 | met |
-| Fast read, stretch (ns) | 2.5 | 1.29 | 2.07 | 2.06 | 1.02 | 1.93 | met |
-| Bitline split at sense enable, fast (mV) | 600 | 301 | 289 | 266 | 286 | 232 | met |
-| Bitline split at sense enable, robust (mV) | | 1119 | 1235 | 948 | 1011 | 797 | 2.65 times the largest fast split, goal 1.5 |
-| Bitline above vdd, both modes (mV) | 100 | 59 | 46 | 53 | 71 | 56 | met |
-| Completion margin to the next edge (ns) | 0.5 min | 4.21 | 2.02 | 1.02 | 4.70 | 1.69 | met |
+| Fast read, clock to dout (ns) | 3.5 | 1.62 | 2.73 | 2.61 | 1.25 | 2.48 | met |
+| Robust read (ns) | 6.0 | 1.74 | 2.91 | 2.76 | 1.33 | 2.60 | met |
+| Fast read, stretch (ns) | 2.5 | 1.62 | 2.73 | 2.61 | 1.25 | 2.48 | missed at ss_cold and ss_hot (stretch) |
+| Bitline split at sense enable, fast (mV) | 600 | 296 | 285 | 267 | 283 | 228 | met |
+| Bitline split at sense enable, robust (mV) | | 1116 | 1226 | 953 | 1003 | 792 | 2.67 times the largest fast split, goal 1.5 |
+| Bitline above vdd, both modes (mV) | 100 | 62 | 48 | 55 | 73 | 59 | met |
+| Completion margin to the next edge (ns) | 0.5 min | 4.13 | 1.67 | 0.83 | 4.71 | 1.45 | met |
 | Critical charge, schematic cell (fC) | 100 min | 197 | 145 | 226 | 481 | 229 | met |
 | Critical charge, extracted tile (fC) | 100 min | 250 | 178 | 368 | 833 | 379 | met |
 | Recovery after 100 fC, schematic (ns) | 2.0 | 0.95 | 1.40 | 1.33 | 0.76 | 1.15 | met |
@@ -64,19 +63,19 @@ clear-to-output delay.
 | Checkerboard and inverse, fast mode, 100 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Checkerboard, robust mode, 50 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Address-unique words, fast mode (errors) | 0 | 0 | | | | | met |
-| Model fast-mode access against the transistors (%) | 15 | 2.36 | 0.32 | 2.58 | 2.88 | 2.51 | met |
+| Model fast-mode access against the transistors (%) | 15 | 2.18 | 0.48 | 2.47 | 2.87 | 2.53 | met |
 | Unselected word line, address 0.15 ns late (mV) | 300 | 3.1 | 2.3 | 2.8 | 10.4 | 2.9 | met |
 | Array hold leakage per bit (nA) | 25 | | | | 2.35 | | met |
-| Supply current, 100 MHz, writes and reads alternating, every write flipping 16 bits (mA) | 0.5 | 1.218 | | | | | missed after attempt 3 (best 1.163, not adopted) |
+| Supply current, 100 MHz, writes and reads alternating, every write flipping 16 bits (mA) | 0.5 | 1.232 | | | | | missed after attempt 3 (best 1.163, not adopted) |
 
 The mismatch and logic figures of the same run are below.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Column failures, 40 mismatch samples at ss_cold and ss_hot, both modes (count) | 0 | 0 | met |
-| Smallest split at sense enable in mismatch (mV) | | 208.7 at ss_hot | split over sigma 26, goal 5 |
+| Smallest split at sense enable in mismatch (mV) | | 206.5 at ss_hot | split over sigma 26, goal 5 |
 | Sense amplifier offset sigma, 40 samples (mV) | | 7.09 at ss_cold, 8.00 at ss_hot | |
-| Sequencer bench around the model (failures) | 0 | 0 of 2,161 checks | met |
+| Sequencer bench around the model (failures) | 0 | 0 of 2,163 checks | met |
 | Unknown sequencer outputs after reset (count) | 0 | 0 | met |
 
 The drawn tile is 68.76 by 16.36 um, 17.19 by 8.18 um a cell (140.6 um2),
@@ -160,7 +159,7 @@ corners are counted at the same cost.
 | macro, robust mode | 5 | 5 corners | about 430 (428 at ss_hot) | about 2,150 |
 | macro_unique | 1 | tt, fast mode | about 350 (331 s of transient) | about 350 |
 | Drawn tile, strike on the extracted tile | 5 | 5 corners, beside the macro's run on two cores | about 60 | about 300 |
-| logic_flow, stock flow and routed timing (`signoff sim`, 2026-12-25, 81 s) | 1 | two threads | 100 | 100 |
+| stock flow and routed timing, run once by `make clock-to-output` before sign-off (2026-12-25, 77 s), whose figures the logic_flow bench prints | 1 | two threads | 100 | 100 |
 | model, block decks and two nominal column runs (`signoff sim`, 2026-12-25) | 5 | 5 corners | 130 to 180 | about 750 |
 | column under the swapped-tap fault | 5 | 5 corners, fast mode | about 50 | about 250 |
 | logic_bench, logic_reset, and logic_bench under its fault | 3 | Icarus | under 5 | under 15 |
@@ -175,6 +174,9 @@ at the end for 6 minutes, with the planted faults' reruns after it for 3. A
 second clean-clone run of the same kind on commit 5cbd8b5, whose model bench
 takes its column loads from the deck generator, took 54.4 minutes (3,261 s)
 and gave every figure of both configurations unchanged to the last digit.
+The clean-clone run on commit ed24495, with the routed sequencer and the
+timer's faster precharge release, took 53.4 minutes (3,202 s). For part of
+it a single-thread simulation outside CI shared the machine.
 
 The decks hold the sequencer as XSPICE bridges around a `d_cosim` instance,
 and ngspice then lowers its truncation error tolerance (trtol) from 7 to 1
