@@ -357,7 +357,8 @@ took ``wordline_enable`` and ``write_enable`` low before the edge, and the
 new values only leave the registers one clock-to-output later. The
 sequencer's late-edge test now expects the refused address in the address
 register. After the change the worst path from ``done`` is the recovery of
-the access registers, with 0.96 ns of slack (``make flow``, 2026-12-25).
+the access registers, with 0.96 ns of slack at ``ss_100C_1v60`` and 0.64 ns
+at ``ff_n40C_1v95`` (``make flow``, 2026-12-25).
 
 7.3 Clock to output over its budget
 -----------------------------------
