@@ -264,6 +264,16 @@ default of 1 stays within 8 ps, 6 mV and 23 ps, and it takes 27 to 32% less
 transient time. At 7 the column's split moved by up to 41 mV, so 7 is kept to
 the macro decks. With this, the address-unique pass is back in CI.
 
+5.5 CI could not install pytest under the system Python
+--------------------------------------------------------
+
+A clean-clone ``.ci/run`` of 2026-12-25 with only the system directories on
+its path stopped after 4 s, because the system's Python 3.13 refuses a pip
+install outside a virtual environment (PEP 668). Earlier runs had found a
+Python of its own first on the path. ``.ci/run`` now installs the system
+package python3-pytest, and uses pip only when the Python on the path cannot
+import pytest. The next clean-clone run on commit ed24495 passed.
+
 6. Timer
 ========
 
