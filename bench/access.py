@@ -59,6 +59,15 @@ def completion_margin(log_text, sequencer, clear):
     return min(restore, done) - sequencer - clear
 
 
+def wordline_release_margin(log_text, clear):
+    """Time from the release of the word-line reset to the next word line.
+
+    In silicon the clear from done delays the release, while the clock to
+    output delays the next word line, which is left out to stay on the safe side.
+    """
+    return deck_figure(log_text, "wordline_release_ns", -100, 100) - clear
+
+
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     log = Path(os.environ["SIGNOFF_DIR"], "run.log").read_text()
@@ -70,6 +79,7 @@ def main():
     print(f"clear_ns = {clear:.4f}")
     print(f"access_ns = {transistors + sequencer:.4f}")
     print(f"completion_margin_ns = {margin:.4f}")
+    print(f"wordline_release_margin_ns = {wordline_release_margin(log, clear):.4f}")
 
 
 if __name__ == "__main__":

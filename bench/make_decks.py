@@ -493,8 +493,8 @@ def column_deck():
     lines.append(f"xsequencer clk_buf rst_n_buf cs_buf we_buf robust_buf {bus('addr_buf', 4)} {bus('din_buf')} done "
                  f"seq_precharge_n seq_wordline_enable seq_write_enable seq_tap_long {bus('seq_address', 4)} "
                  f"{bus('seq_data')} seq_late vdd 0 cirhold_sequencer_view")
-    lines.append("xtimer wordline_enable precharge_n write_enable tap_long sense_enable column_precharge_n done vdd 0 cirhold_timer")
-    lines.append(f"xrowdec {bus('address', 4)} wordline_enable {bus('wl', WORDS)} vdd 0 cirhold_rowdec")
+    lines.append("xtimer wordline_enable precharge_n write_enable tap_long sense_enable column_precharge_n done wordline_reset vdd 0 cirhold_timer")
+    lines.append(f"xrowdec {bus('address', 4)} wordline_enable wordline_reset {bus('wl', WORDS)} vdd 0 cirhold_rowdec")
     lines += ["", "* column 0 as eight tiles, whose columns 1 to 3 sit on precharged lines"]
     for pair in range(WORDS // 2):
         lines.append(f"xt{pair} bl0 vdd vdd vdd blb0 vdd vdd vdd wl{2 * pair} wl{2 * pair + 1} vdd 0 cirhold_tile")
@@ -527,7 +527,7 @@ def column_deck():
     high, low = ("{vdd}", 0) if COLUMN_DOUT_START else (0, "{vdd}")
     lines.append(f".ic v(xsense0.q)={high} v(xsense0.q_b)={low} v(dout0)={high}")
     reads, writes, splits, sense, precharge, failures = [], [], [], [], [], []
-    resets, restores, done_slacks = [], [], []
+    resets, restores, done_slacks, releases = [], [], [], []
     last = COLUMN_DOUT_START
     for index, (kind, address, data) in enumerate(stimulus.accesses):
         edge, end = stimulus.edge(index), stimulus.edge(index + 1)
@@ -558,6 +558,19 @@ def column_deck():
             lines.append(f".meas tran decided{index} when par('v(xsense0.set)+v(xsense0.reset)')='vdd/2' rise=1 td={edge:.2f}n")
             lines.append(f".meas tran done{index} when v(done)='vdd/2' rise=1 td={edge:.2f}n")
             lines.append(f".meas tran sense_margin{index} param='(done{index} - decided{index})*1e9'")
+
+            # Word-line reset: the fall after the decision, the bitline swing then,
+            # and the release before the next rise of wordline_enable
+            lines.append(f".meas tran wl_fall{index} when v({wl})='vdd/2' fall=1 td={edge:.2f}n")
+            lines.append(f".meas tran wl_after_decision{index} param='(wl_fall{index} - decided{index})*1e9'")
+            lines.append(f".meas tran swing_bl{index} find v(bl0) when v({wl})='vdd/2' fall=1 td={edge:.2f}n")
+            lines.append(f".meas tran swing_blb{index} find v(blb0) when v({wl})='vdd/2' fall=1 td={edge:.2f}n")
+            lines.append(f".meas tran swing_at_fall{index} param='(vdd - min(swing_bl{index}, swing_blb{index}))*1e3'")
+            if index + 1 < len(stimulus.accesses):
+                lines.append(f".meas tran reset_low{index} when v(wordline_reset)='vdd/2' fall=1 td={edge:.2f}n")
+                lines.append(f".meas tran enable_rise{index} when v(wordline_enable)='vdd/2' rise=1 td={end:.2f}n")
+                lines.append(f".meas tran release{index} param='(enable_rise{index} - reset_low{index})*1e9'")
+                releases.append(f"release{index}")
             if last is not None:
                 lines.append(f".meas tran dout_cross{index} when v(dout0)='vdd/2' cross=1 td={edge:.2f}n")
                 lines.append(f".meas tran sense_low{index} when v(sense_enable)='vdd/2' fall=1 td={edge:.2f}n")
@@ -579,6 +592,10 @@ def column_deck():
                          f"td={edge + 0.2:.2f}n")
             lines.append(f".meas tran restore_slack{index} param='{end:.2f} - restored{index}*1e9'")
             restores.append(f"restore_slack{index}")
+            # a write keeps its word line until done
+            lines.append(f".meas tran reset_peak{index} max v(wordline_reset) from={edge:.2f}n to={end:.2f}n")
+            lines.append(f".meas tran reset_on_write{index} param='reset_peak{index} > vdd/2'")
+            failures.append(f"reset_on_write{index}")
             if last is not None:
                 lines.append(f".meas tran swing{index} pp v(dout0) from={edge:.2f}n to={end - 0.1:.2f}n")
                 lines.append(f".meas tran moved{index} param='swing{index} > vdd/2'")
@@ -589,6 +606,7 @@ def column_deck():
     lines.append(f".meas tran sense_margin_ns param='{nested('min', sense)}'")
     lines.append(f".meas tran precharge_margin_ns param='{nested('min', precharge)}'")
     lines.append(f".meas tran reset_margin_ns param='{nested('min', resets)}'")
+    lines.append(f".meas tran wordline_release_ns param='{nested('min', releases)}'")
     lines.append(f".meas tran restore_slack_ns param='{nested('min', restores)}'")
     lines.append(f".meas tran done_slack_ns param='{nested('min', done_slacks)}'")
     lines.append(f".meas tran bl_peak max v(bl0) from={FIRST_EDGE:.2f}n")
@@ -599,6 +617,7 @@ def column_deck():
     lines += COLUMN_TRUNCATION
     lines += [f".tran 100p {stimulus.stop():.1f}n 0 {MACRO_STEP}n",
               ".save v(clk) v(dout0) v(bl0) v(blb0) v(sense_enable) v(done) v(column_precharge_n) "
+              "v(wordline_enable) v(wordline_reset) "
               f"v(wl{ROW_A}) v(wl{ROW_B}) v(xsense0.set) v(xsense0.reset) "
               + " ".join(f"v({cell_path(row)}.{n})" for row in (ROW_A, ROW_B) for n in ("q", "qc", "qb", "qbc")), "", ".end", ""]
     return "\n".join(lines)

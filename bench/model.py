@@ -355,8 +355,8 @@ vloads   vdd_loads   0 {{vdd}}
 
 xbuffers {' '.join(pins + buffered + sequenced + outputs)} vdd_buffers 0 cirhold_buffers
 xsequencer {' '.join(buffered)} done {' '.join(sequenced)} seq_late vdd_buffers 0 cirhold_sequencer_view
-xrowdec {' '.join(f'address{b}' for b in bits)} wordline_enable {' '.join(f'wl{r}' for r in range(16))} vdd_rowdec 0 cirhold_rowdec
-xtimer wordline_enable precharge_n write_enable tap_long sense_enable column_precharge_n done vdd_timer 0 cirhold_timer
+xrowdec {' '.join(f'address{b}' for b in bits)} wordline_enable wordline_reset {' '.join(f'wl{r}' for r in range(16))} vdd_rowdec 0 cirhold_rowdec
+xtimer wordline_enable precharge_n write_enable tap_long sense_enable column_precharge_n done wordline_reset vdd_timer 0 cirhold_timer
 xgates column_precharge_n write_enable sense_enable vdd_loads 0 column_gates
 {chr(10).join(f'xdata{d} data{d} vdd_loads 0 idle_data' for d in data)}
 

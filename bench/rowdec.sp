@@ -82,7 +82,8 @@ raddr3   address3_pin address3        1k
 * ------------------------------------------------------------------------------
 * Decoder and loads
 * ------------------------------------------------------------------------------
-xdut address0 address1 address2 address3 wordline_enable
+* word-line reset low, as at every rise of the enable
+xdut address0 address1 address2 address3 wordline_enable 0
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 cirhold_rowdec
 

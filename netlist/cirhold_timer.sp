@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt cirhold_timer wordline_enable precharge_n write_enable tap_long
-+ sense_enable column_precharge_n done vdd vss
++ sense_enable column_precharge_n done wordline_reset vdd vss
 
 * ------------------------------------------------------------------------------
 * Replica word line
@@ -73,8 +73,8 @@ csense_wordline sense_wordline vss 68f $ extracted tile, 16 cells of 4.23 fF
 * ------------------------------------------------------------------------------
 
 * Replica cells, the access device and core pull-down of the cell. The long
-* tap discharges the line with 1 cell and the fast tap with 4. The other 4
-* cells load the line as idle cells do.
+* tap discharges the line with 1 cell and the fast tap with 6, for a split
+* near 150 mV at ss. The other 2 cells load the line as idle cells do.
 xra0     replica_bitline    sense_wordline       stack0             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3   $ as the cell
 xrd0     stack0             vdd                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
 xra1     replica_bitline    sense_wordline       stack1             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
@@ -84,16 +84,16 @@ xrd2     stack2             tap_fast           vss                vss sky130_fd_
 xra3     replica_bitline    sense_wordline       stack3             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
 xrd3     stack3             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
 xra4     replica_bitline    sense_wordline       stack4             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
-xrd4     stack4             vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
+xrd4     stack4             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
 xra5     replica_bitline    sense_wordline       stack5             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
-xrd5     stack5             vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
+xrd5     stack5             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
 xra6     replica_bitline    sense_wordline       stack6             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
 xrd6     stack6             vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
 xra7     replica_bitline    sense_wordline       stack7             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
 xrd7     stack7             vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
 
-xptap    tap_fast           tap_long           vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ tap select
-xntap    tap_fast           tap_long           vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xptap    tap_fast           tap_long           vdd                vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ five pull-down gates, settled before the sense word line
+xntap    tap_fast           tap_long           vss                vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * the rest of a column: idle access devices, precharge, equalizer and write
 * driver junctions, and wire
@@ -190,6 +190,9 @@ xinn_c   resolved           latch_c            vss                vss sky130_fd_
 * Write drag replica
 * ------------------------------------------------------------------------------
 
+* The count starts once both the replica word line and write_enable are high,
+* because the data and write_enable may launch after the word line, and it
+* stays idle on reads.
 * Each stage copies one side of a cell under write: an access device pulls
 * the driven copy low, the rail-gated links drag the twin, and the twin
 * carries the restoring devices and driver gates of the cell. A stage takes
@@ -198,7 +201,8 @@ xinn_c   resolved           latch_c            vss                vss sky130_fd_
 * while the replica word line is low, through a wide PMOS because the copy of
 * the restoring pull-up alone leaves the last stage high into the next access
 * at ss_cold.
-xwa1     drive1             replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ as the access device
+xwa1     drive1             replica_wordline   drag_start         vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.45   pd=6.58  ps=6.3   $ two in series, as one access device
+xwe1     drag_start         write_enable       vss                vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.45   as=0.87   pd=6.3   ps=6.58
 xwr1     drive1             replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 xln1     drive1             vdd                twin1              vss sky130_fd_pr__nfet_01v8 w=2.4  l=3.5  ad=0.696  as=0.696  pd=5.38  ps=5.38   $ copy of the links
 xlp1     drive1             vss                twin1              vdd sky130_fd_pr__pfet_01v8 w=3.0  l=2.4  ad=0.87   as=0.87   pd=6.58  ps=6.58
@@ -259,6 +263,19 @@ xndna    done_n             access_done        done_n_stack       vss sky130_fd_
 xndnb    done_n_stack       wordline_high      vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xpdo     done               done_n             vdd                vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xndo     done               done_n             vss                vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Word-line reset
+* ------------------------------------------------------------------------------
+
+* A read's word line ends at the replica decision instead of at the
+* sequencer's clear, so the bitlines stop near the split. The reset follows
+* read_done_n and falls once the returning column precharge restores the
+* replica bitline and resets the replica amplifier, well before the next rise
+* of wordline_enable. Writes keep their word line until done.
+xprs     wordline_reset     read_done_n        vdd                vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ decoder NOR2 input and 40 um of wire
+xnrs     wordline_reset     read_done_n        vss                vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+creset   wordline_reset     vss                6f  $ wire estimate, timer to decoder
 
 * ------------------------------------------------------------------------------
 * Column precharge

@@ -67,10 +67,10 @@ def top(split=False):
                       f"done seq_precharge_n seq_wordline_enable seq_write_enable seq_tap_long "
                       f"{bus('seq_address', 4)} {bus('seq_data', BITS)} seq_late {supply('buffers')} vss cirhold_sequencer_view"))
     lines += ["", "* replica timer"]
-    lines.append(f"xtimer wordline_enable precharge_n write_enable tap_long sense_enable column_precharge_n done "
+    lines.append(f"xtimer wordline_enable precharge_n write_enable tap_long sense_enable column_precharge_n done wordline_reset "
                  f"{supply('timer')} vss cirhold_timer")
     lines += ["", "* row decoder"]
-    lines.append(wrap(f"xrowdec {bus('address', 4)} wordline_enable {bus('wl', WORDS)} {supply('rowdec')} vss cirhold_rowdec"))
+    lines.append(wrap(f"xrowdec {bus('address', 4)} wordline_enable wordline_reset {bus('wl', WORDS)} {supply('rowdec')} vss cirhold_rowdec"))
     lines += ["", "* array"]
     lines.append(wrap(f"xarray {bus('bl', BITS)} {bus('blb', BITS)} {bus('wl', WORDS)} {supply('array')} vss cirhold_array"))
     lines += ["", "* column I/O"]

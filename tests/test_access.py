@@ -87,6 +87,19 @@ def test_completion_margin_fails_without_both_slacks(monkeypatch, capsys, tmp_pa
     assert "completion_margin_ns" not in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("corner, clear", [("tt", 0.350), ("ss_cold", 0.510)])
+def test_wordline_release_margin_takes_off_the_clear(monkeypatch, capsys, tmp_path, corner, clear):
+    found = run_main(monkeypatch, capsys, tmp_path, corner)
+    assert found["wordline_release_margin_ns"] == pytest.approx(5.8 - clear, abs=1e-4)
+
+
+@pytest.mark.parametrize("log", ["column_no_release.log", "column_release_garbled.log"])
+def test_wordline_release_margin_fails_without_its_figure(monkeypatch, capsys, tmp_path, log):
+    with pytest.raises(ValueError):
+        run_main(monkeypatch, capsys, tmp_path, "tt", log=log)
+    assert "wordline_release_margin_ns" not in capsys.readouterr().out
+
+
 def test_missing_clear_table_fails(monkeypatch, capsys, tmp_path):
     with pytest.raises(OSError):
         run_main(monkeypatch, capsys, tmp_path, "tt", clear="absent.txt")
