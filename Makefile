@@ -21,9 +21,11 @@ all: cosim clock-to-output
 # ------------------------------------------------------------------------------
 # Typical-corner column runs
 # ------------------------------------------------------------------------------
-sim: cosim clock-to-output
-	$(SIGNOFF) sim $(CONFIG) column --corner tt --at robust=0 --samples 0
-	$(SIGNOFF) sim $(CONFIG) column --corner tt --at robust=1 --samples 0
+# The column bench places the drawn tile's extraction, so the layout is built too
+sim: cosim clock-to-output layout
+# Each row keeps its own mode, so both modes run in one call. A call per mode
+# would judge the fast-mode split bound on the robust run and fail.
+	$(SIGNOFF) sim $(CONFIG) column --corner tt --samples 0 -j 2
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -10,43 +10,46 @@
 * ------------------------------------------------------------------------------
 
 * Copy of the decoder's enable replica, final NAND3 and word-line driver, with
-* the address inputs of the final gate at vdd. Keep it in step with
-* cirhold_rowdec.sp.
-xpr0     replica_n          wordline_enable    vdd                vdd sky130_fd_pr__pfet_01v8 w=4.2  l=0.15 ad=1.218  as=1.218  pd=8.98  ps=8.98  $ copy of address complement
-xnr0     replica_n          wordline_enable    vss                vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18  ps=3.18
-xpd2     vdd                replica_n          vdd                vdd sky130_fd_pr__pfet_01v8 w=7    l=0.15 ad=2.03   as=2.03   pd=14.58 ps=14.58 $ dummy predecode input
-xnd2     vss                replica_n          vss                vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
+* the address inputs of the final gate at vdd, at half scale. Every device and
+* load is halved, so the edges keep the decoder's timing for half the charge.
+* Keep it in step with cirhold_rowdec.sp.
+xpr0     replica_n          wordline_enable    vdd                vdd sky130_fd_pr__pfet_01v8 w=2.1  l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78   $ copy of address complement
+xnr0     replica_n          wordline_enable    vss                vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88  ps=1.88 
+xpd2     vdd                replica_n          vdd                vdd sky130_fd_pr__pfet_01v8 w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58  $ dummy predecode input
+xnd2     vss                replica_n          vss                vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78 
 
-xpr1b    replica_stack      replica_n          vdd                vdd sky130_fd_pr__pfet_01v8 w=7    l=0.15 ad=1.05   as=2.03   pd=14.3  ps=14.58 $ copy of predecode NOR2
-xpr1a    replica            vss                replica_stack      vdd sky130_fd_pr__pfet_01v8 w=7    l=0.15 ad=2.03   as=1.05   pd=14.58 ps=14.3
-xnr1a    replica            vss                vss                vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
-xnr1b    replica            replica_n          vss                vss sky130_fd_pr__nfet_01v8 w=1.8  l=0.15 ad=0.522  as=0.522  pd=4.18  ps=4.18
-creplica replica vss 6f $ wire estimate, as a predecode line
+xpr1b    replica_stack      replica_n          vdd                vdd sky130_fd_pr__pfet_01v8 w=3.5  l=0.15 ad=0.525  as=1.015  pd=7.3   ps=7.58  $ copy of predecode NOR2
+xpr1a    replica            vss                replica_stack      vdd sky130_fd_pr__pfet_01v8 w=3.5  l=0.15 ad=1.015  as=0.525  pd=7.58  ps=7.3  
+xnr1a    replica            vss                vss                vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78 
+xnr1b    replica            replica_n          vss                vss sky130_fd_pr__nfet_01v8 w=0.9  l=0.15 ad=0.261  as=0.261  pd=2.38  ps=2.38 
+creplica replica vss 3f $ wire estimate, as a predecode line
 
-xpm1     margin_n           replica            vdd                vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ copy of margin stages
-xnm1     margin_n           replica            vss                vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xpm2     enable             margin_n           vdd                vdd sky130_fd_pr__pfet_01v8 w=18   l=0.15 ad=5.22   as=5.22   pd=36.58 ps=36.58
-xnm2     enable             margin_n           vss                vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
-cenable  enable vss 8f $ wire estimate, enable line along the rows
+xpm1     margin_n           replica            vdd                vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ copy of margin stages
+xnm1     margin_n           replica            vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58 
+xpm2     enable             margin_n           vdd                vdd sky130_fd_pr__pfet_01v8 w=9    l=0.15 ad=2.61   as=2.61   pd=18.58 ps=18.58
+xnm2     enable             margin_n           vss                vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58 
+cenable  enable vss 4f $ wire estimate, enable line along the rows
 
 * the other fifteen final-gate inputs on the enable line
-xpel     vdd                enable             vdd                vdd sky130_fd_pr__pfet_01v8 w=45   l=0.15 ad=13.05  as=13.05  pd=90.58 ps=90.58 $ 15 x 3 um
-xnel     vss                enable             vss                vss sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7    as=8.7    pd=60.58 ps=60.58 $ 15 x 2 um
+xpel     vdd                enable             vdd                vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.15 ad=6.525  as=6.525  pd=45.58 ps=45.58 $ half of 15 x 3 um
+xnel     vss                enable             vss                vss sky130_fd_pr__nfet_01v8 w=15   l=0.15 ad=4.35   as=4.35   pd=30.58 ps=30.58 $ 15 x 2 um
 
-xpfe     row_n              enable             vdd                vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ copy of final NAND3
+xpfe     row_n              enable             vdd                vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58   $ copy of final NAND3
 xpfh     row_n              vdd                vdd                vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xpfl     row_n              vdd                vdd                vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xnfe     row_n              enable             row_stack1         vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.3    pd=4.58  ps=4.3
-xnfh     row_stack1         vdd                row_stack2         vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.3    as=0.3    pd=4.3   ps=4.3
-xnfl     row_stack2         vdd                vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.3    as=0.58   pd=4.3   ps=4.58
-xpw      replica_wordline   row_n              vdd                vdd sky130_fd_pr__pfet_01v8 w=7    l=0.15 ad=2.03   as=2.03   pd=14.58 ps=14.58 $ copy of word-line driver
-xnw      replica_wordline   row_n              vss                vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-creplica_wordline replica_wordline vss 68f $ extracted tile, 16 cells of 4.23 fF
+xnfe     row_n              enable             row_stack1         vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.15   pd=2.58  ps=2.3  
+xnfh     row_stack1         vdd                row_stack2         vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.15   as=0.15   pd=2.3   ps=2.3  
+xnfl     row_stack2         vdd                vss                vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.15   as=0.29   pd=2.3   ps=2.58 
+xpw      replica_wordline   row_n              vdd                vdd sky130_fd_pr__pfet_01v8 w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58  $ copy of word-line driver
+xnw      replica_wordline   row_n              vss                vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58 
+creplica_wordline replica_wordline vss 34f $ half the extracted row of 16 cells
 
-* Word-line load of the 32 access gates of a row, the q = 0 side with its
-* channel at vss and the q = 1 side at vdd
-xwll     vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58 $ 16 x 1.5 um
-xwlh     vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58
+* Access-gate load, the q = 0 side with its channel at vss and the q = 1 side
+* at vdd. The write-drag replica and the detector below hang about 28 um of
+* equivalent gate on the line, so 13 um here brings the load to half that of
+* a full-size copy, which carried a row's 48 um and the same logic.
+xwll     vss                replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=6.5  l=0.15 ad=1.885  as=1.885  pd=13.58 ps=13.58 $ rest of half a row
+xwlh     vdd                replica_wordline   vdd                vss sky130_fd_pr__nfet_01v8 w=6.5  l=0.15 ad=1.885  as=1.885  pd=13.58 ps=13.58
 
 * Sense word line. The read replica cells take their word line straight from
 * wordline_enable through a copy of the final NAND3 and driver, without the
@@ -239,8 +242,8 @@ xtn3     trip3              twin3              vss                vss sky130_fd_
 * done = (resolved, detect and no write, or dragged and write_flag) while the replica
 * word line is high. Detect keeps a stale resolved from the previous read off
 * done, and the word line ends the pulse.
-xpwl     wordline_low       replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=3    l=0.5  ad=0.87   as=0.87   pd=6.58 ps=6.58  $ L 0.5 keeps the trip near Vtn
-xnwl     wordline_low       replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpwl     wordline_low       replica_wordline   vdd                vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.5  ad=0.435  as=0.435  pd=3.58 ps=3.58  $ L 0.5 keeps the trip near Vtn
+xnwl     wordline_low       replica_wordline   vss                vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xpwh     wordline_high      wordline_low       vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnwh     wordline_high      wordline_low       vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ low trip, falls early on the rise
 xprda    read_done_n        resolved           vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
