@@ -15,6 +15,7 @@ cirhold sense amplifier decision, output and kickback
 * ------------------------------------------------------------------------------
 
 vdd     vdd     0  {vdd}
+vamp    vdd_amp 0  {vdd}
 vss     vss     0  0
 
 * ------------------------------------------------------------------------------
@@ -49,7 +50,7 @@ vse     se_source  0  pwl(0 0 1.4n 0 1.5n {vdd} 2.4n {vdd} 2.5n 0
 +                         7.4n 0 7.5n {vdd} 8.4n {vdd} 8.5n 0)
 rse     se_source  sense_enable  1k
 
-xdut    bl blb sense_enable dout vdd vss cirhold_sense
+xdut    bl blb sense_enable dout vdd_amp vss cirhold_sense
 cdout   dout  0  20f
 
 * ------------------------------------------------------------------------------
@@ -58,7 +59,7 @@ cdout   dout  0  20f
 
 .control
 set num_threads=1
-save sense_enable dout bl blb xdut.latch_t xdut.latch_c
+save sense_enable se_source dout bl blb xdut.latch_t xdut.latch_c i(vamp)
 tran 1p 12n 0 1p
 
 * Crossing times are taken from a fixed 1 ps grid, not from meas, so that
@@ -84,6 +85,17 @@ let kick_1   = max(excursion(v(bl), enable_1, 2 * period - 0.4n), excursion(v(bl
 let kick_2   = max(excursion(v(bl), enable_2, 3 * period - 0.4n), excursion(v(blb), enable_2, 3 * period - 0.4n))
 let kickback = max(kick_1, kick_2) * 1e3
 
+* charge of one decision, mean of the two read cycles, from the amplifier's
+* own supply and from the sense_enable driver into the amplifier's gates
+let last    = length(time) - 1
+let step    = time[1, last] - time[0, last - 1]
+let reads   = (time[1, last] gt period) * (time[1, last] le 3 * period)
+let supply  = -0.5 * (i(vamp)[1, last] + i(vamp)[0, last - 1])
+let drive   = (v(se_source) - v(sense_enable)) / 1k
+let enable  = 0.5 * (drive[1, last] + drive[0, last - 1])
+let charge  = mean(supply * step * reads) * last / 2 * 1e15
+let gates   = mean(enable * (enable gt 0) * step * reads) * last / 2 * 1e15
+
 * Output errors: a wrong level at the end of a cycle, or more dout edges
 * than the two expected after the first cycle.
 let out      = v(dout) gt half
@@ -108,6 +120,8 @@ end
 echo "decide_ns = $&decide"
 echo "dout_ns = $&output"
 echo "kickback_mv = $&kickback"
+echo "charge_fc = $&charge"
+echo "enable_fc = $&gates"
 echo "dout_errors = $&errors"
 .endc
 

@@ -8,25 +8,30 @@
 * StrongARM latch
 * ------------------------------------------------------------------------------
 
-* tail, decision in 0.12 ns at ss_cold with a 150 mV split
-xtail   tail     sense_enable vss      vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+* tail, decision in 0.12 ns at ss_cold and 0.16 ns at ss_hot with a 150 mV split
+xtail   tail     sense_enable vss      vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
-* input pair, 1.8 um2 each to keep the offset sigma near 8 mV
-xin_t   drain_t  bl           tail     vss sky130_fd_pr__nfet_01v8 w=6    l=0.3  ad=1.74   as=1.74   pd=12.58 ps=12.58
-xin_c   drain_c  blb          tail     vss sky130_fd_pr__nfet_01v8 w=6    l=0.3  ad=1.74   as=1.74   pd=12.58 ps=12.58
+* The latch NMOS refers its threshold offset to the input about one to one
+* (1.0 at ss_cold, 1.15 at ss_hot), so the pair and the latch NMOS share the
+* offset, about 6 and 7 mV of the 9 to 10 mV sigma. Both areas are paid in
+* charge on every decision, the latch NMOS twice, on the latch and drain nodes.
 
-* cross-coupled inverters, NMOS at L = 0.3 because its offset refers to the
-* input almost one to one
-xlatn_t latch_t  latch_c      drain_t  vss sky130_fd_pr__nfet_01v8 w=4    l=0.3  ad=1.16   as=1.16   pd=8.58  ps=8.58
-xlatn_c latch_c  latch_t      drain_c  vss sky130_fd_pr__nfet_01v8 w=4    l=0.3  ad=1.16   as=1.16   pd=8.58  ps=8.58
-xlatp_t latch_t  latch_c      vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xlatp_c latch_c  latch_t      vdd      vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* input pair, 1.05 um2 each, narrow to cut drain charge and kickback
+xin_t   drain_t  bl           tail     vss sky130_fd_pr__nfet_01v8 w=3.5  l=0.3  ad=1.015  as=1.015  pd=7.58  ps=7.58
+xin_c   drain_c  blb          tail     vss sky130_fd_pr__nfet_01v8 w=3.5  l=0.3  ad=1.015  as=1.015  pd=7.58  ps=7.58
 
-* reset, back to within 20 mV of vdd in 0.7 ns at ss_cold
-xrst_t  latch_t  sense_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xrst_c  latch_c  sense_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xrsd_t  drain_t  sense_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xrsd_c  drain_c  sense_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+* cross-coupled inverters, latch NMOS 1.0 um2 each, PMOS only restores
+xlatn_t latch_t  latch_c      drain_t  vss sky130_fd_pr__nfet_01v8 w=4    l=0.25 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xlatn_c latch_c  latch_t      drain_c  vss sky130_fd_pr__nfet_01v8 w=4    l=0.25 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xlatp_t latch_t  latch_c      vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
+xlatp_c latch_c  latch_t      vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
+
+* reset, narrowest device because it loads sense_enable in every column,
+* back within 20 mV of vdd in 1.05 ns at ss_cold
+xrst_t  latch_t  sense_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xrst_c  latch_c  sense_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xrsd_t  drain_t  sense_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xrsd_c  drain_c  sense_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Output latch and driver
@@ -35,17 +40,18 @@ xrsd_c  drain_c  sense_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * Inverters on both outputs give the latch equal loads whatever the stored
 * data. A NAND latch placed directly on the outputs loads them unequally and
 * gave 15 mV of offset that followed the stored data. The wide PMOS lifts the
-* threshold for speed, still well below the 1.06 V dip of the losing side.
-xinp_t  set      latch_t      vdd      vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
-xinn_t  set      latch_t      vss      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xinp_c  reset    latch_c      vdd      vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
-xinn_c  reset    latch_c      vss      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+* threshold for speed, still well below the 1.05 V dip of the side that stays
+* high.
+xinp_t  set      latch_t      vdd      vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
+xinn_t  set      latch_t      vss      vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
+xinp_c  reset    latch_c      vdd      vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
+xinn_c  reset    latch_c      vss      vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
 
 * set-reset latch, each side driven both ways, sized for the output driver
-xdrp_q  q        latch_t      vdd      vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
-xdrn_q  q        reset        vss      vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
-xdrp_b  q_b      latch_c      vdd      vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
-xdrn_b  q_b      set          vss      vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xdrp_q  q        latch_t      vdd      vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
+xdrn_q  q        reset        vss      vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
+xdrp_b  q_b      latch_c      vdd      vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
+xdrn_b  q_b      set          vss      vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
 
 * keeper, long and weak so the drivers overpower it
 xkpp_q  q        q_b          vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -53,8 +59,8 @@ xkpn_q  q        q_b          vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35
 xkpp_b  q_b      q            vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xkpn_b  q_b      q            vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* output driver, 20 fF in about 70 ps at ss_cold
-xdrv_p  dout     q_b          vdd      vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xdrv_n  dout     q_b          vss      vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* output driver, 20 fF in about 90 ps at ss_cold
+xdrv_p  dout     q_b          vdd      vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xdrv_n  dout     q_b          vss      vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 
 .ends cirhold_sense
