@@ -384,11 +384,11 @@ COLUMN_GATES = [
     ("xenp_b", "precharge_n",  "pfet", 0.84, 0.15, 0.2436, 2.26),
     ("xenn_a", "write_enable", "nfet", 0.84, 0.15, 0.2436, 2.26),
     ("xenn_b", "precharge_n",  "nfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xtail",  "sense_enable", "nfet", 3.0,  0.15, 0.87,   6.58),
-    ("xrst_t", "sense_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xrst_c", "sense_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xrsd_t", "sense_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xrsd_c", "sense_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
+    ("xtail",  "sense_enable", "nfet", 2.0,  0.15, 0.58,   4.58),
+    ("xrst_t", "sense_enable", "pfet", 0.42, 0.15, 0.1218, 1.42),
+    ("xrst_c", "sense_enable", "pfet", 0.42, 0.15, 0.1218, 1.42),
+    ("xrsd_t", "sense_enable", "pfet", 0.42, 0.15, 0.1218, 1.42),
+    ("xrsd_c", "sense_enable", "pfet", 0.42, 0.15, 0.1218, 1.42),
 ]
 
 

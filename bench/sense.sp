@@ -85,8 +85,10 @@ let kick_1   = max(excursion(v(bl), enable_1, 2 * period - 0.4n), excursion(v(bl
 let kick_2   = max(excursion(v(bl), enable_2, 3 * period - 0.4n), excursion(v(blb), enable_2, 3 * period - 0.4n))
 let kickback = max(kick_1, kick_2) * 1e3
 
-* charge of one decision, mean of the two read cycles, from the amplifier's
-* own supply and from the sense_enable driver into the amplifier's gates
+* Charge of one decision, the mean of the two read cycles, from the
+* amplifier's own supply and from the sense_enable driver into its gates.
+* Both reads flip dout, so the supply figure holds half a charge of the
+* 20 fF load, as a run of reads of alternating data does.
 let last    = length(time) - 1
 let step    = time[1, last] - time[0, last - 1]
 let reads   = (time[1, last] gt period) * (time[1, last] le 3 * period)
