@@ -47,14 +47,16 @@ cdout   dout  0  20f
 * ------------------------------------------------------------------------------
 
 * The decision is read from the last point of each run rather than by meas,
-* because a failed meas keeps its previous value inside a loop.
+* because a failed meas keeps its previous value inside a loop. An offset at
+* either end of the range is left unprinted, so that the run fails instead of
+* reporting the range as the offset.
 .control
 set num_threads=1
 save v(xdut.latch_t) v(xdut.latch_c)
-let low = -60
-let high = 60
+let low = -100
+let high = 100
 let step = 0
-while step lt 12
+while step lt 13
   let middle = (low + high) / 2
   alterparam split = $&middle
   reset
@@ -70,7 +72,11 @@ while step lt 12
   let step = step + 1
 end
 let offset = (low + high) / 2
-echo "offset_mv = $&offset"
+if abs(offset) lt 99
+  echo "offset_mv = $&offset"
+else
+  echo "offset beyond the search range of 100 mV"
+end
 .endc
 
 .end
