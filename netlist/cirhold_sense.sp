@@ -8,26 +8,27 @@
 * StrongARM latch
 * ------------------------------------------------------------------------------
 
-* tail, decision in 0.12 ns at ss_cold and 0.16 ns at ss_hot with a 150 mV split
+* tail, decision in 0.11 ns at ss_cold and 0.14 ns at ss_hot with a 150 mV split
 xtail   tail     sense_enable vss      vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
-* The latch NMOS refers its threshold offset to the input about one to one
-* (1.0 at ss_cold, 1.15 at ss_hot), so the pair and the latch NMOS share the
-* offset, about 6 and 7 mV of the 9 to 10 mV sigma. Both areas are paid in
-* charge on every decision, the latch NMOS twice, on the latch and drain nodes.
+* The latch NMOS refers its threshold offset to the input almost one to one
+* (0.8 to 0.9 at the shortest length, about 1.1 at L = 0.25), so the pair and
+* the latch NMOS share the 9 to 11 mV sigma, about 6 and 7 mV each. Both
+* areas cost charge on every decision, the latch NMOS on two nodes.
 
 * input pair, 1.05 um2 each, narrow to cut drain charge and kickback
 xin_t   drain_t  bl           tail     vss sky130_fd_pr__nfet_01v8 w=3.5  l=0.3  ad=1.015  as=1.015  pd=7.58  ps=7.58
 xin_c   drain_c  blb          tail     vss sky130_fd_pr__nfet_01v8 w=3.5  l=0.3  ad=1.015  as=1.015  pd=7.58  ps=7.58
 
-* cross-coupled inverters, latch NMOS 1.0 um2 each, PMOS only restores
-xlatn_t latch_t  latch_c      drain_t  vss sky130_fd_pr__nfet_01v8 w=4    l=0.25 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xlatn_c latch_c  latch_t      drain_c  vss sky130_fd_pr__nfet_01v8 w=4    l=0.25 ad=1.16   as=1.16   pd=8.58  ps=8.58
+* cross-coupled inverters, latch NMOS 0.75 um2 each at L = 0.15, where it
+* refers least offset and decides fastest, PMOS only restores
+xlatn_t latch_t  latch_c      drain_t  vss sky130_fd_pr__nfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
+xlatn_c latch_c  latch_t      drain_c  vss sky130_fd_pr__nfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
 xlatp_t latch_t  latch_c      vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
 xlatp_c latch_c  latch_t      vdd      vdd sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
 
 * reset, narrowest device because it loads sense_enable in every column,
-* back within 20 mV of vdd in 1.05 ns at ss_cold
+* back within 20 mV of vdd in 1.1 ns at ss_cold
 xrst_t  latch_t  sense_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xrst_c  latch_c  sense_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xrsd_t  drain_t  sense_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -40,7 +41,7 @@ xrsd_c  drain_c  sense_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * Inverters on both outputs give the latch equal loads whatever the stored
 * data. A NAND latch placed directly on the outputs loads them unequally and
 * gave 15 mV of offset that followed the stored data. The wide PMOS lifts the
-* threshold for speed, still well below the 1.05 V dip of the side that stays
+* threshold for speed, still well below the 1.08 V dip of the side that stays
 * high.
 xinp_t  set      latch_t      vdd      vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
 xinn_t  set      latch_t      vss      vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
