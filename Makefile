@@ -21,10 +21,10 @@ all: cosim clock-to-output
 # ------------------------------------------------------------------------------
 # Typical-corner column runs
 # ------------------------------------------------------------------------------
-# The column bench places the drawn tile's extraction, so the layout is built too
+# The column bench places the drawn tile's extraction, so the layout is built
+# too. Each row keeps its own mode, so both modes run in one call. A call per
+# mode would judge the fast-mode split bound on the robust run and fail.
 sim: cosim clock-to-output layout
-# Each row keeps its own mode, so both modes run in one call. A call per mode
-# would judge the fast-mode split bound on the robust run and fail.
 	$(SIGNOFF) sim $(CONFIG) column --corner tt --samples 0 -j 2
 
 # ------------------------------------------------------------------------------

@@ -76,8 +76,8 @@ csense_wordline sense_wordline vss 68f $ extracted tile, 16 cells of 4.23 fF
 * ------------------------------------------------------------------------------
 
 * Replica cells, the access device and core pull-down of the cell. The long
-* tap discharges the line with 1 cell and the fast tap with 6, for a split
-* near 150 mV at ss. The other 2 cells load the line as idle cells do.
+* tap discharges the line with 1 cell and the fast tap with 5, for a split
+* near 150 mV at ss. The other 3 cells load the line as idle cells do.
 xra0     replica_bitline    sense_wordline       stack0             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3   $ as the cell
 xrd0     stack0             vdd                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
 xra1     replica_bitline    sense_wordline       stack1             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
@@ -89,13 +89,13 @@ xrd3     stack3             tap_fast           vss                vss sky130_fd_
 xra4     replica_bitline    sense_wordline       stack4             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
 xrd4     stack4             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
 xra5     replica_bitline    sense_wordline       stack5             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
-xrd5     stack5             tap_fast           vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
+xrd5     stack5             vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
 xra6     replica_bitline    sense_wordline       stack6             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
 xrd6     stack6             vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
 xra7     replica_bitline    sense_wordline       stack7             vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
 xrd7     stack7             vss                vss                vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378  as=0.7308 pd=5.34  ps=5.62
 
-xptap    tap_fast           tap_long           vdd                vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ five pull-down gates, settled before the sense word line
+xptap    tap_fast           tap_long           vdd                vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ four pull-down gates, settled before the sense word line
 xntap    tap_fast           tap_long           vss                vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * the rest of a column: idle access devices, precharge, equalizer and write
@@ -163,7 +163,7 @@ xpla_h   latch_hold         enable_latch       vdd                vdd sky130_fd_
 xplb     enable_latch       enable_latch_n     vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xnlb     enable_latch       enable_latch_n     vss                vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* Sense-enable driver, 16 sense amplifiers and the replica, about 0.2 pF
+* Sense-enable driver, 16 sense amplifiers and the replica, about 0.13 pF
 xpse     sense_enable       enable_latch_n     vdd                vdd sky130_fd_pr__pfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58
 xnse     sense_enable       enable_latch_n     vss                vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
 
@@ -173,21 +173,21 @@ xnse     sense_enable       enable_latch_n     vss                vss sky130_fd_
 
 * The StrongARM of cirhold_sense.sp, resolving between the replica bitline
 * and the reference line. Only the reference side falls.
-xtail    tail               sense_enable       vss                vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xin_t    drain_t            replica_bitline    tail               vss sky130_fd_pr__nfet_01v8 w=6    l=0.3  ad=1.74 as=1.74 pd=12.58 ps=12.58
-xin_c    drain_c            reference          tail               vss sky130_fd_pr__nfet_01v8 w=6    l=0.3  ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlatn_t  latch_t            latch_c            drain_t            vss sky130_fd_pr__nfet_01v8 w=4    l=0.3  ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlatn_c  latch_c            latch_t            drain_c            vss sky130_fd_pr__nfet_01v8 w=4    l=0.3  ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlatp_t  latch_t            latch_c            vdd                vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlatp_c  latch_c            latch_t            vdd                vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrst_t   latch_t            sense_enable       vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrst_c   latch_c            sense_enable       vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrsd_t   drain_t            sense_enable       vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrsd_c   drain_c            sense_enable       vdd                vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinp_t   spare              latch_t            vdd                vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xinn_t   spare              latch_t            vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinp_c   resolved           latch_c            vdd                vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xinn_c   resolved           latch_c            vss                vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtail    tail               sense_enable       vss                vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin_t    drain_t            replica_bitline    tail               vss sky130_fd_pr__nfet_01v8 w=3.5  l=0.3  ad=1.015 as=1.015 pd=7.58 ps=7.58
+xin_c    drain_c            reference          tail               vss sky130_fd_pr__nfet_01v8 w=3.5  l=0.3  ad=1.015 as=1.015 pd=7.58 ps=7.58
+xlatn_t  latch_t            latch_c            drain_t            vss sky130_fd_pr__nfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlatn_c  latch_c            latch_t            drain_c            vss sky130_fd_pr__nfet_01v8 w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlatp_t  latch_t            latch_c            vdd                vdd sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xlatp_c  latch_c            latch_t            vdd                vdd sky130_fd_pr__pfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xrst_t   latch_t            sense_enable       vdd                vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrst_c   latch_c            sense_enable       vdd                vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrsd_t   drain_t            sense_enable       vdd                vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrsd_c   drain_c            sense_enable       vdd                vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinp_t   spare              latch_t            vdd                vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xinn_t   spare              latch_t            vss                vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xinp_c   resolved           latch_c            vdd                vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xinn_c   resolved           latch_c            vss                vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * ------------------------------------------------------------------------------
 * Write drag replica
