@@ -42,15 +42,33 @@ foreach library $libraries {
 # ------------------------------------------------------------------------------
 # Path helpers
 # ------------------------------------------------------------------------------
-proc worst_arrival {library label args} {
-    set path [lindex [find_timing_paths -corner $library {*}$args -path_delay max -sort_by_slack] 0]
-    if {$path eq ""} {
+# Each output is searched on its own, because the outputs have different
+# budgets and the worst slack need not be the longest delay. A register path
+# counts from the clock edge at the port, so its delay takes in the tree. A
+# path from an input counts from its first point, so the input's budget does
+# not enter it.
+proc worst_delay {library label from ports} {
+    set worst ""
+    foreach port $ports {
+        set path [lindex [find_timing_paths -corner $library {*}$from -to $port -path_delay max] 0]
+        if {$path eq ""} {
+            continue
+        }
+        set points [get_property $path points]
+        set delay [get_property [lindex $points end] arrival]
+        if {[llength $from]} {
+            set delay [expr {$delay - [get_property [lindex $points 0] arrival]}]
+        }
+        if {$worst eq "" || $delay > [lindex $worst 0]} {
+            set worst [list $delay [get_full_name $port]]
+        }
+    }
+    if {$worst eq ""} {
         error "no $label path at $library"
     }
-    set arrival [get_property [lindex [get_property $path points] end] arrival]
-    puts [format "%-14s %.3f ns  %s to %s" $library $arrival $label \
-              [get_full_name [get_property $path endpoint]]]
-    return $arrival
+    lassign $worst delay port
+    puts [format "%-14s %.3f ns  %s to %s" $library $delay $label $port]
+    return $delay
 }
 
 proc write_table {report corner_library delays} {
@@ -87,10 +105,11 @@ set_propagated_clock [all_clocks]
 # ------------------------------------------------------------------------------
 # Worst clock to output
 # ------------------------------------------------------------------------------
-set outputs [get_ports {wordline_enable address[*] write_enable precharge_n tap_long}]
+# The table holds the outputs of the launch registers, which start an access.
+set outputs [get_ports {wordline_enable address[*] precharge_n tap_long}]
 
 foreach library $libraries {
-    set delay($library) [worst_arrival $library clock -to $outputs]
+    set delay($library) [worst_delay $library clock {} $outputs]
 }
 
 # Sanity of the corners
@@ -106,9 +125,11 @@ if {!($delay(ff_100C_1v95) < $delay(tt_025C_1v80)
 
 write_table $report $corner_library [array get delay]
 
-# late starts no access, so its delay goes to the log and not to the table.
+# write_enable and the data launch on clk, after the launch outputs, and late
+# starts no access, so their delays go to the log and not to the table.
 foreach library $libraries {
-    worst_arrival $library clock -to [get_ports late]
+    worst_delay $library write {} [get_ports {write_enable data[*]}]
+    worst_delay $library clock {} [get_ports late]
 }
 
 # ------------------------------------------------------------------------------
@@ -117,11 +138,10 @@ foreach library $libraries {
 # done clears the access registers asynchronously. OpenSTA times the clear
 # arcs only once they are enabled, which leaves the clock paths above unchanged.
 sta::set_preset_clr_arcs_enabled 1
-set_input_delay 0 -clock clk [get_ports done]
 set cleared [get_ports {wordline_enable write_enable precharge_n}]
 
 foreach library $libraries {
-    set clear($library) [worst_arrival $library clear -from [get_ports done] -to $cleared]
+    set clear($library) [worst_delay $library clear [list -from [get_ports done]] $cleared]
     if {!($clear($library) > 0)} {
         error "clear to output at $library is $clear($library)"
     }

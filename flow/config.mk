@@ -33,6 +33,11 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(KIT_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES  = $(KIT_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# Only clk gets a tree. The macro's clock buffer drives the seven launch
+# registers on launch_clk directly, because the tree builder gave even these
+# seven sinks a root and two leaves.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
+
 # The port delays count from the built tree, so timing is repaired once the
 # tree exists, by the post-CTS step, and not by the stock CTS step.
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -18,6 +18,14 @@ read_verilog $results/6_final.v
 link_design cirhold_sequencer
 read_spef $results/6_final.spef
 
+# launch_clk has no tree, so its port must reach the clock pins of the seven
+# launch registers and nothing else.
+set launch_loads [get_pins -quiet -of_objects [get_nets launch_clk]]
+set launch_clock_pins [lsearch -all -inline [lmap pin $launch_loads {get_property $pin lib_pin_name}] CLK]
+if {[llength $launch_loads] != 7 || [llength $launch_clock_pins] != 7} {
+    error "launch_clk reaches [llength $launch_loads] pins, not the clock pins of the 7 launch registers"
+}
+
 # The derate is set before the constraints, because the input budgets are
 # placed at the mean clock arrival, which it moves.
 set_timing_derate -early 0.95
@@ -90,3 +98,14 @@ set wordline_early [end_arrival wordline_enable min -rise_to [get_ports wordline
 figure address_late_ns   $address_late
 figure wordline_early_ns $wordline_early
 figure address_skew_ns   [expr {$address_late - $wordline_early}]
+
+# ------------------------------------------------------------------------------
+# Data against write_enable
+# ------------------------------------------------------------------------------
+# A write driver drives the previous word until its data arrive, so the latest
+# change of any data bit is set against the earliest rise of write_enable.
+set data_late  [end_arrival data max -to [get_ports {data[*]}] -group_path_count 100 -endpoint_path_count 2]
+set write_early [end_arrival write_enable min -rise_to [get_ports write_enable]]
+figure data_late_ns   $data_late
+figure write_early_ns $write_early
+figure data_skew_ns   [expr {$data_late - $write_early}]

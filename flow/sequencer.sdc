@@ -5,9 +5,12 @@
 set period 10.0
 
 # ------------------------------------------------------------------------------
-# Clock
+# Clocks
 # ------------------------------------------------------------------------------
-create_clock -name clk -period $period [get_ports clk]
+# The macro's clock buffer drives both clock ports, so the two clocks share one
+# edge at the ports and every path between them is timed.
+create_clock -name clk        -period $period [get_ports clk]
+create_clock -name launch_clk -period $period [get_ports launch_clk]
 
 # ------------------------------------------------------------------------------
 # Drivers and loads
@@ -37,19 +40,27 @@ set_input_delay {*}$outside -min 0.1 $inputs
 # after the edge with a sequencer of no delay. The sequencer's own clock to
 # output and clear to output, at least 0.5 ns at the fast Liberty, come before
 # it in silicon, and 1.5 ns leaves room for a fast corner colder than ff_hot.
-set_input_delay -clock clk -max [expr {$period - 0.5}] [get_ports done]
-set_input_delay -clock clk -min 1.5 [get_ports done]
+# The access that done ends starts at the launch registers, so both budgets
+# count from their mean clock arrival, which is earlier than that of clk.
+set launch [at_mean_arrival launch_clk]
+set_input_delay {*}$launch -max [expr {$period - 0.5}] [get_ports done]
+set_input_delay {*}$launch -min 1.5 [get_ports done]
 
 # The read path gives the sequencer 1.15 ns from its clock port to the output
-# buffers, tree included, and every output that starts or steers an access is
+# buffers, tree included, and every output that starts or steers a read is
 # held to it. late is read by the processor at the next edge, through the same
-# pin buffers and wiring as the inputs. No output has a hold budget, because
-# the blocks inside the macro hold nothing at the next edge and late only
-# changes after it.
-set access [get_ports {precharge_n wordline_enable write_enable tap_long address[*] data[*]}]
-set_output_delay -clock clk -max [expr {$period - 1.15}] $access
-set_output_delay -clock clk -max [expr {$period - 2.0}] [get_ports late]
-set_output_delay -clock clk -min 0.0 [all_outputs]
+# pin buffers and wiring as the inputs, so it has the period less their 2.0 ns.
+# write_enable and the data start no read. A write ends on the write-drag
+# replica counted from write_enable, and the flow holds the data against
+# write_enable with a check of its own, so both take the budget of late. No
+# output has a hold budget, because the blocks inside the macro hold nothing
+# at the next edge and late only changes after it.
+set launch_outputs [get_ports {precharge_n wordline_enable tap_long address[*]}]
+set write_outputs  [get_ports {write_enable data[*] late}]
+set_output_delay -clock launch_clk -max [expr {$period - 1.15}] $launch_outputs
+set_output_delay -clock clk        -max [expr {$period - 2.0}]  $write_outputs
+set_output_delay -clock launch_clk -min 0.0 $launch_outputs
+set_output_delay -clock clk        -min 0.0 $write_outputs
 
 # ------------------------------------------------------------------------------
 # Timing exceptions

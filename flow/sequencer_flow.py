@@ -20,15 +20,30 @@ FLOW_SECONDS  = 600
 STA_SECONDS   = 120
 CORES         = 2
 
-# Slow and fast Liberty of the kit, one loaded in each OpenSTA session
-LIBRARIES     = ["ss_100C_1v60", "ff_n40C_1v95"]
+# Both slow Liberties and the fast one, one loaded in each OpenSTA session.
+# At 1.60 V the cold one is the slower for a register's clock to output.
+LIBRARIES     = ["ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95"]
 
 # Row late_address_glitch holds the decoder with the address this late
 ADDRESS_LATE_NS = 0.15
 
+# A write driver drives the previous word until its data arrive. Its enable
+# follows write_enable, and its inverted data follow the data, by the delays
+# below, so data later than write_enable by the difference still reach it
+# first. Each Liberty takes the figure of its deck corner, ff_hot standing for
+# the fast one, from a copy of the column_io deck that probes both nodes
+# (2026-12-25), rounded down to 10 ps.
+#
+# | Liberty      | Corner  | Enable (ns) | Inverted data (ns) |
+# |--------------|---------|-------------|--------------------|
+# | ss_n40C_1v60 | ss_cold | 0.252       | 0.073              |
+# | ss_100C_1v60 | ss_hot  | 0.242       | 0.083              |
+# | ff_n40C_1v95 | ff_hot  | 0.140       | 0.051              |
+DATA_LATE_NS = {"ss_n40C_1v60": 0.17, "ss_100C_1v60": 0.15, "ff_n40C_1v95": 0.08}
+
 SLACKS  = ["setup_slack_ns", "hold_slack_ns", "clear_recovery_slack_ns", "clear_removal_slack_ns"]
-SPREADS = ["address_skew_ns"]
-LOGGED  = ["address_late_ns", "wordline_early_ns"]
+SPREADS = ["address_skew_ns", "data_skew_ns"]
+LOGGED  = ["address_late_ns", "wordline_early_ns", "data_late_ns", "write_early_ns"]
 
 DRC_COUNT     = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$", re.M)
 DRC_ENTRY     = re.compile(r"^violation type: ", re.M)
@@ -97,12 +112,21 @@ def corner_figures(text):
     return found
 
 
+def data_late_ns(library):
+    """How late the data may be against write_enable at one Liberty."""
+    if library not in DATA_LATE_NS:
+        raise FlowError(f"no data tolerance for {library}")
+    return DATA_LATE_NS[library]
+
+
 def worst_over_corners(corners):
-    """Smallest slack and largest skew over the corners."""
+    """Smallest slack and margin and largest skew over the corners."""
     if not corners:
         raise FlowError("no corner was timed")
     worst = {name: min(figures[name] for figures in corners.values()) for name in SLACKS}
     worst.update({name: max(figures[name] for figures in corners.values()) for name in SPREADS})
+    worst["data_skew_margin_ns"] = min(data_late_ns(library) - figures["data_skew_ns"]
+                                       for library, figures in corners.items())
     return worst
 
 
@@ -110,6 +134,7 @@ def bench_figures(worst, drc, antenna):
     """The figures that sign-off reads, in the order printed."""
     figures = {name: worst[name] for name in SLACKS + SPREADS}
     figures["address_skew_margin_ns"] = ADDRESS_LATE_NS - worst["address_skew_ns"]
+    figures["data_skew_margin_ns"] = worst["data_skew_margin_ns"]
     figures["violations"] = drc + antenna
     return figures
 

@@ -31,9 +31,16 @@ dfflibmap -liberty $liberty {*}$dont_use
 abc -liberty $liberty {*}$dont_use
 opt_clean -purge
 
+# The address, tap and data registers must change ahead of the enable that
+# each accompanies, so they take dfxtp_2, whose rise into 16 fF leads that of
+# the dfrtp_1 holding the enables by 0.05 ns at ss_n40C_1v60. The dfxtp_1
+# trails it by 0.03 ns there.
+chtype -set sky130_fd_sc_hd__dfxtp_2 t:sky130_fd_sc_hd__dfxtp_1
+
 # Reports and netlist
 select -assert-count 4  t:sky130_fd_sc_hd__dfrtp_*
 select -assert-count 21 t:sky130_fd_sc_hd__dfxtp_*
+select -assert-count 7  w:launch_clk %co t:sky130_fd_sc_hd__df* %i
 tee -o $output/synth_check.txt check -assert
 tee -o $output/synth_stat.txt stat -liberty $liberty
 write_verilog -noattr $output/cirhold_sequencer.v

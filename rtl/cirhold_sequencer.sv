@@ -4,6 +4,7 @@
 
 module cirhold_sequencer (
     input  logic        clk,
+    input  logic        launch_clk,
     input  logic        rst_n,
     input  logic        cs,
     input  logic        we,
@@ -54,32 +55,52 @@ module cirhold_sequencer (
         end
     end
 
-    // Access registers
-    always_ff @(posedge clk or negedge clear_n) begin
+    // Launch registers
+    // The registers that start an access sit on launch_clk, a second clock
+    // net from the macro's clock buffer with few enough sinks for one tree
+    // stage, so that the read's first outputs fit its clock-to-output budget.
+    always_ff @(posedge launch_clk or negedge clear_n) begin
         if (!clear_n) begin
             release_q  <= 1'b0;
             wordline_q <= 1'b0;
-            write_q    <= 1'b0;
         end else if (accept) begin
             release_q  <= 1'b1;
             wordline_q <= 1'b1;
-            write_q    <= we;
         end
     end
 
-    // Address, data and tap registers
-    // These take rst_n at the clock edge, because a register without a reset
-    // pin changes its output sooner and so keeps the address ahead of
-    // wordline_enable. Nothing reads them while the access registers are clear.
-    always_ff @(posedge clk) begin
+    // The address and tap registers take rst_n at the clock edge, because a
+    // register without a reset pin changes its output sooner and so keeps the
+    // address ahead of wordline_enable. Nothing reads them while the access
+    // registers are clear.
+    always_ff @(posedge launch_clk) begin
         if (!rst_n) begin
             tap_q     <= 1'b0;
             address_q <= '0;
-            data_q    <= '0;
         end else if (accept) begin
             tap_q     <= we | robust;
             address_q <= addr;
-            data_q    <= din;
+        end
+    end
+
+    // Write registers
+    // write_enable stays on clk with the data, so that the data trail it by no
+    // more than the skew of one tree. accept comes from a launch register, and
+    // the hold check from launch_clk to clk keeps these registers from taking
+    // the new release_q at the edge that set it.
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
+            write_q <= 1'b0;
+        end else if (accept) begin
+            write_q <= we;
+        end
+    end
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            data_q <= '0;
+        end else if (accept) begin
+            data_q <= din;
         end
     end
 

@@ -43,6 +43,7 @@ module cirhold_sequencer_cosim (
 
     cirhold_sequencer sequencer (
         .clk             (clk),
+        .launch_clk      (clk),  // the macro's clock buffer drives both clock ports
         .rst_n           (rst_n),
         .cs              (cs),
         .we              (we),
