@@ -40,6 +40,7 @@ module logic_bench;
 
     cirhold_sequencer sequencer (
         .clk             (clk),
+        .launch_clk      (clk),
         .rst_n           (rst_n),
         .cs              (cs),
         .we              (we),

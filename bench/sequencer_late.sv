@@ -24,7 +24,7 @@ module sequencer_late;
 
     integer      failures;
 
-    cirhold_sequencer dut (.*);
+    cirhold_sequencer dut (.launch_clk(clk), .*);
 
     // Clock edge, then a check 1 ns after it
     task automatic cycle(input logic want_late, input logic want_wordline, input logic [3:0] want_address,

@@ -29,6 +29,7 @@ module sequencer_reset;
 
     cirhold_sequencer dut (
         .clk             (clk),
+        .launch_clk      (clk),
         .rst_n           (rst_n),
         .cs              (cs),
         .we              (we),

@@ -2,6 +2,7 @@
 # test_flow.py      readers of the flow's reports and routed timing
 # ==============================================================================
 
+import itertools
 import sys
 from pathlib import Path
 
@@ -58,35 +59,59 @@ def test_missing_report_fails(tmp_path):
 # Routed timing
 # ------------------------------------------------------------------------------
 
+LOGS = {"ss_n40C_1v60": "flow_timing_cold.log",
+        "ss_100C_1v60": "flow_timing_slow.log",
+        "ff_n40C_1v95": "flow_timing_fast.log"}
+
+
+def timed(libraries):
+    return {library: flow.corner_figures(case(LOGS[library])) for library in libraries}
+
+
 def test_corner_figures_of_a_real_run():
-    slow = flow.corner_figures(case("flow_timing_slow.log"))
-    assert slow["setup_slack_ns"] == pytest.approx(-1.0669)
-    assert slow["clear_removal_slack_ns"] == pytest.approx(0.4086)
-    assert slow["address_skew_ns"] == pytest.approx(slow["address_late_ns"] - slow["wordline_early_ns"], abs=2e-4)
+    cold = flow.corner_figures(case("flow_timing_cold.log"))
+    assert cold["setup_slack_ns"] == pytest.approx(0.0433)
+    assert cold["clear_removal_slack_ns"] == pytest.approx(0.5569)
+    assert cold["address_skew_ns"] == pytest.approx(cold["address_late_ns"] - cold["wordline_early_ns"], abs=2e-4)
+    assert cold["data_skew_ns"] == pytest.approx(cold["data_late_ns"] - cold["write_early_ns"], abs=2e-4)
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("hold_slack_ns 0.1217\n", ""), "no hold_slack_ns"),
-    (lambda text: text.replace("hold_slack_ns 0.1217", "hold_slack_ns nan"), "is nan"),
-    (lambda text: text.replace("hold_slack_ns 0.1217", "hold_slack_ns 0.12x"), "not a number"),
+    (lambda text: text.replace("hold_slack_ns 0.1856\n", ""), "no hold_slack_ns"),
+    (lambda text: text.replace("data_skew_ns 0.1192\n", ""), "no data_skew_ns"),
+    (lambda text: text.replace("hold_slack_ns 0.1856", "hold_slack_ns nan"), "is nan"),
+    (lambda text: text.replace("hold_slack_ns 0.1856", "hold_slack_ns 0.18x"), "not a number"),
     (lambda text: text + "setup_slack_ns 0.5\n", "printed twice"),
     (lambda text: "", "no setup_slack_ns"),
 ])
 def test_garbled_corner_fails(edit, message):
     with pytest.raises(flow.FlowError, match=message):
-        flow.corner_figures(edit(case("flow_timing_slow.log")))
+        flow.corner_figures(edit(case("flow_timing_cold.log")))
 
 
-@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+@pytest.mark.parametrize("order", list(itertools.permutations(LOGS)))
 def test_worst_takes_the_least_slack_and_the_largest_skew(order):
-    timed = {"slow": flow.corner_figures(case("flow_timing_slow.log")),
-             "fast": flow.corner_figures(case("flow_timing_fast.log"))}
-    worst = flow.worst_over_corners({name: timed[name] for name in order})
-    assert worst["setup_slack_ns"] == pytest.approx(-1.0669)
-    assert worst["hold_slack_ns"] == pytest.approx(0.1217)
-    assert worst["clear_recovery_slack_ns"] == pytest.approx(0.4975)
-    assert worst["clear_removal_slack_ns"] == pytest.approx(0.4086)
-    assert worst["address_skew_ns"] == pytest.approx(0.2948)
+    worst = flow.worst_over_corners(timed(order))
+    assert worst["setup_slack_ns"] == pytest.approx(0.0433)
+    assert worst["hold_slack_ns"] == pytest.approx(0.1757)
+    assert worst["clear_recovery_slack_ns"] == pytest.approx(0.3403)
+    assert worst["clear_removal_slack_ns"] == pytest.approx(0.5569)
+    assert worst["address_skew_ns"] == pytest.approx(0.0595)
+    assert worst["data_skew_ns"] == pytest.approx(0.1192)
+    assert worst["data_skew_margin_ns"] == pytest.approx(0.17 - 0.1192)
+
+
+def test_data_margin_takes_each_liberty_own_tolerance():
+    corners = timed(LOGS)
+    corners["ff_n40C_1v95"]["data_skew_ns"] = 0.07
+    worst = flow.worst_over_corners(corners)
+    assert worst["data_skew_ns"] == pytest.approx(0.1192)
+    assert worst["data_skew_margin_ns"] == pytest.approx(0.08 - 0.07)
+
+
+def test_unknown_liberty_fails():
+    with pytest.raises(flow.FlowError, match="no data tolerance for tt_025C_1v80"):
+        flow.worst_over_corners({"tt_025C_1v80": flow.corner_figures(case("flow_timing_cold.log"))})
 
 
 def test_no_corner_fails():
@@ -94,10 +119,11 @@ def test_no_corner_fails():
         flow.worst_over_corners({})
 
 
-def test_skew_margin_and_violation_sum():
-    worst = flow.worst_over_corners({"slow": flow.corner_figures(case("flow_timing_slow.log"))})
+def test_skew_margins_and_violation_sum():
+    worst = flow.worst_over_corners(timed(["ss_n40C_1v60"]))
     figures = flow.bench_figures(worst, 2, 1)
-    assert figures["address_skew_margin_ns"] == pytest.approx(0.15 - 0.2948)
+    assert figures["address_skew_margin_ns"] == pytest.approx(0.15 - 0.0595)
+    assert figures["data_skew_margin_ns"] == pytest.approx(0.17 - 0.1192)
     assert figures["violations"] == 3
     worst["address_skew_ns"] = 0.05
     assert flow.bench_figures(worst, 0, 0)["address_skew_margin_ns"] == pytest.approx(0.10)
