@@ -401,6 +401,10 @@ path, which is ``wordline_enable`` or ``precharge_n`` in every run.
      - attempt 1 with the core at 45% and 60% utilization, so that the
        registers sit nearer their pins
      - -0.27 and -0.25
+   * - 4
+     - the registers that start an access on a second clock port with no
+       tree, the address, tap and data registers as ``dfxtp_2``
+     - 0.043, timed at ``ss_n40C_1v60`` as well
 
 The tree takes 0.52 to 0.58 ns in two buffer stages and the fastest
 register of the library 0.75 to 0.78 ns from its clock to a rising output at
@@ -409,10 +413,75 @@ register of the library 0.75 to 0.78 ns from its clock to a rising output at
 against 0.85 ns falling), and a run with a 0.15 or 0.25 ns transition limit
 stopped OpenROAD in global placement (signal 11). The design keeps
 attempt 1 with the core at 25%, because the 0.02 ns that 60% gains leaves
-less room for repair, and ``make flow`` on 2026-12-25 gives -0.272 ns with
-``wordline_enable`` last. The row stays missed. The read times now add the
-routed figure, 1.47 ns at ss_cold, so the fast read at ss_cold and ss_hot is
-outside the 2.5 ns stretch and inside the 3.5 ns row.
+less room for repair, and ``make flow`` on 2026-12-25 gave -0.272 ns with
+``wordline_enable`` last. Timed the same way at ``ss_n40C_1v60``, the
+Liberty nearest ss_cold, where the read is budgeted, that block gave
+-0.394 ns.
+
+Attempt 4 changes the structure instead of the settings. The precharge
+release, word-line, tap and address registers sit on a second clock port,
+``launch_clk``, which the macro's clock buffer drives together with ``clk``.
+The tree builder still gave these seven sinks a root and two leaves
+(0.49 ns at ``ss_n40C_1v60``, setup slack -0.228 ns), so the flow builds a
+tree on ``clk`` alone and the clock buffer's last inverter drives the seven
+registers directly, through 22 fF of pins and wire. The write-enable, data
+and late registers stay on ``clk``, so ``write_enable`` launches with the
+data and ends on the same clock. With ``dfxtp_1`` the address registers rose
+later than the ``dfrtp_1`` holding ``wordline_enable`` at the cold Liberty
+and left the address skew margin at -0.030 ns, so the address, tap and data
+registers are now ``dfxtp_2``. The flow times every figure at both slow
+Liberties and at ``ff_n40C_1v95``. The routed figures at the slow Liberties,
+with the 5% derate, are given below (``make flow``, 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns)
+     - ``ss_n40C_1v60``
+     - ``ss_100C_1v60``
+   * - Setup slack, worst of every check
+     - 0.043 (``wordline_enable``)
+     - 0.158 (``precharge_n``)
+   * - Clock arrival at the launch registers
+     - 0.160
+     - 0.124
+   * - Recovery slack of ``done``
+     - 0.340
+     - 0.467
+   * - Removal slack of ``done``
+     - 0.557
+     - 0.640
+   * - Address skew against ``wordline_enable``
+     - 0.060
+     - 0.034
+   * - Data skew against ``write_enable``
+     - 0.119
+     - 0.090
+
+The row logic_setup_slack is met with 0.043 ns. Hold slack is 0.176 ns
+(at ``ff_n40C_1v95``), and the route has no violation. The release of
+``done`` now counts from the launch registers' mean clock arrival, so it no
+longer gains the tree's latency, and its worst recovery slack fell from
+0.642 to 0.340 ns. Its path into ``late``, which sits on ``clk``, keeps 0.10 ns of
+setup slack.
+
+``write_enable`` leaves 0.31 ns after ``wordline_enable`` at
+``ss_n40C_1v60`` (1.368 against 1.054 ns without derate), so the
+write-drag replica must count from ``write_enable``. A write driver drives
+the previous word until its data arrive, and its enable follows
+``write_enable`` by 0.25 ns at ss_cold, 0.24 ns at ss_hot and 0.14 ns at
+ff_hot, while its inverted data follow the data by 0.07, 0.08 and 0.05 ns
+(a copy of the column_io deck that probes both nodes, 2026-12-25). Data up
+to 0.17, 0.15 and 0.08 ns late therefore still reach it first, and the row
+data_skew_margin takes the least of these less the skew at the matching
+Liberty, 0.051 ns at ``ss_n40C_1v60``.
+
+The column bench at ss_cold in fast mode (``signoff sim
+signoff/cirhold.toml column --corner ss_cold --at robust=0 --samples 0``,
+2026-12-25) adds 1.054 ns of clock to output and 0.842 ns of clear to
+output, and reads in 2.317 ns against 2.73 ns before, inside the 2.5 ns
+stretch. Its completion margin is 2.049 ns. The clear to output grew by
+0.01 to 0.04 ns with the new placement.
 
 7.4 The address trailed wordline_enable by twice what the decoder covers
 ------------------------------------------------------------------------

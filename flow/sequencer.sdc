@@ -17,6 +17,10 @@ create_clock -name launch_clk -period $period [get_ports launch_clk]
 # ------------------------------------------------------------------------------
 # The pins reach the sequencer through two-inverter buffers, and each output
 # drives the first inverter of an output buffer (4.8 um of gate) and its wire.
+# launch_clk has no tree, so the clock buffer's last inverter drives the seven
+# launch registers directly. Its 2.1 um PMOS is close to the 2.0 um of inv_2,
+# which sets the rising edge. That inverter also drives the root buffer on
+# clk, which a driving cell on each port leaves out.
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
 set_load 0.010 [all_outputs]
 
@@ -25,7 +29,7 @@ set_load 0.010 [all_outputs]
 # ------------------------------------------------------------------------------
 # The processor launches cs, we, robust, addr, din and the release of rst_n on
 # the same edge, from registers that the chip's tree balances with this one,
-# so these budgets count from the mean clock arrival at the registers. The
+# so these budgets count from the mean clock arrival at the clk registers. The
 # processor's wiring and the macro's pin buffers take 0.1 to 2 ns.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
