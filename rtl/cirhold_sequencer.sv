@@ -41,6 +41,10 @@ module cirhold_sequencer (
     assign accept  = cs & ~release_q;
     assign refused = cs & (release_q | done);
 
+    // release_q reaches the registers on clk through accept and refused. Its
+    // clock arrives before theirs, and only the hold check from launch_clk to
+    // clk keeps them from taking the new value at the edge that set it.
+
     // done clears the access asynchronously, timed as recovery and removal.
     assign clear_n = rst_n & ~done;
 
@@ -56,9 +60,9 @@ module cirhold_sequencer (
     end
 
     // Launch registers
-    // The registers that start an access sit on launch_clk, a second clock
-    // net from the macro's clock buffer with few enough sinks for one tree
-    // stage, so that the read's first outputs fit its clock-to-output budget.
+    // The registers that start an access sit on launch_clk, which the macro's
+    // clock buffer drives with no tree behind it, so that the read's first
+    // outputs fit its clock-to-output budget.
     always_ff @(posedge launch_clk or negedge clear_n) begin
         if (!clear_n) begin
             release_q  <= 1'b0;
@@ -85,9 +89,7 @@ module cirhold_sequencer (
 
     // Write registers
     // write_enable stays on clk with the data, so that the data trail it by no
-    // more than the skew of one tree. accept comes from a launch register, and
-    // the hold check from launch_clk to clk keeps these registers from taking
-    // the new release_q at the edge that set it.
+    // more than the skew of one tree.
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
             write_q <= 1'b0;
