@@ -480,8 +480,13 @@ The column bench at ss_cold in fast mode (``signoff sim
 signoff/cirhold.toml column --corner ss_cold --at robust=0 --samples 0``,
 2026-12-25) adds 1.054 ns of clock to output and 0.842 ns of clear to
 output, and reads in 2.317 ns against 2.73 ns before, inside the 2.5 ns
-stretch. Its completion margin is 2.049 ns. The clear to output grew by
-0.01 to 0.04 ns with the new placement.
+stretch. Its completion margin is 2.049 ns. At ss_hot the same bench reads
+in 2.199 ns against 2.61 ns, with 1.197 ns of completion margin. The clear
+to output grew by 0.01 to 0.04 ns with the new placement. The completion
+margin adds the launch outputs' clock to output, while the done of a write
+will follow ``write_enable``, which leaves 0.31 ns later at
+``ss_n40C_1v60`` and 0.34 ns later at ``ss_100C_1v60``, once the
+write-drag replica counts from it.
 
 7.4 The address trailed wordline_enable by twice what the decoder covers
 ------------------------------------------------------------------------
