@@ -4,6 +4,7 @@
 
 module cirhold_sequencer (
     input  logic        clk,
+    input  logic        launch_clk,
     input  logic        rst_n,
     input  logic        cs,
     input  logic        we,
@@ -40,6 +41,10 @@ module cirhold_sequencer (
     assign accept  = cs & ~release_q;
     assign refused = cs & (release_q | done);
 
+    // release_q reaches the registers on clk through accept and refused. Its
+    // clock arrives before theirs, and only the hold check from launch_clk to
+    // clk keeps them from taking the new value at the edge that set it.
+
     // done clears the access asynchronously, timed as recovery and removal.
     assign clear_n = rst_n & ~done;
 
@@ -54,32 +59,50 @@ module cirhold_sequencer (
         end
     end
 
-    // Access registers
-    always_ff @(posedge clk or negedge clear_n) begin
+    // Launch registers
+    // The registers that start an access sit on launch_clk, which the macro's
+    // clock buffer drives with no tree behind it, so that the read's first
+    // outputs fit its clock-to-output budget.
+    always_ff @(posedge launch_clk or negedge clear_n) begin
         if (!clear_n) begin
             release_q  <= 1'b0;
             wordline_q <= 1'b0;
-            write_q    <= 1'b0;
         end else if (accept) begin
             release_q  <= 1'b1;
             wordline_q <= 1'b1;
-            write_q    <= we;
         end
     end
 
-    // Address, data and tap registers
-    // These take rst_n at the clock edge, because a register without a reset
-    // pin changes its output sooner and so keeps the address ahead of
-    // wordline_enable. Nothing reads them while the access registers are clear.
-    always_ff @(posedge clk) begin
+    // The address and tap registers take rst_n at the clock edge, because a
+    // register without a reset pin changes its output sooner and so keeps the
+    // address ahead of wordline_enable. Nothing reads them while the access
+    // registers are clear.
+    always_ff @(posedge launch_clk) begin
         if (!rst_n) begin
             tap_q     <= 1'b0;
             address_q <= '0;
-            data_q    <= '0;
         end else if (accept) begin
             tap_q     <= we | robust;
             address_q <= addr;
-            data_q    <= din;
+        end
+    end
+
+    // Write registers
+    // write_enable stays on clk with the data, so that the data trail it by no
+    // more than the skew of one tree.
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
+            write_q <= 1'b0;
+        end else if (accept) begin
+            write_q <= we;
+        end
+    end
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            data_q <= '0;
+        end else if (accept) begin
+            data_q <= din;
         end
     end
 
