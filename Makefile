@@ -86,7 +86,8 @@ $(COSIM_LIBRARY): $(SEQUENCER_RTL) $(COSIM_RTL)
 FLOW_SOURCES   := flow/sequencer_flow.py flow/config.mk flow/sequencer.sdc flow/post_cts.tcl flow/routed_timing.tcl
 FLOW_FIGURES   := $(SEQUENCER_DIR)/flow_figures.txt
 
-clock-to-output: $(SEQUENCER_DIR)/clock_to_output.txt $(SEQUENCER_DIR)/clear_to_output.txt
+clock-to-output: $(SEQUENCER_DIR)/clock_to_output.txt $(SEQUENCER_DIR)/clear_to_output.txt \
+                 $(SEQUENCER_DIR)/write_to_output.txt
 
 $(SEQUENCER_DIR)/cirhold_sequencer.v: $(SEQUENCER_RTL) flow/synth.tcl
 	mkdir -p $(@D)
@@ -100,8 +101,12 @@ $(SEQUENCER_DIR)/clock_to_output.txt: $(FLOW_FIGURES) flow/clock_to_output.tcl
 	sta -no_init -exit flow/clock_to_output.tcl > $(SEQUENCER_DIR)/clock_to_output.log
 	cat $@
 
-# The same script writes the clear-to-output table
+# The same script writes the clear-to-output and write-to-output tables
 $(SEQUENCER_DIR)/clear_to_output.txt: $(SEQUENCER_DIR)/clock_to_output.txt
+	@test -s $@ || { cat $(SEQUENCER_DIR)/clock_to_output.log; false; }
+	cat $@
+
+$(SEQUENCER_DIR)/write_to_output.txt: $(SEQUENCER_DIR)/clock_to_output.txt
 	@test -s $@ || { cat $(SEQUENCER_DIR)/clock_to_output.log; false; }
 	cat $@
 

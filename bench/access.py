@@ -11,6 +11,7 @@ from pathlib import Path
 
 TABLE = Path("build/sequencer/clock_to_output.txt")
 CLEAR_TABLE = Path("build/sequencer/clear_to_output.txt")
+WRITE_TABLE = Path("build/sequencer/write_to_output.txt")
 
 
 def clock_to_output(table_text, corner):
@@ -47,16 +48,17 @@ def transistor_time(log_text):
     return deck_figure(log_text, "transistor_ns", 0, 100)
 
 
-def completion_margin(log_text, sequencer, clear):
+def completion_margin(log_text, sequencer, write, clear):
     """Time left before the next edge once bitlines are restored and done is low.
 
     The deck runs the sequencer with no delay of its own, while silicon adds
-    its clock-to-output before the word line and its clear-to-output after
-    done, so both come off the deck's slack.
+    its clock-to-output before the access and its clear-to-output after done,
+    so both come off the deck's slack. A write starts at write_enable, which
+    launches after the word line, so the later of the two is taken.
     """
     restore = deck_figure(log_text, "restore_slack_ns", -100, 100)
     done = deck_figure(log_text, "done_slack_ns", -100, 100)
-    return min(restore, done) - sequencer - clear
+    return min(restore, done) - max(sequencer, write) - clear
 
 
 def wordline_release_margin(log_text, clear):
@@ -73,10 +75,12 @@ def main():
     log = Path(os.environ["SIGNOFF_DIR"], "run.log").read_text()
     sequencer = clock_to_output(TABLE.read_text(), corner)
     clear = clock_to_output(CLEAR_TABLE.read_text(), corner)
+    write = clock_to_output(WRITE_TABLE.read_text(), corner)
     transistors = transistor_time(log)
-    margin = completion_margin(log, sequencer, clear)
+    margin = completion_margin(log, sequencer, write, clear)
     print(f"sequencer_ns = {sequencer:.4f}")
     print(f"clear_ns = {clear:.4f}")
+    print(f"write_ns = {write:.4f}")
     print(f"access_ns = {transistors + sequencer:.4f}")
     print(f"completion_margin_ns = {margin:.4f}")
     print(f"wordline_release_margin_ns = {wordline_release_margin(log, clear):.4f}")

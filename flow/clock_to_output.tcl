@@ -7,6 +7,7 @@ set lib_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set results $root/build/flow/results/sky130hd/cirhold_sequencer/base
 set report  $root/build/sequencer/clock_to_output.txt
 set clear_report $root/build/sequencer/clear_to_output.txt
+set write_report $root/build/sequencer/write_to_output.txt
 
 # ------------------------------------------------------------------------------
 # Corners and libraries
@@ -125,12 +126,15 @@ if {!($delay(ff_100C_1v95) < $delay(tt_025C_1v80)
 
 write_table $report $corner_library [array get delay]
 
-# write_enable and the data launch on clk, after the launch outputs, and late
-# starts no access, so their delays go to the log and not to the table.
+# write_enable and the data launch on clk, after the launch outputs, and the
+# write-drag replica counts from write_enable, so a write ends that much later.
+# late starts no access, so its delay goes to the log only.
 foreach library $libraries {
-    worst_delay $library write {} [get_ports {write_enable data[*]}]
+    set write($library) [worst_delay $library write {} [get_ports {write_enable data[*]}]]
     worst_delay $library clock {} [get_ports late]
 }
+
+write_table $write_report $corner_library [array get write]
 
 # ------------------------------------------------------------------------------
 # Worst clear to output

@@ -48,9 +48,10 @@ def test_failed_transistor_time_fails():
 # ------------------------------------------------------------------------------
 
 def run_main(monkeypatch, capsys, tmp_path, corner, table="clock_to_output.txt", log="column_run.log",
-             clear="clear_to_output.txt"):
+             clear="clear_to_output.txt", write="write_to_output.txt"):
     monkeypatch.setattr(access, "TABLE", CASES / table)
     monkeypatch.setattr(access, "CLEAR_TABLE", CASES / clear)
+    monkeypatch.setattr(access, "WRITE_TABLE", CASES / write)
     if log is not None:
         (tmp_path / "run.log").write_text((CASES / log).read_text())
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
@@ -70,14 +71,20 @@ def test_main_adds_both_delays(monkeypatch, capsys, tmp_path, corner, sequencer)
     assert found["access_ns"] == pytest.approx(1.234 + sequencer, abs=1e-4)
 
 
-@pytest.mark.parametrize("corner, sequencer, clear", [("tt", 0.396, 0.350), ("ss_cold", 0.809, 0.510)])
+# The word line launches later than write_enable at tt and earlier at ss_cold
+@pytest.mark.parametrize("corner, start, clear", [("tt", 0.396, 0.350), ("ss_cold", 1.100, 0.510)])
 @pytest.mark.parametrize("log, slack", [("column_run.log", 3.5), ("column_done_late.log", 1.75)])
-def test_completion_margin_takes_the_smaller_slack_less_both_delays(monkeypatch, capsys, tmp_path,
-                                                                     corner, sequencer, clear, log, slack):
+def test_completion_margin_takes_the_smaller_slack_less_the_later_start_and_clear(
+        monkeypatch, capsys, tmp_path, corner, start, clear, log, slack):
     # Restore is the smaller slack in one log and done in the other
     found = run_main(monkeypatch, capsys, tmp_path, corner, log=log)
     assert found["clear_ns"] == pytest.approx(clear, abs=1e-4)
-    assert found["completion_margin_ns"] == pytest.approx(slack - sequencer - clear, abs=1e-4)
+    assert found["completion_margin_ns"] == pytest.approx(slack - start - clear, abs=1e-4)
+
+
+def test_write_delay_is_printed(monkeypatch, capsys, tmp_path):
+    found = run_main(monkeypatch, capsys, tmp_path, "ss_hot")
+    assert found["write_ns"] == pytest.approx(0.990, abs=1e-4)
 
 
 @pytest.mark.parametrize("log", ["column_no_slack.log", "column_slack_garbled.log"])
@@ -103,6 +110,12 @@ def test_wordline_release_margin_fails_without_its_figure(monkeypatch, capsys, t
 def test_missing_clear_table_fails(monkeypatch, capsys, tmp_path):
     with pytest.raises(OSError):
         run_main(monkeypatch, capsys, tmp_path, "tt", clear="absent.txt")
+
+
+def test_missing_write_table_fails(monkeypatch, capsys, tmp_path):
+    with pytest.raises(OSError):
+        run_main(monkeypatch, capsys, tmp_path, "tt", write="absent.txt")
+    assert "completion_margin_ns" not in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("table, log", [("clock_to_output_garbled.txt", "column_run.log"),
