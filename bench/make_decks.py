@@ -333,7 +333,18 @@ def supply_start(stimulus):
     return lines + [""]
 
 
-def supply_deck():
+# Devices of one column's I/O whose current is split out of its supply: the
+# precharge pair, which restores the bitlines, and the write pull-ups
+RESTORE_DEVICES = ["xpre_t", "xpre_c"]
+PULLUP_DEVICES  = ["xwup_t", "xwup_c"]
+
+# Measured window of the supply bench, as cycle indices
+SUPPLY_CYCLES = range(4, 12)
+
+
+def supply_patterns():
+    """Writes on the even cycles, each flipping all 16 bits, and on the odd
+    cycles a read of the word just written."""
     stimulus = Stimulus(10.0)
     for cycle in range(12):
         word = (3 * cycle) % WORDS
@@ -341,15 +352,99 @@ def supply_deck():
             stimulus.write(word, checkerboard(word, inverse=cycle % 4 == 0))
         else:
             stimulus.read((3 * (cycle - 1)) % WORDS)
-    start, stop = stimulus.edge(4), stimulus.edge(12)
+    return stimulus
+
+
+def device_current(column, device):
+    """Drain current of a kit device inside a column's I/O; positive from source to drain in a PMOS."""
+    return f"@m.xmacro.xcolumn{column}.{device}.msky130_fd_pr__pfet_01v8[id]"
+
+
+def supply_charges(stimulus):
+    """Measures of each block's charge per write and per read, the column I/O
+    split and the bitline capacitance, over the cycles of the window.
+
+    No expression holds more than 16 terms, so the column sums go by column
+    and then by cycle."""
+    kinds = {index: stimulus.accesses[index][0] for index in SUPPLY_CYCLES}
+    count = {kind: sum(1 for k in kinds.values() if k == kind) for kind in ("write", "read")}
+    window = {index: f"from={stimulus.edge(index):.1f}n to={stimulus.edge(index + 1):.1f}n" for index in SUPPLY_CYCLES}
+    lines = ["", "* charge of every block in each cycle"]
+    for block in SUPPLY_BLOCKS + ["total"]:
+        source = "vsupply" if block == "total" else f"vsupply_{block}"
+        for index in SUPPLY_CYCLES:
+            lines.append(f".meas tran q_{block}{index} integ i({source}) {window[index]}")
+
+    lines += ["", "* column I/O current through the precharge pairs and the write pull-ups"]
+    for part, devices in (("restore", RESTORE_DEVICES), ("pullup", PULLUP_DEVICES)):
+        for index in SUPPLY_CYCLES:
+            columns = []
+            for column in range(BITS):
+                names = []
+                for device in devices:
+                    name = f"q_{part}{index}_{column}{device[-1]}"
+                    lines.append(f".meas tran {name} integ {device_current(column, device)} {window[index]}")
+                    names.append(name)
+                lines.append(f".meas tran q_{part}{index}_{column} param='{' + '.join(names)}'")
+                columns.append(f"q_{part}{index}_{column}")
+            lines.append(f".meas tran q_{part}{index} param='{' + '.join(columns)}'")
+
+    lines += ["", "* bitline swing in each cycle, from the level at the clock edge to the lowest"]
+    for index in SUPPLY_CYCLES:
+        edge = stimulus.edge(index)
+        columns = []
+        for column in range(BITS):
+            terms = []
+            for line in (f"bl{column}", f"blb{column}"):
+                name = f"{line}_{index}"
+                lines.append(f".meas tran {name}_top find v(xmacro.{line}) at={edge:.1f}n")
+                lines.append(f".meas tran {name}_low min v(xmacro.{line}) {window[index]}")
+                terms.append(f"{name}_top - {name}_low")
+            lines.append(f".meas tran swing{index}_{column} param='{' + '.join(terms)}'")
+            columns.append(f"swing{index}_{column}")
+        lines.append(f".meas tran swing{index} param='{' + '.join(columns)}'")
+
+    lines += ["", "* per access, pC; supply currents are negative, device currents positive"]
+    parts = SUPPLY_BLOCKS + ["total", "restore", "pullup"]
+    for kind in ("write", "read"):
+        cycles = [index for index in SUPPLY_CYCLES if kinds[index] == kind]
+        for part in parts:
+            sign = "-1e12" if part in SUPPLY_BLOCKS + ["total"] else "1e12"
+            names = [f"q_{part}{index}" for index in cycles]
+            lines.append(f".meas tran {part}_{kind}_pc param='{sign}*(" + " + ".join(names) + f")/{count[kind]}'")
+        lines.append(f".meas tran gates_{kind}_pc param='column_io_{kind}_pc - restore_{kind}_pc - pullup_{kind}_pc'")
+        lines.append(f".meas tran blocks_{kind}_pc param='"
+                     + " + ".join(f"{block}_{kind}_pc" for block in SUPPLY_BLOCKS) + "'")
+        restored = " + ".join(f"q_restore{index}" for index in cycles)
+        swings = " + ".join(f"swing{index}" for index in cycles)
+        lines.append(f".meas tran bitline_{kind}_ff param='({restored})/({swings})*1e15'")
+        for index in cycles:
+            lines.append(f".meas tran charge{index}_pc param='-q_total{index}*1e12'")
+
+    lines += ["", "* The blocks' charges of a write and a read against the common source's",
+              "* charge over the window, per write and read pair",
+              ".meas tran charge_blocks_pc param='blocks_write_pc + blocks_read_pc'",
+              f".meas tran charge_total_average avg i(vsupply) from={stimulus.edge(SUPPLY_CYCLES[0]):.1f}n "
+              f"to={stimulus.edge(SUPPLY_CYCLES[-1] + 1):.1f}n",
+              f".meas tran charge_total_pc param='-charge_total_average*{2 * stimulus.period:g}e-9*1e12'",
+              ".meas tran charge_gap_pct param='abs(charge_blocks_pc - charge_total_pc)/charge_total_pc*100'",
+              ".meas tran bitline_ff param='bitline_read_ff'"]
+    return lines
+
+
+def supply_deck():
+    stimulus = supply_patterns()
+    start, stop = stimulus.edge(SUPPLY_CYCLES[0]), stimulus.edge(SUPPLY_CYCLES[-1] + 1)
     lines = [banner("supply.sp", "supply current, writes and reads alternating", "supply bench, 100 MHz write and read"), ""]
     lines += [".param robust = 0", "",
               ".include ../netlist/cirhold.sp", ".include ../netlist/cirhold_array.sp",
               ".include ../netlist/cirhold_tile.sp", ".include ../rtl/cirhold_sequencer.spice", ""]
     lines += ["* time points and iterations at the end of the log", ".option acct", ""]
-    lines += ["* Each block has its own source at vdd, so the blocks' currents add up to",
-              "* the macro's. The sequencer is an XSPICE model that draws from none."]
-    lines += [f"vsupply_{block} vdd_{block} 0 {{vdd}}" for block in SUPPLY_BLOCKS]
+    lines += ["* Each block draws through its own zero-volt source from the common one, so",
+              "* the blocks' currents add up to the macro's. The sequencer is an XSPICE",
+              "* model that draws from none.",
+              "vsupply vdd 0 {vdd}"]
+    lines += [f"vsupply_{block} vdd_{block} vdd 0" for block in SUPPLY_BLOCKS]
     lines += ["xmacro clk rst_n cs we robust " + " ".join(f"addr{b}" for b in range(4)) + " "
               + " ".join(f"din{b}" for b in range(BITS)) + " " + " ".join(f"dout{b}" for b in range(BITS)) + " late "
               + " ".join(f"vdd_{block}" for block in SUPPLY_BLOCKS) + " 0 cirhold_blocks"]
@@ -357,15 +452,26 @@ def supply_deck():
     lines += [""] + pin_block(stimulus) + [""]
     lines += supply_start(stimulus)
     lines += ["* " + "-" * 78, "* Measures", "* " + "-" * 78]
+    writes = ", ".join(f"{stimulus.edge(i):g}" for i in SUPPLY_CYCLES if stimulus.accesses[i][0] == "write")
+    reads = ", ".join(f"{stimulus.edge(i):g}" for i in SUPPLY_CYCLES if stimulus.accesses[i][0] == "read")
+    lines += [f"* The window holds the writes of the cycles from {writes} ns and the reads",
+              f"* of the cycles from {reads} ns."]
     for block in SUPPLY_BLOCKS:
         lines.append(f".meas tran supply_{block}_average avg i(vsupply_{block}) from={start:.1f}n to={stop:.1f}n")
         lines.append(f".meas tran supply_{block}_ma param='-supply_{block}_average*1e3'")
     lines.append(".meas tran current_ma param='" + " + ".join(f"supply_{block}_ma" for block in SUPPLY_BLOCKS) + "'")
+    lines += supply_charges(stimulus)
     lines += ["", "* A refused access draws less current, so the refusals are counted too."]
     lines += late_checks(stimulus, "s") + [".meas tran late_cycles param='slate_cycles'"]
+    currents = [f"i(vsupply_{block})" for block in SUPPLY_BLOCKS] + ["i(vsupply)"]
+    currents += [device_current(column, device) for column in range(BITS)
+                 for device in RESTORE_DEVICES + PULLUP_DEVICES]
+    bitlines = [f"v(xmacro.{line}{column})" for column in range(BITS) for line in ("bl", "blb")]
     lines += [f".tran 100p {stop + 1:.1f}n",
-              ".save " + " ".join(f"i(vsupply_{block})" for block in SUPPLY_BLOCKS) + " v(late)",
-              "", ".end", ""]
+              ".save " + " ".join(currents[:7]) + " v(late)"]
+    lines += [".save " + " ".join(currents[first:first + 8]) for first in range(7, len(currents), 8)]
+    lines += [".save " + " ".join(bitlines[first:first + 8]) for first in range(0, len(bitlines), 8)]
+    lines += ["", ".end", ""]
     return "\n".join(lines)
 
 
