@@ -20,15 +20,18 @@ vss     vss     0  0
 * Inputs
 * ------------------------------------------------------------------------------
 
-* Two cycles of 5 ns: precharge released, word line up, write 0 then
-* write 1, word line and write_enable down, precharge again.
-vpre    pre_source   0  pwl(0 0 1.0n 0 1.1n {vdd} 3.8n {vdd} 3.9n 0
-+                           6.0n 0 6.1n {vdd} 8.8n {vdd} 8.9n 0)
-vwe     we_source    0  pwl(0 0 1.5n 0 1.6n {vdd} 3.5n {vdd} 3.6n 0
-+                           6.5n 0 6.6n {vdd} 8.5n {vdd} 8.6n 0)
-vdata   data_source  0  pwl(0 0 4.5n 0 4.6n {vdd})
-vwl     wl_source    0  pwl(0 0 1.2n 0 1.3n {vdd} 3.5n {vdd} 3.6n 0
-+                           6.2n 0 6.3n {vdd} 8.5n {vdd} 8.6n 0)
+* Two cycles of 10 ns: precharge released, word line up, write 0 then
+* write 1, word line and write_enable down, precharge again. The word line
+* stays up 4.3 ns, because at fs_hot the twin of the written cell crosses
+* over 2.4 ns after write_enable rises, and a word line of 2.3 ns leaves
+* the cell holding its old value.
+vpre    pre_source   0  pwl(0 0 1.0n 0 1.1n {vdd} 5.8n {vdd} 5.9n 0
++                           11.0n 0 11.1n {vdd} 15.8n {vdd} 15.9n 0)
+vwe     we_source    0  pwl(0 0 1.5n 0 1.6n {vdd} 5.5n {vdd} 5.6n 0
++                           11.5n 0 11.6n {vdd} 15.5n {vdd} 15.6n 0)
+vdata   data_source  0  pwl(0 0 8.0n 0 8.1n {vdd})
+vwl     wl_source    0  pwl(0 0 1.2n 0 1.3n {vdd} 5.5n {vdd} 5.6n 0
++                           11.2n 0 11.3n {vdd} 15.5n {vdd} 15.6n 0)
 rpre    pre_source   precharge_n   1k
 rwe     we_source    write_enable  1k
 rdata   data_source  data          1k
@@ -42,9 +45,9 @@ xdut    bl blb precharge_n write_enable data vdd vss cirhold_column_io
 cbl     bl   0  25f
 cblb    blb  0  25f
 
-* access device of the cell being written, its high node held at vdd
-xcell_t vdd  wl  bl   vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xcell_c vdd  wl  blb  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+* the cell being written, holding 1 so that each write flips it
+xcell   bl blb wl vdd vss cirhold_bitcell
+.ic v(xcell.q)={vdd} v(xcell.qc)={vdd} v(xcell.qb)=0 v(xcell.qbc)=0
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -52,8 +55,8 @@ xcell_c vdd  wl  blb  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.2
 
 .control
 set num_threads=1
-save precharge_n write_enable bl blb
-tran 1p 11n 0 2p
+save precharge_n write_enable bl blb xcell.q xcell.qc xcell.qb xcell.qbc
+tran 1p 21n 0 2p
 
 * Crossing times are taken from the output grid, not from meas, so that a
 * missing edge shows as a time beyond the run instead of an error.
@@ -64,20 +67,27 @@ define value(x, t0)      vecmax(x * window(t0, t0 + 4p) - 10 * (1 - window(t0, t
 
 * write 0 pulls bl, write 1 pulls blb
 let enable_1 = rising(v(write_enable), half, 1n)
-let enable_2 = rising(v(write_enable), half, 6n)
+let enable_2 = rising(v(write_enable), half, 11n)
 let write    = max(falling(v(bl), tenth, enable_1) - enable_1, falling(v(blb), tenth, enable_2) - enable_2) * 1e9
-let fight    = max(value(v(bl), 3.4n), value(v(blb), 8.4n)) * 1e3
+let fight    = max(value(v(bl), 5.4n), value(v(blb), 15.4n)) * 1e3
 
 * precharge from the written level
-let start_1   = falling(v(precharge_n), half, 3.5n)
-let start_2   = falling(v(precharge_n), half, 8.5n)
+let start_1   = falling(v(precharge_n), half, 5.5n)
+let start_2   = falling(v(precharge_n), half, 15.5n)
 let precharge = max(rising(v(bl), ninetieth, start_1) - start_1, rising(v(blb), ninetieth, start_2) - start_2) * 1e9
 let equalize  = max(abs(value(v(bl) - v(blb), start_1 + 0.5n)), abs(value(v(bl) - v(blb), start_2 + 0.5n))) * 1e3
+
+* every storage node must hold the written value at the end of each write
+define held(x, t0) value(x, t0) gt half
+let zero_kept  = held(v(xcell.q), 10.9n) + held(v(xcell.qc), 10.9n) + (1 - held(v(xcell.qb), 10.9n)) + (1 - held(v(xcell.qbc), 10.9n))
+let one_kept   = (1 - held(v(xcell.q), 20.9n)) + (1 - held(v(xcell.qc), 20.9n)) + held(v(xcell.qb), 20.9n) + held(v(xcell.qbc), 20.9n)
+let unwritten  = zero_kept + one_kept
 
 echo "write_ns = $&write"
 echo "fight_mv = $&fight"
 echo "precharge_ns = $&precharge"
 echo "equalize_mv = $&equalize"
+echo "unwritten = $&unwritten"
 .endc
 
 .end
