@@ -583,40 +583,53 @@ def column_patterns():
     return stimulus
 
 
-def column_deck():
+# Sources of the column deck when its blocks are fed apart. Column 0's I/O,
+# sense amplifier and tiles stand for one column of the macro; the idle cells
+# and columns are loads only, and draw from a source of their own.
+COLUMN_SUPPLIES = ["buffers", "timer", "rowdec", "column_io", "sense", "array", "idle"]
+
+
+def column_deck(supplies=False):
+    """The column bench; with supplies set, every block draws through its own
+    zero-volt source and the deck integrates each one over every cycle."""
     stimulus = column_patterns()
+    net = {block: f"vdd_{block}" if supplies else "vdd" for block in COLUMN_SUPPLIES}
     lines = [banner("column.sp", "critical path of one column, both taps", "column bench, critical read and write path"), ""]
     lines += [".param robust = 0", "",
               ".include ../rtl/cirhold_sequencer.spice", ""]
     lines += IDLE_LOADS
     lines += ["* " + "-" * 78, "* Critical path", "* " + "-" * 78,
               "vsupply vdd 0 {vdd}"]
+    if supplies:
+        lines += [f"vsupply_{block} vdd_{block} vdd 0" for block in COLUMN_SUPPLIES]
     bus = lambda name, width=BITS: " ".join(f"{name}{b}" for b in range(width))
     lines.append(f"xbuffers clk rst_n cs we robust {bus('addr', 4)} {bus('din')} clk_buf rst_n_buf cs_buf we_buf "
                  f"robust_buf {bus('addr_buf', 4)} {bus('din_buf')} seq_precharge_n seq_wordline_enable "
                  f"seq_write_enable seq_tap_long {bus('seq_address', 4)} {bus('seq_data')} precharge_n "
-                 f"wordline_enable write_enable tap_long {bus('address', 4)} {bus('data')} vdd 0 cirhold_buffers")
+                 f"wordline_enable write_enable tap_long {bus('address', 4)} {bus('data')} {net['buffers']} 0 cirhold_buffers")
     lines.append(f"xsequencer clk_buf rst_n_buf cs_buf we_buf robust_buf {bus('addr_buf', 4)} {bus('din_buf')} done "
                  f"seq_precharge_n seq_wordline_enable seq_write_enable seq_tap_long {bus('seq_address', 4)} "
-                 f"{bus('seq_data')} seq_late vdd 0 cirhold_sequencer_view")
-    lines.append("xtimer wordline_enable precharge_n write_enable tap_long sense_enable column_precharge_n done vdd 0 cirhold_timer")
-    lines.append(f"xrowdec {bus('address', 4)} wordline_enable {bus('wl', WORDS)} vdd 0 cirhold_rowdec")
+                 f"{bus('seq_data')} seq_late {net['buffers']} 0 cirhold_sequencer_view")
+    lines.append("xtimer wordline_enable precharge_n write_enable tap_long sense_enable column_precharge_n done "
+                 f"{net['timer']} 0 cirhold_timer")
+    lines.append(f"xrowdec {bus('address', 4)} wordline_enable {bus('wl', WORDS)} {net['rowdec']} 0 cirhold_rowdec")
     lines += ["", "* column 0 as eight tiles, whose columns 1 to 3 sit on precharged lines"]
     for pair in range(WORDS // 2):
-        lines.append(f"xt{pair} bl0 vdd vdd vdd blb0 vdd vdd vdd wl{2 * pair} wl{2 * pair + 1} vdd 0 cirhold_tile")
+        idle = " ".join([net["idle"]] * 3)
+        lines.append(f"xt{pair} bl0 {idle} blb0 {idle} wl{2 * pair} wl{2 * pair + 1} {net['array']} 0 cirhold_tile")
     lines += ["", "* the other 12 cells on the two measured word lines, with the word-line",
               f"* wire of a drawn cell ({WORD_LINE_WIRE_FF} fF extracted, {WORD_LINE_ESTIMATE_FF} fF already in the cell)"]
     for row in (ROW_A, ROW_B):
         for bit in range(4, BITS):
-            lines.append(f"xidle{row}_{bit} wl{row} vdd 0 idle_cell")
+            lines.append(f"xidle{row}_{bit} wl{row} {net['idle']} 0 idle_cell")
             lines.append(f"cidle{row}_{bit} wl{row} 0 {WORD_LINE_WIRE_FF - WORD_LINE_ESTIMATE_FF:.2f}f")
     lines += ["", "* column 0 I/O and sense amplifier, gate loads for the other columns"]
-    lines.append("xcolumn0 bl0 blb0 column_precharge_n write_enable data0 vdd 0 cirhold_column_io")
-    lines.append("xsense0 bl0 blb0 sense_enable dout0 vdd 0 cirhold_sense")
+    lines.append(f"xcolumn0 bl0 blb0 column_precharge_n write_enable data0 {net['column_io']} 0 cirhold_column_io")
+    lines.append(f"xsense0 bl0 blb0 sense_enable dout0 {net['sense']} 0 cirhold_sense")
     lines.append("cdout0 dout0 0 20f")
-    lines.append("xloads column_precharge_n write_enable sense_enable vdd 0 idle_columns")
+    lines.append(f"xloads column_precharge_n write_enable sense_enable {net['idle']} 0 idle_columns")
     for bit in range(1, BITS):
-        lines.append(f"xdata{bit} data{bit} vdd 0 idle_data")
+        lines.append(f"xdata{bit} data{bit} {net['idle']} 0 idle_data")
     lines += [""] + pin_block(stimulus) + [""]
 
     # Cells start in the opposite of their first written value
@@ -701,12 +714,22 @@ def column_deck():
     lines.append(f".meas tran blb_peak max v(blb0) from={FIRST_EDGE:.2f}n")
     lines.append(".meas tran overshoot_mv param='(max(bl_peak, blb_peak) - vdd)*1e3'")
     lines.append(f".meas tran failures param='{' + '.join(failures)}'")
+    currents = ""
+    if supplies:
+        lines += ["", "* charge of every block in each cycle"]
+        for block in COLUMN_SUPPLIES[:-1]:
+            for index in range(len(stimulus.accesses)):
+                lines.append(f".meas tran q_{block}{index} integ i(vsupply_{block}) "
+                             f"from={stimulus.edge(index):.1f}n to={stimulus.edge(index + 1):.1f}n")
+        currents = " " + " ".join(f"i(vsupply_{block})" for block in COLUMN_SUPPLIES[:-1])
+        lines.append("")
     lines += ["* time points and iterations at the end of the log", ".option acct", ""]
     lines += COLUMN_TRUNCATION
     lines += [f".tran 100p {stimulus.stop():.1f}n 0 {MACRO_STEP}n",
               ".save v(clk) v(dout0) v(bl0) v(blb0) v(sense_enable) v(done) v(column_precharge_n) "
               f"v(wl{ROW_A}) v(wl{ROW_B}) v(xsense0.set) v(xsense0.reset) "
-              + " ".join(f"v({cell_path(row)}.{n})" for row in (ROW_A, ROW_B) for n in ("q", "qc", "qb", "qbc")), "", ".end", ""]
+              + " ".join(f"v({cell_path(row)}.{n})" for row in (ROW_A, ROW_B) for n in ("q", "qc", "qb", "qbc"))
+              + currents, "", ".end", ""]
     return "\n".join(lines)
 
 

@@ -15,7 +15,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 from access import clock_to_output  # noqa: E402
-from make_decks import COLUMN_GATES, IDLE_DATA, merged_columns  # noqa: E402
+from make_decks import COLUMN_GATES, IDLE_DATA, column_patterns, merged_columns  # noqa: E402
+import make_decks  # noqa: E402
 from strike import FATAL, SimulationError, subcircuits, tile_names  # noqa: E402
 
 COLUMN_DECK    = ROOT / "bench" / "column.sp"
@@ -451,9 +452,17 @@ def bitline_schedule(timing):
         "write_low":     write_start + write["write_low"] - write["release"],
         "write_restore": write_start + write["restore"] - write["release"],
     })
-    events["stop"] = events["write_restore"] + 3.0
+    zero_start = events["write_restore"] + 3.0
+    events.update({
+        "zero_release":  zero_start,
+        "zero_rise":     zero_start + write["rise"] - write["release"],
+        "zero_fall":     zero_start + write["fall"] - write["release"],
+        "zero_low":      zero_start + write["write_low"] - write["release"],
+        "zero_restore":  zero_start + write["restore"] - write["release"],
+    })
+    events["stop"] = events["zero_restore"] + 3.0
     order = ["read_release", "read_rise", "read_fall", "read_restore", "write_release", "write_rise",
-             "write_fall", "write_restore"]
+             "write_fall", "write_restore", "zero_release", "zero_rise", "zero_fall", "zero_restore"]
     if any(events[b] <= events[a] for a, b in zip(order, order[1:])):
         raise SimulationError(f"bitline deck events out of order: {events}")
     return events
@@ -471,16 +480,18 @@ def bitline_deck(header, netlist, netlist_text, events):
         tiles.append(checkerboard(f"xt{index}", 0, names))
 
     # The read cell (row 5, column 0, tile xt2 cell xc10) holds 0, so bl falls.
+    # It is then written to 1 and back to 0, because a write of 0 costs about
+    # twice a write of 1 and the macro's writes flip bits both ways.
     cell = {node: f"xt2.{names['xc10', node]}" for node in STORAGE}
     e = events
     wordline = pwl(0, [(e["read_rise"], "{vdd}"), (e["read_fall"], 0), (e["write_rise"], "{vdd}"),
-                       (e["write_fall"], 0)])
+                       (e["write_fall"], 0), (e["zero_rise"], "{vdd}"), (e["zero_fall"], 0)])
     precharge = pwl(0, [(e["read_release"], "{vdd}"), (e["read_restore"], 0), (e["write_release"], "{vdd}"),
-                        (e["write_restore"], 0)])
-    enable = pwl(0, [(e["write_release"], "{vdd}"), (e["write_low"], 0)])
-    data = pwl(0, [(e["write_release"], "{vdd}")])
-    read_window = (e["read_release"] - 0.2, e["write_release"] - 0.2)
-    write_window = (e["write_release"] - 0.2, e["stop"])
+                        (e["write_restore"], 0), (e["zero_release"], "{vdd}"), (e["zero_restore"], 0)])
+    enable = pwl(0, [(e["write_release"], "{vdd}"), (e["write_low"], 0), (e["zero_release"], "{vdd}"),
+                     (e["zero_low"], 0)])
+    data = pwl(0, [(e["write_release"], "{vdd}"), (e["zero_release"], 0)])
+    windows = bitline_windows(e)
 
     measures = [
         f".meas tran split_from when par('v(blb) - v(bl)')={SLOPE_FROM_MV}m rise=1 td={e['read_rise'] - 0.5:.4f}n",
@@ -489,16 +500,18 @@ def bitline_deck(header, netlist, netlist_text, events):
         f".meas tran restored_read when par('min(v(bl), v(blb))')='0.9*vdd' rise=1 td={e['read_restore'] - 0.5:.4f}n",
         f".meas tran restore_write when v(column_precharge_n)='vdd/2' fall=1 td={e['write_restore'] - 0.5:.4f}n",
         f".meas tran restored_write when par('min(v(bl), v(blb))')='0.9*vdd' rise=1 td={e['write_restore'] - 0.5:.4f}n",
-        f".meas tran written_q find v({cell['q']}) at={e['stop'] - 0.1:.4f}n",
-        f".meas tran written_qb find v({cell['qb']}) at={e['stop'] - 0.1:.4f}n",
+        f".meas tran written_q find v({cell['q']}) at={e['zero_release'] - 1.2:.4f}n",
+        f".meas tran written_qb find v({cell['qb']}) at={e['zero_release'] - 1.2:.4f}n",
+        f".meas tran zeroed_q find v({cell['q']}) at={e['stop'] - 0.1:.4f}n",
+        f".meas tran zeroed_qb find v({cell['qb']}) at={e['stop'] - 0.1:.4f}n",
         f".meas tran read_q find v({cell['q']}) at={e['write_release'] - 0.2:.4f}n",
     ]
     for supply in BITLINE_SUPPLIES:
         measures += [
             f".meas tran hold_{supply} avg i(v{supply}) from={BITLINE_HOLD_NS[0]}n to={BITLINE_HOLD_NS[1]}n",
-            f".meas tran charge_{supply}_read integ i(v{supply}) from={read_window[0]:.4f}n to={read_window[1]:.4f}n",
-            f".meas tran charge_{supply}_write integ i(v{supply}) from={write_window[0]:.4f}n to={write_window[1]:.4f}n",
         ]
+        measures += [f".meas tran charge_{supply}_{access} integ i(v{supply}) from={start:.4f}n to={end:.4f}n"
+                     for access, (start, end) in windows.items()]
     saves = ["bl", "blb", "column_precharge_n", cell["q"], cell["qb"]]
     currents = " ".join(f"i(v{supply})" for supply in BITLINE_SUPPLIES)
     return f"""model bitline deck: one column of extracted tiles, its I/O and sense amplifier
@@ -539,11 +552,20 @@ rdata      data_source      data               1k
 """
 
 
+def bitline_windows(events):
+    """Integration window (ns) of each access of the bitline deck."""
+    return {
+        "read":  (events["read_release"] - 0.2, events["write_release"] - 0.2),
+        "write": (events["write_release"] - 0.2, events["zero_release"] - 0.2),
+        "zero":  (events["zero_release"] - 0.2, events["stop"]),
+    }
+
+
 def bitline_names():
     names = ["split_from", "split_to", "restore_read", "restored_read", "restore_write", "restored_write",
-             "written_q", "written_qb", "read_q"]
+             "written_q", "written_qb", "zeroed_q", "zeroed_qb", "read_q"]
     for supply in BITLINE_SUPPLIES:
-        names += [f"hold_{supply}", f"charge_{supply}_read", f"charge_{supply}_write"]
+        names += [f"hold_{supply}"] + [f"charge_{supply}_{access}" for access in ("read", "write", "zero")]
     return names
 
 
@@ -551,19 +573,24 @@ def bitline_figures(values, events, vdd):
     if values["read_q"] > 0.5 * vdd:
         raise SimulationError("the read cell flipped during the read")
     if values["written_q"] < 0.9 * vdd or values["written_qb"] > 0.1 * vdd:
-        raise SimulationError("the bitline deck's write did not flip the cell")
+        raise SimulationError("the bitline deck's write of 1 did not flip the cell")
+    if values["zeroed_q"] > 0.1 * vdd or values["zeroed_qb"] < 0.9 * vdd:
+        raise SimulationError("the bitline deck's write of 0 did not flip the cell")
     rise_ns = (values["split_to"] - values["split_from"]) * 1e9
     if rise_ns <= 0:
         raise SimulationError(f"the bitline split grew from {SLOPE_FROM_MV} to {SLOPE_TO_MV} mV in {rise_ns} ns")
     hold = {supply: -values[f"hold_{supply}"] for supply in BITLINE_SUPPLIES}
-    read_s = (events["write_release"] - events["read_release"]) * 1e-9
-    write_s = (events["stop"] - events["write_release"] + 0.2) * 1e-9
+    charge = {access: sum(-values[f"charge_{s}_{access}"] - hold[s] * (end - start) * 1e-9
+                          for s in ("column", "cells")) * 1e12
+              for access, (start, end) in bitline_windows(events).items()}
     return {
         "bitline_slope_mv_per_ns": (SLOPE_TO_MV - SLOPE_FROM_MV) / rise_ns,
         "restore_read_ns":  (values["restored_read"] - values["restore_read"]) * 1e9,
         "restore_write_ns": (values["restored_write"] - values["restore_write"]) * 1e9,
-        "column_read_pc":   sum(-values[f"charge_{s}_read"] - hold[s] * read_s for s in ("column", "cells")) * 1e12,
-        "column_write_pc":  sum(-values[f"charge_{s}_write"] - hold[s] * write_s for s in ("column", "cells")) * 1e12,
+        "column_read_pc":   charge["read"],
+        "column_one_pc":    charge["write"],
+        "column_zero_pc":   charge["zero"],
+        "column_write_pc":  (charge["write"] + charge["zero"]) / 2,
         "column_hold_ua":   (hold["column"] + hold["sense"]) * 1e6,
         "cells_hold_ua":    hold["cells"] * 1e6,
     }
@@ -670,8 +697,14 @@ def offset_deck(header, netlist):
     return text.replace(include, f'.include "{header}"\n.include "{netlist}"')
 
 
+def column_source():
+    """The column bench with its blocks fed apart, which adds zero-volt sources
+    and measures to the committed deck and nothing else."""
+    return make_decks.column_deck(supplies=True)
+
+
 def column_deck(header, netlist, view, netlist_text, robust):
-    text = COLUMN_DECK.read_text()
+    text = column_source()
     title, body = text.split("\n", 1)
     include = ".include ../rtl/cirhold_sequencer.spice"
     parameter = re.compile(r"(?m)^\.param robust = 0$")
@@ -688,6 +721,42 @@ def column_deck(header, netlist, view, netlist_text, robust):
 
     body = re.sub(r"\b(xt\d)\.(xc\d\d)\.(qbc|qb|qc|q)\b", rename, body)
     return f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}'
+
+
+# ------------------------------------------------------------------------------
+# Energy of the column deck
+# ------------------------------------------------------------------------------
+
+# Blocks of the column deck that the macro holds once, and those of column 0,
+# which stand for each of its 16 columns
+SHARED_BLOCKS = ["buffers", "timer", "rowdec"]
+COLUMN_BLOCKS = ["column_io", "sense", "array"]
+
+
+def column_energy_names():
+    count = len(column_patterns().accesses)
+    return [f"q_{block}{index}" for block in SHARED_BLOCKS + COLUMN_BLOCKS for index in range(count)]
+
+
+def column_energy(values, vdd):
+    """Energy (pJ) of a write and a read of the whole macro from the fast-mode
+    column deck: the shared blocks once and column 0 sixteen times, averaged
+    over the deck's writes and over its reads."""
+    kinds = [kind for kind, _, _ in column_patterns().accesses]
+    energy = {}
+    for kind in ("write", "read"):
+        charges = []
+        for index, access in enumerate(kinds):
+            if access == kind:
+                shared = sum(-values[f"q_{block}{index}"] for block in SHARED_BLOCKS)
+                column = sum(-values[f"q_{block}{index}"] for block in COLUMN_BLOCKS)
+                charges.append((shared + COLUMNS * column) * 1e12)
+        if not charges:
+            raise SimulationError(f"the column deck holds no {kind}")
+        for charge in charges:
+            in_range(f"column deck {kind} charge (pC)", charge, 0.1, 1000)
+        energy[kind] = sum(charges) / len(charges) * vdd
+    return energy
 
 
 # ------------------------------------------------------------------------------
@@ -729,7 +798,7 @@ def model_figures(parameter_file):
 def characterize(folder, header, netlist, vdd):
     netlist_text = Path(netlist).read_text()
     view = sequencer_view(folder)
-    column_names = ["transistor_ns", "failures"]
+    column_names = {0: ["transistor_ns", "failures"] + column_energy_names(), 1: ["transistor_ns", "failures"]}
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         front = pool.submit(simulate, folder, "front", front_deck(header, netlist, view, netlist_text),
@@ -737,7 +806,8 @@ def characterize(folder, header, netlist, vdd):
         sense = pool.submit(simulate, folder, "sense", sense_deck(header, netlist), sense_names())
         offset = pool.submit(simulate, folder, "offset", offset_deck(header, netlist), ["offset_mv"])
         columns = {robust: pool.submit(simulate, folder, f"column_robust{robust}",
-                                       column_deck(header, netlist, view, netlist_text, robust), column_names)
+                                       column_deck(header, netlist, view, netlist_text, robust),
+                                       column_names[robust])
                    for robust in (0, 1)}
         front_values, timing = front_figures(front.result(), vdd)
         events = bitline_schedule(timing)
@@ -782,7 +852,7 @@ def parameters_of(front, sense, offset_mv, bitline, sequencer_ns, vdd):
 # Figures
 # ------------------------------------------------------------------------------
 
-def assemble(parameters, model, column, sequencer_ns, blocks):
+def assemble(parameters, model, column, sequencer_ns, blocks, energy):
     """Printed lines: agreement first, then the sums, energies and block figures."""
     for name in MODEL_FIGURES:
         in_range(f"model {name}", model[name], -1e6, 1e6)
@@ -790,6 +860,7 @@ def assemble(parameters, model, column, sequencer_ns, blocks):
                                    0.05, 20) for robust in (0, 1)}
     error, signed = agreement(model["transistor_fast_ns"], transistor[0])
     robust_error, robust_signed = agreement(model["transistor_robust_ns"], transistor[1])
+    energy_error = {kind: agreement(model[f"{kind}_energy_pj"], energy[kind]) for kind in ("read", "write")}
     lines = [
         f"error_pct = {error:.3f}",
         f"error_signed_pct = {signed:.3f}",
@@ -808,6 +879,11 @@ def assemble(parameters, model, column, sequencer_ns, blocks):
         f"model_write_ns = {model['write_ns']:.4f}",
         f"read_energy_pj = {model['read_energy_pj']:.4f}",
         f"write_energy_pj = {model['write_energy_pj']:.4f}",
+        f"column_read_energy_pj = {energy['read']:.4f}",
+        f"column_write_energy_pj = {energy['write']:.4f}",
+        f"read_energy_error_pct = {energy_error['read'][1]:.3f}",
+        f"write_energy_error_pct = {energy_error['write'][1]:.3f}",
+        f"energy_error_pct = {max(energy_error['read'][0], energy_error['write'][0]):.3f}",
         f"leakage_ua = {model['leakage_ua']:.6g}",
     ]
     shown = {"read_energy_pj", "write_energy_pj", "leakage_ua"}
@@ -825,13 +901,14 @@ def main():
     sequencer_ns = clock_to_output(TABLE.read_text(), corner)
 
     front, sense, offset_mv, bitline, column = characterize(folder, header, netlist, vdd)
+    energy = column_energy(column[0], vdd)
     parameters = parameters_of(front, sense, offset_mv, bitline, sequencer_ns, vdd)
     parameter_file = Path(folder, f"{corner}.params")
     parameter_file.write_text(parameter_text(parameters, corner))
     model = model_figures(parameter_file)
 
     blocks = {**front, **sense, **bitline, "sense_offset_signed_mv": offset_mv}
-    for line in assemble(parameters, model, column, sequencer_ns, blocks):
+    for line in assemble(parameters, model, column, sequencer_ns, blocks, energy):
         print(line)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# simulation CPU {used.ru_utime + used.ru_stime:.1f} s")

@@ -120,6 +120,79 @@ def test_total_current_adds_every_block():
         assert f"supply_{block}_ma param='-supply_{block}_average*1e3'" in deck
 
 
+def meas(deck, name):
+    return re.search(rf"^\.meas tran {name} (.*)$", deck, re.M).group(1)
+
+
+def test_window_holds_four_writes_and_four_reads():
+    stimulus = make_decks.supply_patterns()
+    kinds = [stimulus.accesses[index][0] for index in make_decks.SUPPLY_CYCLES]
+    assert kinds == ["write", "read"] * 4
+    assert stimulus.edge(make_decks.SUPPLY_CYCLES[0]) == 50.0
+    assert stimulus.edge(make_decks.SUPPLY_CYCLES[-1] + 1) == 130.0
+
+
+def test_cycle_windows_tile_the_supply_window():
+    deck = make_decks.supply_deck()
+    windows = [re.search(r"from=([\d.]+)n to=([\d.]+)n", meas(deck, f"q_array{index}")).groups()
+               for index in make_decks.SUPPLY_CYCLES]
+    assert windows[0][0] == "50.0" and windows[-1][1] == "130.0"
+    for (_, end), (start, _) in zip(windows, windows[1:]):
+        assert end == start
+
+
+def test_block_charges_add_every_block_and_every_cycle_of_their_kind():
+    deck = make_decks.supply_deck()
+    for kind, cycles in (("write", "4 6 8 10"), ("read", "5 7 9 11")):
+        blocks = meas(deck, f"blocks_{kind}_pc")
+        assert sorted(re.findall(r"(\w+)_" + kind + "_pc", blocks)) == sorted(make_netlists.SUPPLIES)
+        for block in make_netlists.SUPPLIES + ["total", "restore", "pullup"]:
+            terms = re.findall(rf"q_{block}(\d+)\b", meas(deck, f"{block}_{kind}_pc"))
+            assert " ".join(terms) == cycles
+            assert meas(deck, f"{block}_{kind}_pc").endswith("/4'")
+    assert "avg i(vsupply) " in meas(deck, "charge_total_average")
+
+
+def test_column_charges_cover_every_column_and_device():
+    deck = make_decks.supply_deck()
+    text = (ROOT / "netlist" / "cirhold_column_io.sp").read_text()
+    for device in make_decks.RESTORE_DEVICES + make_decks.PULLUP_DEVICES:
+        assert re.search(rf"^{device}\s+\S+\s+\S+\s+vdd\s+vdd sky130_fd_pr__pfet_01v8 ", text, re.M)
+    for part in ("restore", "pullup"):
+        columns = re.findall(rf"q_{part}4_(\d+)\b", meas(deck, f"q_{part}4"))
+        assert sorted(map(int, columns)) == list(range(make_decks.BITS))
+    assert "@m.xmacro.xcolumn15.xwup_c.msky130_fd_pr__pfet_01v8[id]" in meas(deck, "q_pullup11_15c")
+
+
+def test_no_supply_expression_holds_more_than_16_terms():
+    for line in make_decks.supply_deck().splitlines():
+        if " param=" in line:
+            assert line.count(" + ") < 16, line[:60]
+
+
+# ------------------------------------------------------------------------------
+# Column deck with its blocks fed apart
+# ------------------------------------------------------------------------------
+
+def test_plain_column_deck_is_the_committed_one():
+    assert make_decks.column_deck() == (ROOT / "bench" / "column.sp").read_text()
+
+
+def test_split_column_deck_changes_only_supplies_and_measures():
+    plain = [line for line in make_decks.column_deck().splitlines() if line]
+    split = [line for line in make_decks.column_deck(supplies=True).splitlines() if line]
+    added = [line for line in split if line.startswith(("vsupply_", ".meas tran q_", "* charge of every block"))]
+    kept = [line for line in split if line not in added]
+    assert len(kept) == len(plain)
+    for before, after in zip(plain, kept):
+        if before != after:
+            assert re.sub(r"\bvdd_\w+", "vdd", after) == before or after.startswith(".save " + before[6:])
+    counted = [block for block in make_decks.COLUMN_SUPPLIES if block != "idle"]
+    accesses = len(make_decks.column_patterns().accesses)
+    assert len([line for line in added if line.startswith(".meas")]) == len(counted) * accesses
+    assert all(f"i(vsupply_{block})" in split[-2] for block in counted)
+
+
 # ------------------------------------------------------------------------------
 # Refused accesses
 # ------------------------------------------------------------------------------
@@ -137,7 +210,8 @@ def test_every_macro_deck_loads_and_saves_late():
     for deck in (make_decks.macro_deck(), make_decks.macro_unique_deck(), make_decks.supply_deck()):
         assert re.search(r"^xmacro .* dout15 late ", deck, re.M)
         assert "\nclate late 0 20f\n" in deck
-        assert "v(late)" in deck.split("\n.save ")[-1].splitlines()[0]
+        saves = " ".join(line for line in deck.splitlines() if line.startswith(".save "))
+        assert "v(late)" in saves.split()
         assert re.search(r"^\.meas tran late_cycles ", deck, re.M)
 
 

@@ -186,10 +186,21 @@ def test_front_log_missing_or_garbled_fails(name, value):
         front_values(text)
 
 
+# The recorded bitline run predates the write of 0, which is added here with
+# charges twice those of the write of 1.
+WRITE_OF_ZERO = """zeroed_q            =  1.2e-07
+zeroed_qb           =  1.799990e+00
+charge_column_zero  =  -6.89888e-13
+charge_cells_zero   =  -4.74486e-13
+charge_sense_zero   =  -2.69738e-16
+"""
+
+
 def bitline_run():
     _, timing = model.front_figures(front_values(), VDD)
     events = model.bitline_schedule(timing)
-    return model.figures(case("model_bitline.log"), model.bitline_names(), "bitline deck"), events
+    text = case("model_bitline.log") + WRITE_OF_ZERO
+    return model.figures(text, model.bitline_names(), "bitline deck"), events
 
 
 def test_bitline_figures_of_a_recorded_run():
@@ -206,9 +217,28 @@ def test_bitline_schedule_follows_the_front_deck():
     assert events["write_restore"] - events["write_release"] == pytest.approx(14.5740 - 10.2950)
 
 
-def test_an_unwritten_cell_fails():
+def test_write_charge_is_the_mean_of_both_writes():
     values, events = bitline_run()
-    values["written_q"] = 0.0
+    result = model.bitline_figures(values, events, VDD)
+    assert result["column_zero_pc"] == pytest.approx(2 * result["column_one_pc"], rel=0.01)
+    assert result["column_write_pc"] == pytest.approx((result["column_one_pc"] + result["column_zero_pc"]) / 2)
+    assert result["column_one_pc"] == pytest.approx(0.5822, abs=0.002)
+
+
+def test_bitline_windows_follow_each_other():
+    _, events = bitline_run()
+    windows = model.bitline_windows(events)
+    assert windows["read"][1] == windows["write"][0]
+    assert windows["write"][1] == windows["zero"][0]
+    assert windows["zero"][1] == events["stop"]
+    assert events["zero_rise"] - events["zero_release"] == pytest.approx(events["write_rise"] - events["write_release"])
+
+
+@pytest.mark.parametrize("node, level", [("written_q", 0.0), ("written_qb", VDD), ("zeroed_q", VDD),
+                                         ("zeroed_qb", 0.0)])
+def test_an_unwritten_cell_fails(node, level):
+    values, events = bitline_run()
+    values[node] = level
     with pytest.raises(model.SimulationError):
         model.bitline_figures(values, events, VDD)
 
@@ -294,7 +324,12 @@ def printed(lines):
 def test_assembly_prints_the_error_as_a_magnitude():
     figures = model.figures(MODEL_OUTPUT, model.MODEL_FIGURES, "figures top")
     column = {0: {"transistor_ns": 1.0, "failures": 0}, 1: {"transistor_ns": 1.2, "failures": 0}}
-    result = printed(model.assemble(parameters(), figures, column, 0.391, {"wordline_ns": 0.49}))
+    energy = {"read": 12.0, "write": 32.0}
+    result = printed(model.assemble(parameters(), figures, column, 0.391, {"wordline_ns": 0.49}, energy))
+    assert result["column_read_energy_pj"] == pytest.approx(12.0)
+    assert result["read_energy_error_pct"] == pytest.approx(100 * (13.6 - 12.0) / 12.0, abs=1e-3)
+    assert result["write_energy_error_pct"] == pytest.approx(100 * (24.2 - 32.0) / 32.0, abs=1e-3)
+    assert result["energy_error_pct"] == pytest.approx(100 * 7.8 / 32.0, abs=1e-3)
     assert result["error_pct"] == pytest.approx(5.3)
     assert result["error_signed_pct"] == pytest.approx(-5.3)
     assert result["robust_error_pct"] == pytest.approx(100 * (1.2 - 1.046) / 1.2, abs=1e-3)
@@ -336,12 +371,62 @@ def test_column_deck_names_the_extracted_nodes():
     assert text.splitlines()[0] == model.COLUMN_DECK.read_text().splitlines()[0]
 
 
-def test_column_deck_changed_beyond_recognition_fails(tmp_path, monkeypatch):
-    deck = tmp_path / "column.sp"
-    deck.write_text(model.COLUMN_DECK.read_text().replace(".param robust = 0", ".param robust = 1"))
-    monkeypatch.setattr(model, "COLUMN_DECK", deck)
+def test_column_deck_changed_beyond_recognition_fails(monkeypatch):
+    text = model.column_source().replace(".param robust = 0", ".param robust = 1")
+    monkeypatch.setattr(model, "column_source", lambda: text)
     with pytest.raises(model.SimulationError):
         model.column_deck("header.spice", "cells.spice", "view.spice", TILE_NETLIST, 0)
+
+
+def test_column_deck_integrates_every_counted_block():
+    text = model.column_deck("header.spice", "cells.spice", "view.spice", TILE_NETLIST, 0)
+    for name in model.column_energy_names():
+        assert re.search(rf"^\.meas tran {name} integ i\(vsupply_", text, re.M)
+
+
+# ------------------------------------------------------------------------------
+# Energy of the column deck
+# ------------------------------------------------------------------------------
+
+def column_charges(shared_pc, column_pc):
+    """Charges of every cycle, in coulombs as the deck prints them, with the
+    given charge (pC) on each shared block and on each block of column 0."""
+    values = {}
+    for name in model.column_energy_names():
+        block = name[2:].rstrip("0123456789")
+        values[name] = -(shared_pc if block in model.SHARED_BLOCKS else column_pc) * 1e-12
+    return values
+
+
+def test_column_energy_known_answer():
+    energy = model.column_energy(column_charges(1.0, 0.1), VDD)
+    charge = 3 * 1.0 + model.COLUMNS * 3 * 0.1
+    assert energy["write"] == pytest.approx(charge * VDD)
+    assert energy["read"] == pytest.approx(charge * VDD)
+
+
+def test_column_energy_averages_the_writes():
+    values = column_charges(1.0, 0.1)
+    kinds = [kind for kind, _, _ in model.column_patterns().accesses]
+    writes = [index for index, kind in enumerate(kinds) if kind == "write"]
+    values[f"q_array{writes[0]}"] -= 0.2e-12
+    energy = model.column_energy(values, VDD)
+    base = 3 * 1.0 + model.COLUMNS * 3 * 0.1
+    assert energy["write"] == pytest.approx((base + model.COLUMNS * 0.2 / len(writes)) * VDD)
+    assert energy["read"] == pytest.approx(base * VDD)
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "sign"])
+def test_column_energy_of_a_broken_run_fails(change):
+    values = column_charges(1.0, 0.1)
+    if change == "missing":
+        del values["q_timer0"]
+    elif change == "nan":
+        values["q_timer0"] = math.nan
+    else:
+        values = {name: -value for name, value in values.items()}
+    with pytest.raises((model.SimulationError, KeyError)):
+        model.column_energy(values, VDD)
 
 
 def test_offset_deck_includes_the_kit_and_cells():
