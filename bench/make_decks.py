@@ -432,6 +432,16 @@ def supply_charges(stimulus):
     return lines
 
 
+def supply_saves():
+    """Save lines of the column I/O device currents and the bitlines that the
+    charge measures read."""
+    currents = [device_current(column, device) for column in range(BITS)
+                for device in RESTORE_DEVICES + PULLUP_DEVICES]
+    bitlines = [f"v(xmacro.{line}{column})" for column in range(BITS) for line in ("bl", "blb")]
+    return ([".save " + " ".join(currents[first:first + 8]) for first in range(0, len(currents), 8)]
+            + [".save " + " ".join(bitlines[first:first + 8]) for first in range(0, len(bitlines), 8)])
+
+
 def supply_deck():
     stimulus = supply_patterns()
     start, stop = stimulus.edge(SUPPLY_CYCLES[0]), stimulus.edge(SUPPLY_CYCLES[-1] + 1)
@@ -463,14 +473,9 @@ def supply_deck():
     lines += supply_charges(stimulus)
     lines += ["", "* A refused access draws less current, so the refusals are counted too."]
     lines += late_checks(stimulus, "s") + [".meas tran late_cycles param='slate_cycles'"]
-    currents = [f"i(vsupply_{block})" for block in SUPPLY_BLOCKS] + ["i(vsupply)"]
-    currents += [device_current(column, device) for column in range(BITS)
-                 for device in RESTORE_DEVICES + PULLUP_DEVICES]
-    bitlines = [f"v(xmacro.{line}{column})" for column in range(BITS) for line in ("bl", "blb")]
     lines += [f".tran 100p {stop + 1:.1f}n",
-              ".save " + " ".join(currents[:7]) + " v(late)"]
-    lines += [".save " + " ".join(currents[first:first + 8]) for first in range(7, len(currents), 8)]
-    lines += [".save " + " ".join(bitlines[first:first + 8]) for first in range(0, len(bitlines), 8)]
+              ".save " + " ".join(f"i(vsupply_{block})" for block in SUPPLY_BLOCKS) + " i(vsupply) v(late)"]
+    lines += supply_saves()
     lines += ["", ".end", ""]
     return "\n".join(lines)
 

@@ -260,3 +260,69 @@ def test_ngspice_counts_a_late_cycle_as_an_error(tmp_path, late_cycle):
     assert float(figures["flate_cycles"]) == count
     assert float(figures["ferrors"]) == count
     assert float(figures["fsum0"]) == 0
+
+
+# ------------------------------------------------------------------------------
+# Supply charges through ngspice
+# ------------------------------------------------------------------------------
+
+BITLINE_FF = 50
+SWING = {"write": 1.5, "read": 0.3}
+
+
+def charge_circuit(stimulus):
+    """Every block draws 1 mA, and in every cycle each column's bl is pulled
+    down by its swing and put back through its precharge device."""
+    lines = ["* supply charge check", ".param vdd=1.8",
+             ".model pmodel pmos level=1 vto=-0.5 kp=50u",
+             ".subckt sky130_fd_pr__pfet_01v8 d g s b",
+             "msky130_fd_pr__pfet_01v8 d g s b pmodel w=2u l=0.15u",
+             ".ends sky130_fd_pr__pfet_01v8",
+             ".subckt column bl blb precharge_n vdd",
+             "xpre_t bl precharge_n vdd vdd sky130_fd_pr__pfet_01v8",
+             "xpre_c blb precharge_n vdd vdd sky130_fd_pr__pfet_01v8",
+             "xwup_t bl vdd vdd vdd sky130_fd_pr__pfet_01v8",
+             "xwup_c blb vdd vdd vdd sky130_fd_pr__pfet_01v8",
+             ".ends column",
+             ".subckt blocks " + " ".join(f"vdd_{block}" for block in make_netlists.SUPPLIES) + " precharge_n"]
+    for block in make_netlists.SUPPLIES:
+        lines.append(f"i{block} vdd_{block} 0 1m")
+    pull, precharge = ["0 0"], ["0 0"]
+    for index, (kind, _, _) in enumerate(stimulus.accesses):
+        edge = stimulus.edge(index)
+        current = SWING[kind] * BITLINE_FF * 1e-15 / 2e-9
+        pull += [f"{edge + 1}n 0", f"{edge + 1.01}n {current}", f"{edge + 3.01}n {current}", f"{edge + 3.02}n 0"]
+        precharge += [f"{edge + 0.5}n 0", f"{edge + 0.6}n 1.8", f"{edge + 4}n 1.8", f"{edge + 4.1}n 0"]
+    for column in range(make_decks.BITS):
+        lines += [f"xcolumn{column} bl{column} blb{column} precharge_n vdd_column_io column",
+                  f"cbl{column} bl{column} 0 {BITLINE_FF}f", f"cblb{column} blb{column} 0 {BITLINE_FF}f",
+                  f"ipull{column} bl{column} 0 pwl({' '.join(pull)})"]
+    lines += [".ends blocks", "vsupply vdd 0 1.8"]
+    lines += [f"vsupply_{block} vdd_{block} vdd 0" for block in make_netlists.SUPPLIES]
+    lines += ["vprecharge precharge_n 0 pwl(" + " ".join(precharge) + ")",
+              "xmacro " + " ".join(f"vdd_{block}" for block in make_netlists.SUPPLIES) + " precharge_n blocks"]
+    return lines
+
+
+@pytest.mark.ngspice
+def test_ngspice_charges_known_answer(tmp_path):
+    stimulus = make_decks.supply_patterns()
+    lines = charge_circuit(stimulus) + make_decks.supply_charges(stimulus) + make_decks.supply_saves()
+    lines += ["".join(f".save i(vsupply_{block})\n" for block in make_netlists.SUPPLIES) + ".save i(vsupply)"]
+    lines += [f".tran 20p {stimulus.edge(12) + 1}n 0 20p", ".end", ""]
+    deck = tmp_path / "charges.sp"
+    deck.write_text("\n".join(lines))
+
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.M)}
+    for kind in ("write", "read"):
+        restore = make_decks.BITS * BITLINE_FF * SWING[kind] * 1e-3
+        assert figures[f"bitline_{kind}_ff"] == pytest.approx(BITLINE_FF, rel=0.02)
+        assert figures[f"restore_{kind}_pc"] == pytest.approx(restore, rel=0.02)
+        assert figures[f"array_{kind}_pc"] == pytest.approx(10, rel=1e-3)
+        assert figures[f"gates_{kind}_pc"] == pytest.approx(10, abs=0.02)
+        assert abs(figures[f"pullup_{kind}_pc"]) < 0.01
+    assert figures["charge_blocks_pc"] == pytest.approx(figures["charge_total_pc"], rel=1e-4)
+    restored = make_decks.BITS * BITLINE_FF * (SWING["write"] + SWING["read"]) * 1e-3
+    assert figures["charge_total_pc"] == pytest.approx(120 + restored, rel=1e-3)
+    assert figures["charge_gap_pct"] < 0.01
