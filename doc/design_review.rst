@@ -425,3 +425,234 @@ bench, 2026-12-25) found the cases below.
        follows the word line by 0.33 ns at ss_hot and 0.18 ns at ff_hot, and
        the margin at ss_hot is 0.83 ns.
      - ``completion_margin`` at every corner
+
+6. Review of the built macro
+============================
+
+The macro with every part of the specification built, and two rows missed
+after three attempts, was reviewed from its netlists, from the outputs of the
+column and supply decks at tt and ss_hot, from the block benches at the five
+corners, from a per-cycle charge split of the supply deck and from
+independent cell decks at nine corners. The revised plan was then read
+against its changes, and a clean clone was tried with an empty HOME. The
+findings are listed below, and their numbers continue those of section 5.
+Several fixes have no recorded run yet, and the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 39
+     - At ss_hot in fast mode the word line of a read fell 1.04 ns after the
+       column's decision in the deck, whose sequencer has no delay, and
+       silicon adds 0.76 ns of routed clear to output. The bitlines went on
+       discharging long after the split had been taken.
+     - read charge and precharge time spent for nothing
+     - The timer drives ``wordline_reset`` from its replica decision
+       (``read_done_n``) into the second input of the decoder's enable
+       replica, so a read's word line ends at the decision and not at the
+       clear from ``done``. The saving in read charge is small, because the
+       cell discharges the low bitline within about 0.3 ns of sense enable.
+       The word line now ends 0.36 to 0.60 ns after the decision, and the
+       swing at its fall stays near full vdd.
+     - Column bench ``wl_after_decision`` and ``swing_at_fall`` for every
+       read, printed with no row on them. Row ``wordline_reset_release``
+       (the reset released before the next rise of ``wordline_enable``, less
+       the routed clear to output, both modes, every corner), whose figure
+       ``tests/test_access.py`` checks on recorded logs. No column or supply
+       run with the reset is recorded yet, so the figures in the fix and the
+       read charge saved have no run on record.
+   * - 40
+     - The fast split was 228 to 296 mV at the five corners and 206.5 mV at
+       its smallest in mismatch, against an offset sigma of 7 to 8 mV, which
+       is 26 sigma where the specification asks for 5. The fast read missed
+       the 2.5 ns stretch at ss_cold (2.73 ns) and ss_hot (2.61 ns). Both
+       are figures of the clean-clone run of 2026-12-25.
+     - a slow read that spends charge on split it does not need
+     - The fast tap discharges the replica bitline with five replica cells,
+       aimed at about 150 mV at ss with the resized amplifier of row 41. The
+       goal ``split_over_offset`` still holds the smallest mismatch split to
+       at least five offset sigmas.
+     - Rows ``split_fast_largest`` (at most 600 mV, every corner),
+       ``bitline_split`` with the goal ``split_over_offset`` (40 mismatch
+       runs at ss_cold and ss_hot), ``read_fast`` and the stretch row
+       ``read_fast_stretch``. No row bounds the split from below near
+       150 mV. With the launch clock of row 43 and the earlier tap the
+       column bench read in 2.317 ns at ss_cold and 2.199 ns at ss_hot
+       (*cirhold design failures*, section 7.3). No column run with the
+       five-cell tap is recorded yet.
+   * - 41
+     - The sense amplifier's input pair was 6/0.3 um a side. The 16
+       amplifiers took 2.1 pC a read, and the kickback moved a floating
+       25 fF bitline by 340 to 471 mV (sense bench, five corners).
+     - read charge, and a kickback that only the reset order hides
+     - The input pair is 3.5/0.3 um and the latch NMOS 5/0.15 um, sized for
+       an offset sigma of about 10 mV against a budget of 12 mV, and dout
+       is to follow sense enable within 0.40 ns at a 150 mV split. The tail
+       is 2 um and the reset devices 0.42 um. The timer's replica amplifier
+       copies these sizes.
+     - Sense bench, which prints the decision, dout, kickback and charge per
+       decision at a 150 mV split and is run by hand. No row reads it, so
+       the 0.40 ns is not checked in CI, and no dated run with the present
+       sizes is recorded. Rows ``offset_sigma_cold`` and
+       ``offset_sigma_hot`` (``sense_offset`` bench, 40 samples each) and
+       the goal ``split_over_offset``. The amplifier is not drawn, so the
+       row of a drawn amplifier is not yet covered.
+   * - 42
+     - The per-access charge table of *cirhold bit cell*, section 6 (array
+       1.99 pC and column I/O 4.22 pC a write) adds up to about 63 pC in the
+       supply bench's 80 ns, while the supply row it explains is 93 pC. It
+       came from a copy of the supply deck that left the array's start state
+       undefined. Split per cycle, the landed deck gives 17.5 pC a write
+       (array 5.41, column I/O 8.37) and 7.2 pC a read.
+     - an analysis that understates the write about twofold
+     - The supply bench prints each block's charge per write and per read,
+       averaged over the four writes and four reads of its window, from the
+       same run that gives the supply row. It also prints the blocks' sum
+       against the charge of the common source over the window, and the gap
+       between the two.
+     - Supply bench. ``tests/test_decks.py`` checks that the measures take
+       in every block, cycle and column, and in a known-answer ngspice run
+       that they return the charges put in and add up to the common
+       source's. No supply run with these measures is recorded yet, so the
+       table of *cirhold bit cell*, section 6 still holds the older
+       figures.
+   * - 43
+     - The routed setup slack was -0.272 ns. On one clock the 25 registers
+       took a tree of two stages (0.52 to 0.58 ns), and the fastest register
+       of the library took 0.75 to 0.78 ns at ``ss_100C_1v60``, so no
+       setting of the flow reached the 1.15 ns budget. All three recorded
+       attempts had changed settings only.
+     - a missed row, and about half the read time
+     - The precharge-release, word-line, tap and address registers, which
+       start an access, sit on a second clock port, ``launch_clk``, which
+       the macro's clock buffer drives with no tree. The address, tap and
+       data registers are ``dfxtp_2``, so the address still leads
+       ``wordline_enable``.
+     - Rows ``logic_setup_slack`` and ``address_skew_margin`` of the
+       ``logic_flow`` bench. Attempt 4 in *cirhold design failures*,
+       section 7.3 gives 0.043 ns of setup slack and 0.060 ns of address
+       skew at ``ss_n40C_1v60`` (``make flow``, 2026-12-25). No sign-off run
+       with ``launch_clk`` is recorded yet, and the open items still list
+       ``logic_setup_slack`` as missed at -0.272 ns.
+   * - 44
+     - The column I/O block bench loaded its bitlines with a 1.0 um access
+       device whose inner node was held at vdd, the first cut's size. At
+       ff_hot its fight held the bitline at 208 mV, above 10% of vdd, and
+       the write read 1.96 ns against 0.28 to 0.40 ns at the other corners.
+     - a block bench whose load is not the column's
+     - The bench writes an instance of ``cirhold_bitcell`` over its stored
+       value in both directions, with a word line of 4.3 ns that flips it at
+       fs_hot, and counts the storage nodes left unwritten.
+     - ``column_io`` bench, run by hand. No row reads it, and no run of it
+       with the cell as load is recorded yet.
+   * - 45
+     - A write of 16 flipped cells takes 13.8 pC in the array and the column
+       I/O alone, 0.86 pC a bit against 0.09 pC for the bitline's own swing.
+       The cell's core pull-up and pull-down fight the write for the drag
+       time that gives its critical charge, and the specification's 0.5 mA
+       leaves 10 pC for a whole write and read.
+     - the supply row is out of reach with this cell
+     - The row stands as out of reach in the limits, with its three recorded
+       attempts and its best figure of 1.163 mA (*cirhold bit cell*,
+       section 6). The periphery is still brought toward its charge budget,
+       because every pC it saves is real. The sense amplifier is resized
+       (row 41), a read's word line ends at the decision (row 39), and the
+       timer's replica word line runs at half scale.
+     - ``supply_current`` (supply bench at tt), unmet, with its entry in the
+       open items. No supply run of the present periphery is recorded yet,
+       so what these changes save has not been measured.
+   * - 46
+     - With the data registers on the main tree and the word line on the
+       faster launch net, a write's data would reach the drivers 0.17 to
+       0.58 ns after the word line opened the row, and every column would
+       drive the previous word into it.
+     - a corrupting write that no deck with a zero-delay sequencer shows
+     - ``write_enable`` stays on ``clk`` with the data registers, so the data
+       trail it by at most the skew of one tree. The write-drag replica
+       counts from ``write_enable`` through a device in series with its
+       first stage. The flow times the latest data bit against the earliest
+       rise of ``write_enable`` and holds the difference to the lateness
+       that the write driver covers (0.17, 0.15 and 0.08 ns at
+       ``ss_n40C_1v60``, ``ss_100C_1v60`` and ``ff_n40C_1v95``). The
+       completion margin takes off the later of the launch outputs' and
+       ``write_enable``'s clock to output.
+     - Row ``data_skew_margin`` of the ``logic_flow`` bench, 0.051 ns at
+       ``ss_n40C_1v60`` in *cirhold design failures*, section 7.3
+       (``make flow``, 2026-12-25). Row ``completion_margin``, whose use of
+       the later launch ``tests/test_access.py`` checks on recorded logs. No
+       column run with the delay of ``write_enable`` is recorded yet.
+   * - 47
+     - A word-line reset on writes would end the write pulse one gate chain
+       after the write-drag replica, instead of 0.84 ns after ``done`` with
+       0.76 ns more of routed clear in silicon. It would save no charge,
+       because the cell's fight ends once its twin is dragged, and it would
+       take that time out of the replica's margin.
+     - write margin lost for no gain
+     - ``wordline_reset`` is driven from ``read_done_n``, which the timer's
+       write flag holds high, so the reset fires on reads only.
+     - Column bench check ``reset_on_write`` on every write, added to
+       ``failures``, which the row ``mismatch_failures`` holds at zero in 40
+       mismatch runs at ss_cold and ss_hot in both modes. No column run with
+       the reset is recorded yet.
+   * - 48
+     - The launch outputs' clock to output was checked at ``ss_100C_1v60``
+       alone, while the read is budgeted at ss_cold, whose Liberty
+       ``ss_n40C_1v60`` is the slower one at 1.60 V (routed 1.47 against
+       1.35 ns).
+     - a budget checked at the easier corner
+     - The ``logic_flow`` bench times the routed block at ``ss_n40C_1v60``,
+       ``ss_100C_1v60`` and ``ff_n40C_1v95``, one Liberty a session, and
+       each of its rows takes the worst of the three. The clock-to-output
+       table gives ss_cold the delay at ``ss_n40C_1v60``, and ss_hot and
+       fs_hot the delay at ``ss_100C_1v60``.
+     - Rows ``logic_setup_slack``, ``address_skew_margin``,
+       ``data_skew_margin``, ``clear_recovery`` and ``clear_removal``, and
+       ``tests/test_flow.py`` (the worst over the Liberties).
+       *cirhold design failures*, section 7.3 gives the figures at both slow
+       Liberties (``make flow``, 2026-12-25).
+   * - 49
+     - The column I/O read budget of 0.6 pC had no mechanism behind it. At
+       most 0.86 pC of the 1.84 pC a read is bitline swing on a 30 fF line,
+       and the 20 to 30 fF assumed for the bitline does not match the
+       0.09 pC a bit of a write's bitline swing, which implies about 50 fF.
+     - a budget that may not close
+     - The supply bench splits the column I/O charge per write and per read
+       into bitline restore (through the precharge pairs), the write
+       pull-ups and gate drive (the rest). It also prints the bitline
+       capacitance as restore charge over the bitline swing.
+     - Supply bench. The known-answer ngspice run of
+       ``tests/test_decks.py`` (50 fF lines) checks the restore charge and
+       the capacitance within 2%. No row reads these figures, and no supply
+       run with them is recorded yet, so the 0.6 pC budget is still
+       unconfirmed.
+   * - 50
+     - A launch net with no tree was expected to leave ``done`` too little
+       time to release before the next launch edge. That holds only in
+       part. The whole access moves earlier with the launch clock, and its
+       release with it, but the release must be timed against the launch
+       registers' own clock arrival and not against the edge at the port.
+     - a clear released inside the recovery window
+     - The constraints count both budgets of ``done`` (released at least
+       0.5 ns before the next edge and no sooner than 1.5 ns after it) from
+       the mean clock arrival at the launch registers. The flow times its
+       recovery and removal at the three access registers at every Liberty.
+     - Rows ``clear_recovery`` and ``clear_removal`` of the ``logic_flow``
+       bench, 0.340 and 0.557 ns at ``ss_n40C_1v60`` in *cirhold design
+       failures*, section 7.3 (``make flow``, 2026-12-25). Row
+       ``completion_margin`` at every corner in both modes.
+   * - 51
+     - ``make sim``, the first command in the README, stopped on a fresh
+       clone, because the column bench places the drawn tile's extraction
+       and the target did not build the layout.
+     - the main command fails for every new user
+     - ``make sim`` builds the d_cosim library, the clock-to-output tables
+       and the layout, and then runs the typical column bench in both modes
+       in one call. CI runs ``make sim`` before ``make test``.
+     - ``.ci/run`` on a clean clone. No clean-clone run has been made since
+       the change, so the fix is not yet shown on a fresh clone.
