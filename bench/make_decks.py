@@ -369,11 +369,20 @@ def supply_charges(stimulus):
     kinds = {index: stimulus.accesses[index][0] for index in SUPPLY_CYCLES}
     count = {kind: sum(1 for k in kinds.values() if k == kind) for kind in ("write", "read")}
     window = {index: f"from={stimulus.edge(index):.1f}n to={stimulus.edge(index + 1):.1f}n" for index in SUPPLY_CYCLES}
-    lines = ["", "* charge of every block in each cycle"]
-    for block in SUPPLY_BLOCKS + ["total"]:
-        source = "vsupply" if block == "total" else f"vsupply_{block}"
+    start, stop = stimulus.edge(SUPPLY_CYCLES[0]), stimulus.edge(SUPPLY_CYCLES[-1] + 1)
+    lines = ["", "* average current of every block over the window, mA"]
+    for block in SUPPLY_BLOCKS:
+        lines.append(f".meas tran supply_{block}_average avg i(vsupply_{block}) from={start:.1f}n to={stop:.1f}n")
+        lines.append(f".meas tran supply_{block}_ma param='-supply_{block}_average*1e3'")
+    lines.append(".meas tran current_ma param='" + " + ".join(f"supply_{block}_ma" for block in SUPPLY_BLOCKS) + "'")
+
+    lines += ["", "* charge of every block in each cycle"]
+    for block in SUPPLY_BLOCKS:
         for index in SUPPLY_CYCLES:
-            lines.append(f".meas tran q_{block}{index} integ i({source}) {window[index]}")
+            lines.append(f".meas tran q_{block}{index} integ i(vsupply_{block}) {window[index]}")
+    for index in SUPPLY_CYCLES:
+        lines.append(f".meas tran q_total{index} param='" + " + ".join(f"q_{block}{index}" for block in SUPPLY_BLOCKS)
+                     + "'")
 
     lines += ["", "* column I/O current through the precharge pairs and the write pull-ups"]
     for part, devices in (("restore", RESTORE_DEVICES), ("pullup", PULLUP_DEVICES)):
@@ -421,12 +430,10 @@ def supply_charges(stimulus):
         for index in cycles:
             lines.append(f".meas tran charge{index}_pc param='-q_total{index}*1e12'")
 
-    lines += ["", "* The blocks' charges of a write and a read against the common source's",
-              "* charge over the window, per write and read pair",
+    lines += ["", "* The blocks' charges of a write and a read against the supply figure's",
+              "* charge over the window, per write and read pair (mA times ns)",
               ".meas tran charge_blocks_pc param='blocks_write_pc + blocks_read_pc'",
-              f".meas tran charge_total_average avg i(vsupply) from={stimulus.edge(SUPPLY_CYCLES[0]):.1f}n "
-              f"to={stimulus.edge(SUPPLY_CYCLES[-1] + 1):.1f}n",
-              f".meas tran charge_total_pc param='-charge_total_average*{2 * stimulus.period:g}e-9*1e12'",
+              f".meas tran charge_total_pc param='current_ma*{2 * stimulus.period:g}'",
               ".meas tran charge_gap_pct param='abs(charge_blocks_pc - charge_total_pc)/charge_total_pc*100'",
               ".meas tran bitline_ff param='bitline_read_ff'"]
     return lines
@@ -450,11 +457,11 @@ def supply_deck():
               ".include ../netlist/cirhold.sp", ".include ../netlist/cirhold_array.sp",
               ".include ../netlist/cirhold_tile.sp", ".include ../rtl/cirhold_sequencer.spice", ""]
     lines += ["* time points and iterations at the end of the log", ".option acct", ""]
-    lines += ["* Each block draws through its own zero-volt source from the common one, so",
-              "* the blocks' currents add up to the macro's. The sequencer is an XSPICE",
-              "* model that draws from none.",
-              "vsupply vdd 0 {vdd}"]
-    lines += [f"vsupply_{block} vdd_{block} vdd 0" for block in SUPPLY_BLOCKS]
+    lines += ["* Each block has its own source at vdd, so the blocks' currents add up to",
+              "* the macro's. The sequencer is an XSPICE model that draws from none.",
+              "* Zero-volt sources in series from one common source left the operating",
+              "* point to gmin stepping, which had not ended after 15 minutes."]
+    lines += [f"vsupply_{block} vdd_{block} 0 {{vdd}}" for block in SUPPLY_BLOCKS]
     lines += ["xmacro clk rst_n cs we robust " + " ".join(f"addr{b}" for b in range(4)) + " "
               + " ".join(f"din{b}" for b in range(BITS)) + " " + " ".join(f"dout{b}" for b in range(BITS)) + " late "
               + " ".join(f"vdd_{block}" for block in SUPPLY_BLOCKS) + " 0 cirhold_blocks"]
@@ -466,15 +473,11 @@ def supply_deck():
     reads = ", ".join(f"{stimulus.edge(i):g}" for i in SUPPLY_CYCLES if stimulus.accesses[i][0] == "read")
     lines += [f"* The window holds the writes of the cycles from {writes} ns and the reads",
               f"* of the cycles from {reads} ns."]
-    for block in SUPPLY_BLOCKS:
-        lines.append(f".meas tran supply_{block}_average avg i(vsupply_{block}) from={start:.1f}n to={stop:.1f}n")
-        lines.append(f".meas tran supply_{block}_ma param='-supply_{block}_average*1e3'")
-    lines.append(".meas tran current_ma param='" + " + ".join(f"supply_{block}_ma" for block in SUPPLY_BLOCKS) + "'")
     lines += supply_charges(stimulus)
     lines += ["", "* A refused access draws less current, so the refusals are counted too."]
     lines += late_checks(stimulus, "s") + [".meas tran late_cycles param='slate_cycles'"]
     lines += [f".tran 100p {stop + 1:.1f}n",
-              ".save " + " ".join(f"i(vsupply_{block})" for block in SUPPLY_BLOCKS) + " i(vsupply) v(late)"]
+              ".save " + " ".join(f"i(vsupply_{block})" for block in SUPPLY_BLOCKS) + " v(late)"]
     lines += supply_saves()
     lines += ["", ".end", ""]
     return "\n".join(lines)
@@ -606,7 +609,7 @@ def column_deck(supplies=False):
     lines += ["* " + "-" * 78, "* Critical path", "* " + "-" * 78,
               "vsupply vdd 0 {vdd}"]
     if supplies:
-        lines += [f"vsupply_{block} vdd_{block} vdd 0" for block in COLUMN_SUPPLIES]
+        lines += [f"vsupply_{block} vdd_{block} 0 {{vdd}}" for block in COLUMN_SUPPLIES]
     bus = lambda name, width=BITS: " ".join(f"{name}{b}" for b in range(width))
     lines.append(f"xbuffers clk rst_n cs we robust {bus('addr', 4)} {bus('din')} clk_buf rst_n_buf cs_buf we_buf "
                  f"robust_buf {bus('addr_buf', 4)} {bus('din_buf')} seq_precharge_n seq_wordline_enable "

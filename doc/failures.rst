@@ -188,6 +188,29 @@ more charge when they release. Both were reverted. With the extracted tile
 the bitline carries 1.76 fF of wire per cell, and the worst overshoot is
 71 mV at ff_hot in the column runs of 2026-12-24.
 
+3.3 The resized amplifiers still take twice their read charge
+-------------------------------------------------------------
+
+The input pair was cut from 6/0.3 um to 3.5/0.3 um for an offset sigma of
+about 10 mV, and the latch NMOS was set to 5/0.15 um, the shortest length,
+where it refers the least offset to the input. The offset sigma is 9.30 mV
+at ss_cold and 10.61 mV at ss_hot (``signoff sim signoff/cirhold.toml
+sense_offset --corner ss_cold,ss_hot --samples 40``, 2026-12-25), inside the
+12 mV budget. The sense bench with a 150 mV split (``signoff sim
+signoff/cirhold.toml sense column_io`` at the five corners, 2026-12-25)
+gives dout 0.195 to 0.354 ns after sense enable, a kickback of 233 to
+325 mV and 100 to 141 fC of supply charge a decision (114 fC at tt). The 16
+amplifiers therefore take about 1.8 pC a read at tt against a budget of
+0.8 pC, down from 2.1 pC.
+
+Both drain nodes and the falling latch node discharge fully on every
+decision, and the latch NMOS loads all three. Its threshold mismatch refers
+to the input almost one to one, so a smaller latch NMOS raises the offset
+above its budget, and a smaller pair alone leaves the latch's share. The
+budget needs a different topology, for example a preamplifier that isolates
+a small latch, and none was tried. The sense amplifier's read charge stays
+over its budget.
+
 4. Sequencer
 ============
 
@@ -330,12 +353,36 @@ falls before the first stage has dragged its twin, so only that stage
 switches, for 0.15 pC against 0.56 pC for the three stages of a write. Idling
 it on reads can save at most 0.6 pC in the bench's 80 ns, about 8 uA.
 
+6.4 Ending the read word line at the decision saves little charge
+-----------------------------------------------------------------
+
+The timer's replica decision now drives ``wordline_reset`` into the
+decoder's enable replica on reads, and the selected word line falls 0.36 ns
+(ff_hot) to 0.61 ns (ss_hot) after the column's decision, against 1.04 ns
+at ss_hot before. The bitline swing at that moment is still the whole
+supply less the kickback, 1.63 V at ss_hot and 1.82 V at tt (column bench,
+``signoff sim signoff/cirhold.toml column --samples 0``, 2026-12-25).
+
+Sense enable fires while the word line is still rising, with 1.23 V on it
+at ss_hot, and the split then is only 150 mV. Once the word line is up, the
+cell's read current takes the low bitline from 1.51 V to 1.03 V in the
+first 0.1 ns after sense enable and to 0.23 V after 0.3 ns (waveforms of the
+same ss_hot fast-mode run, read of row 10). A word line that falls one
+decision and one gate chain later comes after the bitline is down, so the
+read's restore charge barely changes. Only a word line that falls within
+about 50 ps of sense enable would save it, which a closed loop through the
+decision cannot give. The column I/O read charge therefore stays above its
+0.6 pC budget. The reset is kept, because a read's word line no longer
+waits for the routed clear from ``done`` (0.80 ns at ss_hot).
+
 7. Routed sequencer
 ===================
 
 The figures in this section are from ``make flow`` on 2026-12-25, which
 takes the sequencer through the stock flow and times the routed block at
-``ss_100C_1v60`` and ``ff_n40C_1v95`` with a 5% derate.
+``ss_n40C_1v60``, ``ss_100C_1v60`` and ``ff_n40C_1v95`` with a 5% derate.
+Sections 7.1 to 7.2 and the first three attempts of section 7.3 were timed
+at the last two Liberties only.
 
 7.1 Detailed placement failed after global routing
 --------------------------------------------------
@@ -482,11 +529,17 @@ signoff/cirhold.toml column --corner ss_cold --at robust=0 --samples 0``,
 output, and reads in 2.317 ns against 2.73 ns before, inside the 2.5 ns
 stretch. Its completion margin is 2.049 ns. At ss_hot the same bench reads
 in 2.199 ns against 2.61 ns, with 1.197 ns of completion margin. The clear
-to output grew by 0.01 to 0.04 ns with the new placement. The completion
-margin adds the launch outputs' clock to output, while the done of a write
-will follow ``write_enable``, which leaves 0.31 ns later at
-``ss_n40C_1v60`` and 0.34 ns later at ``ss_100C_1v60``, once the
-write-drag replica counts from it.
+to output grew by 0.01 to 0.04 ns with the new placement.
+
+The write-drag replica now counts from ``write_enable``, which leaves
+0.31 ns after the launch outputs at ``ss_n40C_1v60`` and 0.34 ns after them
+at ``ss_100C_1v60``. The completion margin therefore takes off the later of
+the two clock-to-output delays (``make clock-to-output`` writes both
+tables). With that and the fast tap of five replica cells, the column bench
+at the five corners in both modes (``signoff sim signoff/cirhold.toml column
+--samples 0``, 2026-12-25) reads in 2.363 ns at ss_cold, 2.226 ns at ss_hot
+and 2.094 ns at fs_hot in fast mode, and its smallest completion margin is
+0.761 ns at ss_hot.
 
 7.4 The address trailed wordline_enable by twice what the decoder covers
 ------------------------------------------------------------------------

@@ -150,7 +150,17 @@ def test_block_charges_add_every_block_and_every_cycle_of_their_kind():
             terms = re.findall(rf"q_{block}(\d+)\b", meas(deck, f"{block}_{kind}_pc"))
             assert " ".join(terms) == cycles
             assert meas(deck, f"{block}_{kind}_pc").endswith("/4'")
-    assert "avg i(vsupply) " in meas(deck, "charge_total_average")
+    for index in make_decks.SUPPLY_CYCLES:
+        terms = meas(deck, f"q_total{index}")
+        assert sorted(re.findall(rf"q_(\w+?){index}\b", terms)) == sorted(make_netlists.SUPPLIES)
+    assert meas(deck, "charge_total_pc") == "param='current_ma*20'"
+
+
+def test_every_block_has_a_source_to_ground():
+    # Zero-volt sources in series from a common one stalled the operating point
+    deck = make_decks.supply_deck()
+    sources = re.findall(r"^vsupply\S* .*$", deck, re.M)
+    assert sorted(sources) == sorted(f"vsupply_{block} vdd_{block} 0 {{vdd}}" for block in make_netlists.SUPPLIES)
 
 
 def test_column_charges_cover_every_column_and_device():
@@ -297,8 +307,8 @@ def charge_circuit(stimulus):
         lines += [f"xcolumn{column} bl{column} blb{column} precharge_n vdd_column_io column",
                   f"cbl{column} bl{column} 0 {BITLINE_FF}f", f"cblb{column} blb{column} 0 {BITLINE_FF}f",
                   f"ipull{column} bl{column} 0 pwl({' '.join(pull)})"]
-    lines += [".ends blocks", "vsupply vdd 0 1.8"]
-    lines += [f"vsupply_{block} vdd_{block} vdd 0" for block in make_netlists.SUPPLIES]
+    lines += [".ends blocks"]
+    lines += [f"vsupply_{block} vdd_{block} 0 1.8" for block in make_netlists.SUPPLIES]
     lines += ["vprecharge precharge_n 0 pwl(" + " ".join(precharge) + ")",
               "xmacro " + " ".join(f"vdd_{block}" for block in make_netlists.SUPPLIES) + " precharge_n blocks"]
     return lines
@@ -308,7 +318,7 @@ def charge_circuit(stimulus):
 def test_ngspice_charges_known_answer(tmp_path):
     stimulus = make_decks.supply_patterns()
     lines = charge_circuit(stimulus) + make_decks.supply_charges(stimulus) + make_decks.supply_saves()
-    lines += ["".join(f".save i(vsupply_{block})\n" for block in make_netlists.SUPPLIES) + ".save i(vsupply)"]
+    lines += ["".join(f".save i(vsupply_{block})\n" for block in make_netlists.SUPPLIES)]
     lines += [f".tran 20p {stimulus.edge(12) + 1}n 0 20p", ".end", ""]
     deck = tmp_path / "charges.sp"
     deck.write_text("\n".join(lines))
