@@ -32,7 +32,8 @@ import access  # noqa: E402
 # name, bench, --at, samples, figures read from its logs
 
 COLUMN_FIGURES = ["access_ns", "completion_margin_ns", "transistor_ns", "failures", "split_mv", "sense_margin_ns",
-                  "precharge_margin_ns", "reset_margin_ns", "restore_slack_ns", "done_slack_ns", "overshoot_mv"]
+                  "precharge_margin_ns", "reset_margin_ns", "restore_slack_ns", "done_slack_ns", "overshoot_mv",
+                  "wordline_release_ns"]
 
 CASES = [
     ("column_fast",   "column",       "robust=0", 0,  COLUMN_FIGURES),
@@ -145,14 +146,16 @@ def sequencer_terms(record, limits):
         sequencer = access.clock_to_output((ROOT / access.TABLE).read_text(), borrowed)
         found["access_ns"] = round(found["transistor_ns"] + sequencer, 4)
         record["sequencer"] = f"clock-to-output {sequencer:.3f} ns of {borrowed}"
-    clear_table = ROOT / getattr(access, "CLEAR_TABLE", "no_clear_table")
-    if ("completion_margin_ns" not in found and clear_table.is_file()
-            and "restore_slack_ns" in found and "done_slack_ns" in found):
+    if "completion_margin_ns" not in found and "restore_slack_ns" in found and "done_slack_ns" in found:
         sequencer = access.clock_to_output((ROOT / access.TABLE).read_text(), borrowed)
-        clear = access.clock_to_output(clear_table.read_text(), borrowed)
-        margin = min(found["restore_slack_ns"], found["done_slack_ns"]) - sequencer - clear
+        write = access.clock_to_output((ROOT / access.WRITE_TABLE).read_text(), borrowed)
+        clear = access.clock_to_output((ROOT / access.CLEAR_TABLE).read_text(), borrowed)
+        margin = min(found["restore_slack_ns"], found["done_slack_ns"]) - max(sequencer, write) - clear
         found["completion_margin_ns"] = round(margin, 4)
-        record["sequencer"] = f"clock-to-output {sequencer:.3f} ns and clear-to-output {clear:.3f} ns of {borrowed}"
+        if "wordline_release_ns" in found:
+            found["wordline_release_margin_ns"] = round(found["wordline_release_ns"] - clear, 4)
+        record["sequencer"] = (f"clock-to-output {sequencer:.3f} ns, write-to-output {write:.3f} ns and "
+                               f"clear-to-output {clear:.3f} ns of {borrowed}")
     if "access_ns" in found:
         robust = int(float(record["command"].split("--at robust=")[1].split()[0]))
         record["access_checks"] = [(row, limit, found["access_ns"] <= limit) for row, limit in limits[robust]]
@@ -295,7 +298,7 @@ def verdicts(record):
     if values.get("failures", 0) > 0:
         found.append(f"{values['failures']:.0f} read or write failures")
     for key in ("sense_margin_ns", "precharge_margin_ns", "reset_margin_ns", "restore_slack_ns", "done_slack_ns",
-                "completion_margin_ns"):
+                "completion_margin_ns", "wordline_release_margin_ns"):
         if key in values and values[key] < 0:
             found.append(f"{key} = {values[key]:.3f}, negative")
     return found
@@ -361,7 +364,7 @@ def rst_table(records):
 
 
 COLUMN_SUMMARY = ["access_ns", "failures", "split_mv", "sense_margin_ns", "precharge_margin_ns",
-                  "reset_margin_ns", "completion_margin_ns", "overshoot_mv"]
+                  "reset_margin_ns", "completion_margin_ns", "wordline_release_margin_ns", "overshoot_mv"]
 CELL_SUMMARY = [("strike", "qcrit_fc"), ("strike", "recovery_ns"), ("strike", "qcrit_6t_fc"),
                 ("write_time", "write_held_ns"), ("write_time", "pulse_min_ns"),
                 ("sense_offset", "offset_sigma_mv"), ("leakage", "bit_na"), ("rowdec", "glitch_mv")]

@@ -534,6 +534,11 @@ cdout   dout 0 20f
 xothers column_precharge_n write_enable vdd_loads 0 other_columns
 vse     sense_enable 0 0
 
+* The output latch starts at 1, opposite to the read of a 0. Left to the
+* operating point it sat at its balance point and drew 18 uA through its
+* keepers and driver, which the hold current took for leakage.
+.ic v(xsense.q)={{vdd}} v(xsense.q_b)=0 v(dout)={{vdd}}
+
 vwordline  wordline_source  0 {wordline}
 vprecharge precharge_source 0 {precharge}
 venable    enable_source    0 {enable}

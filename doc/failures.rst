@@ -297,6 +297,29 @@ Python of its own first on the path. ``.ci/run`` now installs the system
 package python3-pytest, and uses pip only when the Python on the path cannot
 import pytest. The next clean-clone run on commit ed24495 passed.
 
+5.6 Split supply sources stalled the operating point
+----------------------------------------------------
+
+The supply deck and the model bench's column deck were changed to feed each
+block through a zero-volt source from one common supply, so that the blocks
+would add up to that source. With the array's many initial conditions the
+operating point then failed its direct solution and fell back to gmin
+stepping, which had not finished after 15 minutes at tt, and the model
+bench's column deck timed out at 270 s. A copy of the column deck with one
+such source on the tiles alone showed the same fallback, while a copy with
+that block on its own source to ground solved directly. Each block now has
+its own source to ground, and the supply bench compares the sum of its
+per-cycle charges with the supply figure's charge over the window.
+
+5.7 The model took a balanced output latch for leakage
+------------------------------------------------------
+
+The model bench's bitline deck left the sense amplifier's output latch to
+the operating point, which placed it at its balance point. Its keepers and
+output driver then drew 17.8 uA, and the model's leakage parameter for 16
+columns came out at 284 uA at tt. The latch now starts opposite to the first
+read, and the parameter is 0.075 uA (``make model-params``, 2026-12-25).
+
 6. Timer
 ========
 

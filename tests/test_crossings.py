@@ -134,19 +134,22 @@ def test_timeout_and_missing_figures_are_statuses():
 
 def column_record(restore, done, transistor=1.0):
     return {"corner": "fs_cold", "figures": {"transistor_ns": transistor, "restore_slack_ns": restore,
-                                             "done_slack_ns": done},
+                                             "done_slack_ns": done, "wordline_release_ns": 0.4},
             "command": "signoff sim -j 1 bench/crossings.toml column --corner fs_cold --at robust=0 --samples 0"}
 
 
 def test_borrowed_delays_of_a_known_column(monkeypatch):
     monkeypatch.setattr(crossings.access, "TABLE", CASES / "clock_to_output.txt")
     monkeypatch.setattr(crossings.access, "CLEAR_TABLE", CASES / "clear_to_output.txt")
+    monkeypatch.setattr(crossings.access, "WRITE_TABLE", CASES / "write_to_output.txt")
     limits = crossings.access_limits()
     for restore, done in ((3.0, 4.0), (4.0, 3.0)):
         record = column_record(restore, done)
         crossings.sequencer_terms(record, limits)
         assert record["figures"]["access_ns"] == pytest.approx(1.809)
-        assert record["figures"]["completion_margin_ns"] == pytest.approx(3.0 - 0.809 - 0.510)
+        # write_enable leaves later than the word line in the borrowed ss_cold entries
+        assert record["figures"]["completion_margin_ns"] == pytest.approx(3.0 - 1.100 - 0.510)
+        assert record["figures"]["wordline_release_margin_ns"] == pytest.approx(0.4 - 0.510)
         assert "ss_cold" in record["sequencer"]
         assert ("read_fast", 3.5, True) in record["access_checks"]
 
@@ -154,11 +157,21 @@ def test_borrowed_delays_of_a_known_column(monkeypatch):
 def test_slow_column_misses_the_read_row(monkeypatch):
     monkeypatch.setattr(crossings.access, "TABLE", CASES / "clock_to_output.txt")
     monkeypatch.setattr(crossings.access, "CLEAR_TABLE", CASES / "clear_to_output.txt")
+    monkeypatch.setattr(crossings.access, "WRITE_TABLE", CASES / "write_to_output.txt")
     record = dict(column_record(0.5, 0.4, transistor=2.9), status="ran", problems=[], rows=[])
     crossings.sequencer_terms(record, crossings.access_limits())
     found = crossings.verdicts(record)
     assert any("read_fast " in verdict for verdict in found)
     assert any("completion_margin_ns" in verdict for verdict in found)
+    assert any("wordline_release_margin_ns" in verdict for verdict in found)
+
+
+def test_missing_write_table_fails(monkeypatch):
+    monkeypatch.setattr(crossings.access, "TABLE", CASES / "clock_to_output.txt")
+    monkeypatch.setattr(crossings.access, "CLEAR_TABLE", CASES / "clear_to_output.txt")
+    monkeypatch.setattr(crossings.access, "WRITE_TABLE", CASES / "absent.txt")
+    with pytest.raises(OSError):
+        crossings.sequencer_terms(column_record(3.0, 4.0), crossings.access_limits())
 
 
 def test_garbled_sequencer_table_fails(monkeypatch):
