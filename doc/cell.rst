@@ -415,6 +415,12 @@ bench of section 5.
      - unchanged from attempt 2 (cell and column I/O untouched)
      - unchanged from attempt 2
      - unchanged from attempt 2
+   * - 4
+     - 2.4/3.5, 3.0/2.4 (cell frozen), periphery reworked (below)
+     - 1.163 with every write flipping 16 bits
+     - unchanged from attempt 2 (cell and column I/O untouched)
+     - unchanged from attempt 2
+     - unchanged from attempt 2
 
 Attempt 1 is the first cut, whose figure is from the sign-off run of its
 landing. Its split by block was measured outside the project (write drivers
@@ -440,9 +446,31 @@ because the high bitline feeds the cell's pull-down until its twin has been
 dragged.
 
 Attempt 3 left the cell as drawn, because the tile is drawn from it, and went
-after the periphery. A copy of the supply deck, run outside the project with
-a branch for every group of devices, gave the charge of one access at tt below, in pC. No group draws much more
-than its switched capacitance, so no crowbar current was found.
+after the periphery. It halved every device and load of the timer's replica
+word line (its predecode copy, margin stages, enable-line dummies, NAND3 copy
+and driver, and its wire from 68 to 34 fF), halved the sense word line's
+NAND3 copy and driver with a 24 fF wire, and turned the sense word line off
+on writes. The supply bench gave 1.163 mA (timer 0.152 mA, every other block
+within 1 uA) and the column bench met every row at all five corners in both
+modes. It was not adopted then, because no whole-macro or mismatch run was
+made with it.
+
+Attempt 4 keeps the half-scale replica word line of attempt 3 with its load
+matched, ends a read's word line at the timer's decision (failure note 6.4),
+moves the fast tap to five replica cells for a split near 150 mV, resizes
+the sense amplifier to its offset budget (failure note 3.3), and lets the
+write-drag replica count from ``write_enable`` (failure note 7.3). The
+supply bench (``signoff sim signoff/cirhold.toml supply --corner tt``,
+2026-12-25) gives 1.163 mA, with every write flipping 16 bits and no
+refused access. It prints each block's charge, integrated over each 10 ns
+cycle of the window from 50 to 130 ns and averaged over its four writes and
+its four reads, which agree within 0.6%. The sum of the blocks per write and
+read pair is 23.255 pC against 23.260 pC from the supply figure itself.
+
+The charge of one access at tt in that run is given below, in pC, with the
+budget of the architecture's charge plan beside it. It replaces the table of
+attempt 3, which was measured on a copy of the supply deck that left the
+array's start state undefined and gave half the write's charge.
 
 .. list-table::
    :header-rows: 1
@@ -450,43 +478,91 @@ than its switched capacitance, so no crowbar current was found.
    * - Block
      - Write
      - Read
-   * - Array
-     - 1.99
+     - Budget, write
+     - Budget, read
+   * - Array, 16 cells
+     - 5.41
+     - 0.00
+     - as drawn
      - 0
    * - Column I/O, 16 columns
-     - 4.22
-     - 1.84
+     - 8.30
+     - 1.78
+     - as the cell needs
+     - 0.6
+   * - of which bitline restore
+     - 1.45
+     - 1.60
+     -
+     -
+   * - of which write pull-ups
+     - 5.86
+     - 0.00
+     -
+     -
+   * - of which gate drive
+     - 0.98
+     - 0.18
+     -
+     -
    * - Sense amplifiers
+     - 0.02
+     - 1.71
      - 0.04
-     - 2.10
+     - 0.8
    * - Timer
-     - 2.02
-     - 2.13
+     - 1.76
+     - 1.62
+     - 0.8
+     - 0.8
    * - Row decoder
      - 0.82
-     - 0.65
-   * - Buffers
-     - 0.71
-     - 0.33
+     - 0.64
+     - 0.5
+     - 0.5
+   * - Pin buffers and sequencer outputs
+     - 0.80
+     - 0.39
+     - 0.73
+     - 0.34
+   * - Total
+     - 17.11
+     - 6.15
+     -
+     -
 
-The timer change halved every device and load of the replica word line's
-predecode copy, margin stages, enable-line dummies, NAND3 copy and driver
-(its wire from 68 to 34 fF), halved the sense word line's NAND3 copy and
-driver with a 24 fF wire, and turned the sense word line off on writes. The
-timer's charge fell to 1.36 pC a write and 1.67 pC a read, and the supply
-bench gave 1.163 mA (timer 0.152 mA, every other block within 1 uA). The
-column bench met every row at all five corners in both modes (fast reads
-10 to 15 ps faster, fast split 180 to 229 mV, robust split at least 736 mV,
-completion margin at least 0.86 ns at ss_hot). It was not adopted, because
-no whole-macro or mismatch run was made with it in the time available, and it
-takes 5% off a row that is missed by more than twice.
+The bitline capacitance, taken as the restore charge over the summed swing
+of both lines in every column, is 41 fF after a write and 45 fF after a
+read. Against attempt 2 with the same start state the timer fell from 2.11
+to 1.76 pC a write and from 2.22 to 1.62 pC a read, and the sense amplifiers
+from 2.10 to 1.71 pC a read. No other block moved by more than 0.1 pC. The
+read's bitline restore did not fall, because the bitlines are down before
+the word line ends (failure note 6.4). The decoder's enable line, which
+swings the 16 final gates on every access, and its word line of 16 cells
+take most of its 0.64 pC. Predecoding the enable into one group of
+predecode lines, so that each access swings four final gates, was not
+tried, and the decoder stays over its budget.
 
-The 0.5 mA limit leaves 40 pC for the bench's 80 ns, four writes and four
-reads, against about 63 pC in attempt 3. A write needs about 6.2 pC for the
-cell's own flip (2.0 pC) and the column I/O (4.2 pC), and a read about
-6.1 pC for the sense amplifiers (2.1 pC), bitlines that swing nearly fully
-because the word line stays up 0.78 ns after sense enable (1.6 pC), the
-timer (1.7 pC) and the decoder and buffers (1.0 pC). Cutting the array's word
-line at sense enable would save about 1.3 pC a read, which still leaves the
-row far out of reach. The row is missed after three attempts,
-and its best figure is 1.163 mA.
+A write of 16 flipped cells costs 13.71 pC in the array and the column I/O,
+0.86 pC a bit, of which the bitline's own swing is 0.09 pC and the gate
+drive 0.06 pC. The rest, 0.70 pC a bit (0.34 pC from the cell's supply and
+0.37 pC through the write pull-ups), is the fight that every write of this
+cell makes. The access copy on the falling side is pulled low at once, but
+its twin sits behind the series link, and until the twin has been dragged
+past its trip point the core pull-down of the rising side stays on. It then
+sinks current from the high bitline through the access device, and the core
+pull-up of the falling side drives current from the cell's own supply into
+the access device that pulls the copy down. The fight lasts the drag time,
+which at tt is 0.64 ns for a 1 and 0.78 ns for a 0 (the shortest write pulse
+of the write-time bench, ``signoff sim signoff/cirhold.toml write_time
+--corner tt``, 2026-12-25), so it averages about 1 mA a bit. The drag time
+is what gives the cell its critical charge, because a strike must hold a
+copy near the rail for as long to upset the cell (section 3). Halving the
+fight charge means halving the drag time, which lowers the critical charge
+with it. The write's charge and the strike rows therefore
+trade against each other, and the periphery cannot close the gap.
+
+The 0.5 mA limit leaves 10 pC for a write and a read together, and the pair
+costs 23.3 pC. With every block of the periphery at its budget the pair
+would still cost about 19 pC (0.95 mA). The row is missed after four
+attempts, and its best figure is 1.163 mA.

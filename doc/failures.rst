@@ -376,6 +376,12 @@ falls before the first stage has dragged its twin, so only that stage
 switches, for 0.15 pC against 0.56 pC for the three stages of a write. Idling
 it on reads can save at most 0.6 pC in the bench's 80 ns, about 8 uA.
 
+The series device came back with the launch clock (section 7.3), because the
+write-drag replica must count from ``write_enable`` once that leaves after
+the word line. With it, and with every write flipping 16 bits, the supply
+bench gives 1.163 mA (``signoff sim signoff/cirhold.toml supply --corner
+tt``, 2026-12-25, cell note section 6).
+
 6.4 Ending the read word line at the decision saves little charge
 -----------------------------------------------------------------
 
