@@ -541,7 +541,13 @@ the word line ends (failure note 6.4). The decoder's enable line, which
 swings the 16 final gates on every access, and its word line of 16 cells
 take most of its 0.64 pC. Predecoding the enable into one group of
 predecode lines, so that each access swings four final gates, was not
-tried, and the decoder stays over its budget.
+tried, and the decoder stays over its budget. Of the timer's charge, the
+sense-enable line and the columns' precharge line, which reach the gates of
+all 16 columns, take about 0.5 pC an access by their gate area alone, which
+leaves about 0.3 pC of the timer's 0.8 pC budget for its replica word line,
+sense word line, replica bitline and write-drag replica. These still take
+about 1.1 pC at half scale, and no smaller scale was tried, so the timer
+also stays over its budget.
 
 A write of 16 flipped cells costs 13.71 pC in the array and the column I/O,
 0.86 pC a bit, of which the bitline's own swing is 0.09 pC and the gate

@@ -62,18 +62,24 @@ The macro's pins are listed below.
 
 On a rising clock edge with cs high, the sequencer registers the inputs,
 releases precharge and raises ``wordline_enable``, and ``write_enable`` for a
-write. The decoder passes ``wordline_enable`` to the selected word line only
+write. The registers that start an access (precharge release, word line,
+tap and address) run on ``launch_clk``, a net of one stage from the clock
+buffer, and the data and ``write_enable`` registers on the clock tree, so
+``write_enable`` and the data arrive together after the word line. The decoder passes ``wordline_enable`` to the selected word line only
 after a replica of its own predecode path. The timer's replica cells, copies
 of the cell's access device and pull-down, sit on a sense word line that
 skips that replica, so it leads the array's word line by about the delay of
 the detector, latch and sense-enable driver. On a read the replica bitline
-falls through one cell in robust mode or four in fast mode, its detector
+falls through one cell in robust mode or five in fast mode, its detector
 sets a latch that drives ``sense_enable``, and the latch holds until the
 columns' precharge returns, so the amplifiers reset while precharge drives
 the bitlines. ``done`` follows a replica sense amplifier once it has
-resolved. On a write ``sense_enable`` stays low and ``done`` follows a
-replica of the cell's link and twin, dragged in three stages, which runs on
-writes only. ``done`` clears the sequencer's word-line, write and
+resolved, and the same decision drives ``wordline_reset`` into the
+decoder's enable path, which ends the read's word line without waiting for
+the clear from ``done``. The reset is released when the columns' precharge
+returns, before the next access. On a write ``sense_enable`` stays low and ``done`` follows a
+replica of the cell's link and twin, dragged in three stages, which counts
+from ``write_enable`` and runs on writes only. ``done`` clears the sequencer's word-line, write and
 precharge-release registers, and the columns precharge again once the
 replica word line is below 10% of vdd.
 
@@ -111,7 +117,7 @@ period each. Edges are drawn in order, not to scale.
    done         ____________________|       |_____________________|      |________
    dout         ===================X word A ======================================
 
-On a read the word line falls on ``done``, one decision after
+On a read the word line falls on the timer's decision, one gate chain after
 ``sense_enable``, and ``sense_enable`` ends when the columns' precharge
 returns. On a write ``sense_enable`` stays low, ``done`` follows the
 write-drag replica, and dout keeps the last word read.
@@ -218,35 +224,57 @@ been broken down by block.
 4.4 Supply current by block
 ---------------------------
 
-The supply current by block is given below, from the supply deck that
-``signoff sim signoff/cirhold.toml supply --corner tt`` wrote on 2026-12-24,
-run with ngspice under signoff's settings, in which each block
-draws from its own source and every word starts holding the inverse of the
-first value written to it, so that every write flips all 16 bits. The timer
-and column I/O figures are from the same bench run again on 2026-12-25 after
-the timer's precharge gate was widened, and the other four are those of
-2026-12-24. The six add up to the 1.232 mA of the clean-clone run within
-1 uA.
+The supply bench runs the whole macro at tt, 100 MHz, with writes and reads
+alternating and every word starting at the inverse of the first value
+written to it, so that every write flips all 16 bits. Each block draws from
+its own source, and the bench integrates each source over every 10 ns cycle
+of the window from 50 to 130 ns. The current and the charge of one access by
+block are below, from ``signoff sim signoff/cirhold.toml supply --corner tt``
+on 2026-12-25. The blocks' per-cycle charges add up to the supply figure
+within 0.02%.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Current (mA)
+     - Write (pC)
+     - Read (pC)
    * - Array
      - 0.271
+     - 5.41
+     - 0.00
    * - Column I/O, precharge and write drivers
-     - 0.511
+     - 0.504
+     - 8.30
+     - 1.78
    * - Sense amplifiers and output latches
-     - 0.107
+     - 0.087
+     - 0.02
+     - 1.71
    * - Timer
-     - 0.216
+     - 0.169
+     - 1.76
+     - 1.62
    * - Row decoder
-     - 0.074
+     - 0.073
+     - 0.82
+     - 0.64
    * - Pin and sequencer buffers
-     - 0.052
+     - 0.059
+     - 0.80
+     - 0.39
    * - Total
-     - 1.231
+     - 1.163
+     - 17.11
+     - 6.15
+
+The column I/O's write charge is 1.45 pC of bitline restore, 5.86 pC
+through the write pull-ups and 0.98 pC of gate drive, and its read charge
+is 1.60 pC of restore and 0.18 pC of gate drive. The bitline capacitance is
+41 to 45 fF. The row's limit of 0.5 mA is out of reach for this cell, whose
+write fights its own restoring devices for the drag time that gives its
+critical charge (*cirhold bit cell*, section 6).
 
 5. Strike tolerance
 ===================

@@ -436,7 +436,8 @@ corners, from a per-cycle charge split of the supply deck and from
 independent cell decks at nine corners. The revised plan was then read
 against its changes, and a clean clone was tried with an empty HOME. The
 findings are listed below, and their numbers continue those of section 5.
-Several fixes have no recorded run yet, and the last column says so.
+The runs named in the last column were made on 2026-12-25 after the fixes
+were in.
 
 .. list-table::
    :header-rows: 1
@@ -456,17 +457,19 @@ Several fixes have no recorded run yet, and the last column says so.
      - The timer drives ``wordline_reset`` from its replica decision
        (``read_done_n``) into the second input of the decoder's enable
        replica, so a read's word line ends at the decision and not at the
-       clear from ``done``. The saving in read charge is small, because the
-       cell discharges the low bitline within about 0.3 ns of sense enable.
-       The word line now ends 0.36 to 0.60 ns after the decision, and the
-       swing at its fall stays near full vdd.
+       clear from ``done``. The word line now ends 0.36 ns (ff_hot) to
+       0.61 ns (ss_hot) after the decision, but the swing at its fall is
+       still the whole supply less the kickback, because the cell takes the
+       low bitline from 1.51 to 0.23 V within 0.3 ns of sense enable, so the
+       read charge saved is small (*cirhold design failures*, section 6.4).
      - Column bench ``wl_after_decision`` and ``swing_at_fall`` for every
        read, printed with no row on them. Row ``wordline_reset_release``
        (the reset released before the next rise of ``wordline_enable``, less
        the routed clear to output, both modes, every corner), whose figure
-       ``tests/test_access.py`` checks on recorded logs. No column or supply
-       run with the reset is recorded yet, so the figures in the fix and the
-       read charge saved have no run on record.
+       ``tests/test_access.py`` checks on recorded logs. The column bench at
+       the five corners in both modes (``signoff sim signoff/cirhold.toml
+       column --samples 0``) gives a release margin of at least 5.59 ns, at
+       ss_cold in robust mode.
    * - 40
      - The fast split was 228 to 296 mV at the five corners and 206.5 mV at
        its smallest in mismatch, against an offset sigma of 7 to 8 mV, which
@@ -482,10 +485,11 @@ Several fixes have no recorded run yet, and the last column says so.
        ``bitline_split`` with the goal ``split_over_offset`` (40 mismatch
        runs at ss_cold and ss_hot), ``read_fast`` and the stretch row
        ``read_fast_stretch``. No row bounds the split from below near
-       150 mV. With the launch clock of row 43 and the earlier tap the
-       column bench read in 2.317 ns at ss_cold and 2.199 ns at ss_hot
-       (*cirhold design failures*, section 7.3). No column run with the
-       five-cell tap is recorded yet.
+       150 mV. The column bench at the five corners (``signoff sim
+       signoff/cirhold.toml column --samples 0``) gives a fast split of
+       115 to 152 mV and a fast read of at most 2.363 ns (ss_cold), and 40
+       mismatch runs at ss_hot in fast mode give a smallest split of
+       97.3 mV, 9.2 offset sigmas, with no failure.
    * - 41
      - The sense amplifier's input pair was 6/0.3 um a side. The 16
        amplifiers took 2.1 pC a read, and the kickback moved a floating
@@ -498,10 +502,13 @@ Several fixes have no recorded run yet, and the last column says so.
        copies these sizes.
      - Sense bench, which prints the decision, dout, kickback and charge per
        decision at a 150 mV split and is run by hand. No row reads it, so
-       the 0.40 ns is not checked in CI, and no dated run with the present
-       sizes is recorded. Rows ``offset_sigma_cold`` and
-       ``offset_sigma_hot`` (``sense_offset`` bench, 40 samples each) and
-       the goal ``split_over_offset``. The amplifier is not drawn, so the
+       the 0.40 ns is not checked in CI. At the five corners (``signoff sim
+       signoff/cirhold.toml sense``) dout follows in 0.195 to 0.354 ns, the
+       kickback is 233 to 325 mV and the charge 100 to 141 fC a decision,
+       so the amplifiers stay over their read budget (*cirhold design
+       failures*, section 3.3). Rows ``offset_sigma_cold`` and
+       ``offset_sigma_hot`` (``sense_offset`` bench, 40 samples each, 9.30
+       and 10.61 mV) and the goal ``split_over_offset``. The amplifier is not drawn, so the
        row of a drawn amplifier is not yet covered.
    * - 42
      - The per-access charge table of *cirhold bit cell*, section 6 (array
@@ -514,14 +521,15 @@ Several fixes have no recorded run yet, and the last column says so.
      - The supply bench prints each block's charge per write and per read,
        averaged over the four writes and four reads of its window, from the
        same run that gives the supply row. It also prints the blocks' sum
-       against the charge of the common source over the window, and the gap
+       against the charge of the supply figure over the window, and the gap
        between the two.
      - Supply bench. ``tests/test_decks.py`` checks that the measures take
        in every block, cycle and column, and in a known-answer ngspice run
-       that they return the charges put in and add up to the common
-       source's. No supply run with these measures is recorded yet, so the
-       table of *cirhold bit cell*, section 6 still holds the older
-       figures.
+       that they return the charges put in and add up to the supply
+       figure's. The supply bench at tt (``signoff sim signoff/cirhold.toml
+       supply --corner tt``) gives 17.11 pC a write and 6.15 pC a read,
+       within 0.02% of the supply figure, and its table replaces the old one
+       in *cirhold bit cell*, section 6.
    * - 43
      - The routed setup slack was -0.272 ns. On one clock the 25 registers
        took a tree of two stages (0.52 to 0.58 ns), and the fastest register
@@ -537,9 +545,8 @@ Several fixes have no recorded run yet, and the last column says so.
      - Rows ``logic_setup_slack`` and ``address_skew_margin`` of the
        ``logic_flow`` bench. Attempt 4 in *cirhold design failures*,
        section 7.3 gives 0.043 ns of setup slack and 0.060 ns of address
-       skew at ``ss_n40C_1v60`` (``make flow``, 2026-12-25). No sign-off run
-       with ``launch_clk`` is recorded yet, and the open items still list
-       ``logic_setup_slack`` as missed at -0.272 ns.
+       skew at ``ss_n40C_1v60`` (``make flow``, 2026-12-25), and the row
+       is no longer an open item.
    * - 44
      - The column I/O block bench loaded its bitlines with a 1.0 um access
        device whose inner node was held at vdd, the first cut's size. At
@@ -549,8 +556,9 @@ Several fixes have no recorded run yet, and the last column says so.
      - The bench writes an instance of ``cirhold_bitcell`` over its stored
        value in both directions, with a word line of 4.3 ns that flips it at
        fs_hot, and counts the storage nodes left unwritten.
-     - ``column_io`` bench, run by hand. No row reads it, and no run of it
-       with the cell as load is recorded yet.
+     - ``column_io`` bench, run by hand, no row. At the five corners
+       (``signoff sim signoff/cirhold.toml column_io``) the write takes 0.34
+       to 0.49 ns (0.44 ns at ff_hot) and leaves no node unwritten.
    * - 45
      - A write of 16 flipped cells takes 13.8 pC in the array and the column
        I/O alone, 0.86 pC a bit against 0.09 pC for the bitline's own swing.
@@ -559,14 +567,15 @@ Several fixes have no recorded run yet, and the last column says so.
        leaves 10 pC for a whole write and read.
      - the supply row is out of reach with this cell
      - The row stands as out of reach in the limits, with its three recorded
-       attempts and its best figure of 1.163 mA (*cirhold bit cell*,
-       section 6). The periphery is still brought toward its charge budget,
+       attempts. The fourth attempt is recorded in *cirhold bit cell*,
+       section 6, with its best figure of 1.163 mA. The periphery is still brought toward its charge budget,
        because every pC it saves is real. The sense amplifier is resized
        (row 41), a read's word line ends at the decision (row 39), and the
        timer's replica word line runs at half scale.
      - ``supply_current`` (supply bench at tt), unmet, with its entry in the
-       open items. No supply run of the present periphery is recorded yet,
-       so what these changes save has not been measured.
+       open items. The supply bench at tt gives 1.163 mA against 1.232 mA
+       before, with the timer 0.35 to 0.60 pC and the sense amplifiers
+       0.39 pC lower per access.
    * - 46
      - With the data registers on the main tree and the word line on the
        faster launch net, a write's data would reach the drivers 0.17 to
@@ -585,8 +594,9 @@ Several fixes have no recorded run yet, and the last column says so.
      - Row ``data_skew_margin`` of the ``logic_flow`` bench, 0.051 ns at
        ``ss_n40C_1v60`` in *cirhold design failures*, section 7.3
        (``make flow``, 2026-12-25). Row ``completion_margin``, whose use of
-       the later launch ``tests/test_access.py`` checks on recorded logs. No
-       column run with the delay of ``write_enable`` is recorded yet.
+       the later launch ``tests/test_access.py`` checks on recorded logs.
+       With it the column bench gives a smallest completion margin of
+       0.761 ns, at ss_hot.
    * - 47
      - A word-line reset on writes would end the write pulse one gate chain
        after the write-drag replica, instead of 0.84 ns after ``done`` with
@@ -598,8 +608,9 @@ Several fixes have no recorded run yet, and the last column says so.
        write flag holds high, so the reset fires on reads only.
      - Column bench check ``reset_on_write`` on every write, added to
        ``failures``, which the row ``mismatch_failures`` holds at zero in 40
-       mismatch runs at ss_cold and ss_hot in both modes. No column run with
-       the reset is recorded yet.
+       mismatch runs at ss_cold and ss_hot in both modes. The column bench
+       at the five corners in both modes and 40 mismatch runs at ss_hot in
+       fast mode gave no failure.
    * - 48
      - The launch outputs' clock to output was checked at ``ss_100C_1v60``
        alone, while the read is budgeted at ss_cold, whose Liberty
@@ -628,9 +639,10 @@ Several fixes have no recorded run yet, and the last column says so.
        capacitance as restore charge over the bitline swing.
      - Supply bench. The known-answer ngspice run of
        ``tests/test_decks.py`` (50 fF lines) checks the restore charge and
-       the capacitance within 2%. No row reads these figures, and no supply
-       run with them is recorded yet, so the 0.6 pC budget is still
-       unconfirmed.
+       the capacitance within 2%. No row reads these figures. The supply
+       bench at tt gives 41 to 45 fF a bitline and 1.60 pC of restore a
+       read, so the 0.6 pC budget is not met while the bitlines swing
+       fully (row 39).
    * - 50
      - A launch net with no tree was expected to leave ``done`` too little
        time to release before the next launch edge. That holds only in
