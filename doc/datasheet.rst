@@ -344,7 +344,7 @@ estimate, because the array and the periphery are not drawn.
 
 Each block's shortest bench was run once at seven crossings of process,
 supply, temperature and passives on 2026-12-25 (``make crossings`` at commit
-2d250e0, with the routed sequencer's delays of the nearest CI corner added).
+825c106, with the routed sequencer's delays of the nearest CI corner added).
 Every binding row that was measured there was met. The worst figures are
 below, and the run record "cirhold crossing corners, run record", section 3,
 holds every figure with its command and time.
@@ -356,10 +356,10 @@ holds every figure with its command and time.
      - Worst
      - Crossing
    * - Fast read
-     - 2.586 ns
+     - 2.217 ns
      - sf_cold (sf, 1.62 V, -40 C)
    * - Robust read
-     - 2.736 ns
+     - 2.376 ns
      - sf_cold
    * - Critical charge, schematic cell
      - 144.5 fC
@@ -371,10 +371,13 @@ holds every figure with its command and time.
      - 2.601 ns
      - sf_hot (sf, 1.62 V, 125 C)
    * - Completion margin
-     - 1.395 ns
+     - 1.411 ns
      - sf_hot
+   * - Word-line reset release margin
+     - 5.970 ns
+     - sf_cold
    * - Smallest fast-mode split
-     - 249.1 mV
+     - 122.2 mV
      - ff_low_hot (ff, 1.62 V, 125 C)
    * - Hold leakage per bit
      - 1.865 nA
