@@ -437,29 +437,17 @@ def bitline_schedule(timing):
     measured from that release.
     """
     read, write = timing["fast"], timing["write"]
-    read_start = BITLINE_START_NS
-    events = {
-        "read_release":  read_start,
-        "read_rise":     read_start + read["rise"] - read["release"],
-        "read_fall":     read_start + read["fall"] - read["release"],
-        "read_restore":  read_start + read["restore"] - read["release"],
-    }
-    write_start = events["read_restore"] + 3.0
-    events.update({
-        "write_release": write_start,
-        "write_rise":    write_start + write["rise"] - write["release"],
-        "write_fall":    write_start + write["fall"] - write["release"],
-        "write_low":     write_start + write["write_low"] - write["release"],
-        "write_restore": write_start + write["restore"] - write["release"],
-    })
-    zero_start = events["write_restore"] + 3.0
-    events.update({
-        "zero_release":  zero_start,
-        "zero_rise":     zero_start + write["rise"] - write["release"],
-        "zero_fall":     zero_start + write["fall"] - write["release"],
-        "zero_low":      zero_start + write["write_low"] - write["release"],
-        "zero_restore":  zero_start + write["restore"] - write["release"],
-    })
+    read_keys = {"rise": "rise", "fall": "fall", "restore": "restore"}
+    write_keys = {"rise": "rise", "fall": "fall", "low": "write_low", "restore": "restore"}
+
+    def placed(name, start, access, keys):
+        found = {f"{name}_release": start}
+        found.update({f"{name}_{event}": start + access[key] - access["release"] for event, key in keys.items()})
+        return found
+
+    events = placed("read", BITLINE_START_NS, read, read_keys)
+    events.update(placed("write", events["read_restore"] + 3.0, write, write_keys))
+    events.update(placed("zero", events["write_restore"] + 3.0, write, write_keys))
     events["stop"] = events["zero_restore"] + 3.0
     order = ["read_release", "read_rise", "read_fall", "read_restore", "write_release", "write_rise",
              "write_fall", "write_restore", "zero_release", "zero_rise", "zero_fall", "zero_restore"]

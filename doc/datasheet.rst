@@ -136,9 +136,11 @@ a schematic. The extracted rows simulate a cell inside the extracted tile on
 its own. Read times run from the clock pin to dout crossing half the supply,
 into 20 fF, and include the sequencer's clock-to-output from OpenSTA on the
 routed block with its clock tree and extracted wiring, at each corner's
-Liberty and without derate (1.470 ns at ss_cold, 1.354 ns at ss_hot and
-fs_hot, 0.728 ns at tt and 0.500 ns at ff_hot). The completion margin also
-takes off the routed clear-to-output. Two figures in one cell are fast mode,
+Liberty and without derate (1.054 ns at ss_cold, 0.944 ns at ss_hot and
+fs_hot, 0.502 ns at tt and 0.336 ns at ff_hot). The completion margin takes
+off the later of that delay and the write-to-output of ``write_enable`` and
+the data (1.368, 1.279, 0.682 and 0.471 ns), and the routed
+clear-to-output. Two figures in one cell are fast mode,
 then robust mode.
 
 .. include:: results.rst
