@@ -272,10 +272,11 @@ xndo     done               done_n             vss                vss sky130_fd_
 * ------------------------------------------------------------------------------
 
 * A read's word line ends at the replica decision instead of at the
-* sequencer's clear, so the bitlines stop near the split. The reset follows
-* read_done_n and falls once the returning column precharge restores the
-* replica bitline and resets the replica amplifier, well before the next rise
-* of wordline_enable. Writes keep their word line until done.
+* sequencer's clear. The cell has pulled the low bitline nearly to ground by
+* then, so this shortens the access rather than the bitline swing. The reset
+* follows read_done_n and falls once the returning column precharge restores
+* the replica bitline and resets the replica amplifier, well before the next
+* rise of wordline_enable. Writes keep their word line until done.
 xprs     wordline_reset     read_done_n        vdd                vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ decoder NOR2 input and 40 um of wire
 xnrs     wordline_reset     read_done_n        vss                vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 creset   wordline_reset     vss                6f  $ wire estimate, timer to decoder
