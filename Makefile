@@ -25,7 +25,7 @@ all: cosim clock-to-output
 # too. Each row keeps its own mode, so both modes run in one call. A call per
 # mode would judge the fast-mode split bound on the robust run and fail.
 sim: cosim clock-to-output layout
-	$(SIGNOFF) sim $(CONFIG) column --corner tt --samples 0 -j 2
+	$(SIGNOFF) sim $(CONFIG) column --corner tt --samples 0 -j 2 --out build/sim
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -240,9 +240,19 @@ def checkerboard(instance, row_offset, names):
 
 
 def sequencer_view(folder):
-    """The sequencer's d_cosim view with the project root written into its library path."""
+    """The sequencer's d_cosim view with the project root written into its library path.
+
+    Continuation lines are joined to their line, because ngspice lowercases a
+    quoted string on a continuation line, and a root with capitals then names
+    no library."""
+    lines = []
+    for line in SEQUENCER_VIEW.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
     path = Path(folder, "cirhold_sequencer.spice")
-    path.write_text(SEQUENCER_VIEW.read_text().replace("$ROOT", str(ROOT)))
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 

@@ -440,3 +440,17 @@ def test_tile_instance_follows_the_port_order():
     assert model.tile_instance("xa0", nets, netlist).split()[1:3] == ["BLB0", "BL1"]
     with pytest.raises(model.SimulationError):
         model.tile_instance("xa0", nets, netlist.replace(" wl1 vdd", " wl2 vdd", 1))
+
+
+# ------------------------------------------------------------------------------
+# Sequencer view
+# ------------------------------------------------------------------------------
+
+def test_sequencer_view_keeps_a_root_with_capitals_on_one_line(monkeypatch, tmp_path):
+    # ngspice lowercases a quoted string on a continuation line
+    monkeypatch.setattr(model, "ROOT", Path("/tmp/Clone.AbC/cirhold"))
+    text = model.sequencer_view(tmp_path).read_text()
+    assert not [line for line in text.splitlines() if line.startswith("+")]
+    line = next(line for line in text.splitlines() if line.startswith(".model cirhold_sequencer_logic"))
+    assert 'simulation = "/tmp/Clone.AbC/cirhold/build/cirhold_sequencer.so"' in line
+    assert "$ROOT" not in text
