@@ -320,6 +320,22 @@ output driver then drew 17.8 uA, and the model's leakage parameter for 16
 columns came out at 284 uA at tt. The latch now starts opposite to the first
 read, and the parameter is 0.075 uA (``make model-params``, 2026-12-25).
 
+5.8 A project root with capitals named no sequencer library
+-----------------------------------------------------------
+
+The clean-clone run of ``.ci/run`` on 2026-12-25 at commit eb62311, whose
+clone sat under ``/tmp/ci.eN0N``, failed the row model_agreement at every
+corner. ngspice reported that d_cosim could not load
+``/tmp/ci.en0n/clone/build/cirhold_sequencer.so``: it lowercases a quoted
+string on a continuation line, and the model bench wrote the sequencer's
+view with the library path on such a line. The column and macro benches
+passed, because ``signoff`` joins the view's lines before the deck is read.
+The same view and bench passed in earlier clean-clone runs, whose clone
+paths were not recorded, so whether they held capitals is not known. The
+model bench now joins the continuation lines too, and a test writes the
+view under a root with capitals. Rerun by hand in that clone, the bench
+gave the committed typical parameter set unchanged.
+
 6. Timer
 ========
 
