@@ -126,7 +126,7 @@ write-drag replica, and dout keeps the last word read.
 =============================
 
 Every row of the specification is given below at each corner, from the
-clean-clone run of ``.ci/run`` on 2026-12-25 (commit ed24495), which ended in
+clean-clone run of ``.ci/run`` on 2026-12-25 (commit b7d64c3), which ended in
 ``SIGNOFF OPEN`` for the macro, with only the rows of ``signoff/pending``
 failing, and ``SIGNOFF PASS`` for the tile. Signoff calls a figure schematic
 when any block of its deck is a schematic. In those decks column 0 of the
@@ -149,12 +149,13 @@ then robust mode.
 -----------------
 
 A fast-mode read at ss_cold is plotted below (``python3 doc/plots.py read``,
-2026-12-25 at commit ed24495, the column bench's deck rerun for its
+2026-12-25 at commit b7d64c3, the column bench's deck rerun for its
 waveform). The deck runs the sequencer with no delay of its own, so the
 routed clock-to-output comes on top of the times shown. The split is
-taken when ``sense_enable`` rises. The word line stays high for about 1 ns
-after that, until ``done``, so the cell carries the low bitline on to
-ground, and that charge is part of the supply current.
+taken when ``sense_enable`` rises. The word line falls on the timer's
+decision, about 0.6 ns after sense enable, but by then the cell has
+carried the low bitline nearly to ground, and that charge is part of the
+supply current (*cirhold design failures*, section 6.4).
 
 .. image:: read_ss_cold.png
 
@@ -164,8 +165,10 @@ ground, and that charge is part of the supply current.
 The fast-mode split at sense enable in the 40 mismatch samples at ss_cold and
 ss_hot is plotted below against five times the sense amplifier's offset
 sigma from the 40 samples of the same run (``python3 doc/plots.py split``
-on the spec folder of the clean-clone run of 2026-12-25). The smallest
-split, 206.5 mV at ss_hot, is 26 offset sigmas.
+on the spec folder of the clean-clone run of 2026-12-25 at commit b7d64c3).
+The smallest split, 85.5 mV at ss_cold, is 9.2 offset sigmas there (9.30 mV)
+and 8.1 against the larger sigma of ss_hot (10.61 mV), which the goal
+``split_over_offset`` takes.
 
 .. image:: split_mismatch.png
 
@@ -173,8 +176,9 @@ split, 206.5 mV at ss_hot, is 26 offset sigmas.
 -------------------------------------
 
 The model bench gives the energy of one 16-bit read and one 16-bit write,
-and the hold leakage of the macro, from its block decks at each corner, in
-the same run. They are below.
+and the hold leakage of the macro, from its block decks at each corner. The
+figures below are from the model bench of the clean-clone run of
+``.ci/run`` on 2026-12-25 (commit b7d64c3).
 
 .. list-table::
    :header-rows: 1
@@ -186,42 +190,42 @@ the same run. They are below.
      - Model against column, fast (ns)
      - Model error, robust (%)
    * - tt
-     - 13.7
-     - 24.4
-     - 0.076
-     - 0.916 against 0.896
-     - 1.17
+     - 11.7
+     - 31.3
+     - 0.075
+     - 0.932 against 0.922
+     - 0.32
    * - ss_cold
-     - 10.9
-     - 17.3
-     - 0.0051
-     - 1.269 against 1.263
-     - 0.16
+     - 9.25
+     - 20.5
+     - 0.0054
+     - 1.310 against 1.309
+     - 0.05
    * - ss_hot
-     - 11.4
-     - 22.4
-     - 1.28
-     - 1.286 against 1.255
+     - 9.80
+     - 29.0
+     - 1.14
+     - 1.314 against 1.282
      - 1.86
    * - ff_hot
-     - 18.0
-     - 30.9
-     - 92.4
-     - 0.770 against 0.749
+     - 15.2
+     - 51.2
+     - 78.3
+     - 0.785 against 0.762
      - 1.49
    * - fs_hot
-     - 11.8
-     - 27.5
-     - 18.6
-     - 1.150 against 1.122
-     - 1.67
+     - 10.1
+     - 34.4
+     - 16.1
+     - 1.166 against 1.150
+     - 0.65
 
-At tt the model's write and read pair costs 38.1 pJ, against 44.3 pJ from
-the supply bench (1.232 mA for two 10 ns cycles, one write and one read, at
-1.80 V), so the model's block energies come to 86% of the whole macro's. The
-block decks count the charge of each block on its own supply and scale the
-16-column blocks and the cells from one copy each. The difference has not
-been broken down by block.
+At tt the model's read and write energies are within 4.2% and 2.6% of the
+column deck's blocks fed apart (11.19 and 30.49 pJ, column 0 counted 16
+times), which the bench prints beside them, and within 5.4% and 1.6% of the
+supply bench's charge per access at 1.80 V (11.07 and 30.80 pJ, section
+4.4). The hold leakage is that of the blocks with the clock stopped, and
+grows with temperature and the fast corner.
 
 4.4 Supply current by block
 ---------------------------
@@ -231,9 +235,10 @@ alternating and every word starting at the inverse of the first value
 written to it, so that every write flips all 16 bits. Each block draws from
 its own source, and the bench integrates each source over every 10 ns cycle
 of the window from 50 to 130 ns. The current and the charge of one access by
-block are below, from ``signoff sim signoff/cirhold.toml supply --corner tt``
-on 2026-12-25. The blocks' per-cycle charges add up to the supply figure
-within 0.02%.
+block are below, from the supply bench of the clean-clone run of ``.ci/run``
+on 2026-12-25 (commit b7d64c3), which gave the same figures as ``signoff sim
+signoff/cirhold.toml supply --corner tt`` earlier that day. The blocks'
+per-cycle charges add up to the supply figure within 0.02%.
 
 .. list-table::
    :header-rows: 1

@@ -666,5 +666,8 @@ were in.
      - ``make sim`` builds the d_cosim library, the clock-to-output tables
        and the layout, and then runs the typical column bench in both modes
        in one call. CI runs ``make sim`` before ``make test``.
-     - ``.ci/run`` on a clean clone. No clean-clone run has been made since
-       the change, so the fix is not yet shown on a fresh clone.
+     - ``.ci/run`` on a clean clone with an empty HOME (2026-12-25, commit
+       b7d64c3): ``make sim`` built the library, the tables and the layout
+       and ran the typical column runs, and ``make test`` then ended in
+       ``SIGNOFF OPEN`` with only the supply row open and ``SIGNOFF PASS``
+       for the tile.

@@ -32,51 +32,59 @@ more bitline split. Supply is 1.62 to 1.98 V from -40 to 125 C.
 ## Results
 
 The figures below are from the clean-clone run of `.ci/run` on 2026-12-25
-(commit ed24495, 53.4 minutes), which ended in `SIGNOFF OPEN` for
-`signoff/cirhold.toml`, with only the rows of `signoff/pending` failing, and
-`SIGNOFF PASS` for `signoff/cirhold_tile.toml`. The datasheet
+(commit b7d64c3, 57.8 minutes), which ended in `SIGNOFF OPEN` for
+`signoff/cirhold.toml`, with only the supply row of `signoff/pending`
+failing, and `SIGNOFF PASS` for `signoff/cirhold_tile.toml`. The datasheet
 (`doc/datasheet.rst`, section 4) gives every row at every corner, generated
 from that run's output by `doc/results_table.py`. The bit cell, column and
 macro decks build column 0 and the array from the drawn 2 x 4 tile's
 extraction (capacitance only), and the other blocks are schematics. The
 strike figures are given both for the schematic cell and for cell xc01
 inside the extracted tile. Read times run from the clock pin to dout0 into
-20 fF and include the routed sequencer's OpenSTA clock-to-output delay, with
-its clock tree and extracted wiring (0.73 ns at tt, 1.47 ns at ss_cold). The
-completion margin also takes off its clear-to-output delay.
+20 fF and include the routed sequencer's OpenSTA clock-to-output delay of
+its launch outputs (0.50 ns at tt, 1.05 ns at ss_cold). The completion
+margin also takes off the later of that and the write-to-output, and the
+clear-to-output. Two figures in one cell are fast mode, then robust mode.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Fast read, clock to dout (ns) | 3.5 | 1.62 | 2.73 | 2.61 | 1.25 | 2.48 | met |
-| Robust read (ns) | 6.0 | 1.74 | 2.91 | 2.76 | 1.33 | 2.60 | met |
-| Fast read, stretch (ns) | 2.5 | 1.62 | 2.73 | 2.61 | 1.25 | 2.48 | missed at ss_cold and ss_hot (stretch) |
-| Bitline split at sense enable, fast (mV) | 600 | 296 | 285 | 267 | 283 | 228 | met |
-| Bitline split at sense enable, robust (mV) | | 1116 | 1226 | 953 | 1003 | 792 | 2.67 times the largest fast split, goal 1.5 |
-| Bitline above vdd, both modes (mV) | 100 | 62 | 48 | 55 | 73 | 59 | met |
-| Completion margin to the next edge (ns) | 0.5 min | 4.13 | 1.67 | 0.83 | 4.71 | 1.45 | met |
+| Fast read, clock to dout (ns) | 3.5 | 1.42 | 2.36 | 2.23 | 1.10 | 2.09 | met |
+| Robust read (ns) | 6.0 | 1.54 | 2.55 | 2.39 | 1.18 | 2.22 | met |
+| Fast read, stretch (ns) | 2.5 | 1.42 | 2.36 | 2.23 | 1.10 | 2.09 | met |
+| Bitline split at sense enable, fast (mV) | 600 | 152 | 138 | 138 | 146 | 115 | met |
+| Bitline split at sense enable, robust (mV) | | 982 | 1107 | 842 | 871 | 701 | 4.62 times the largest fast split, goal 1.5 |
+| Bitline above vdd, both modes (mV) | 100 | 64 | 50 | 56 | 74 | 60 | met |
+| Completion margin to the next edge (ns) | 0.5 min | 4.08 | 1.59 | 0.76 | 4.69 | 1.42 | met |
+| Word-line reset released before the next word line (ns) | 0 min | 7.33 / 7.20 | 5.77 / 5.59 | 6.00 / 5.81 | 7.93 / 7.83 | 6.44 / 6.30 | met |
 | Critical charge, schematic cell (fC) | 100 min | 197 | 145 | 226 | 481 | 229 | met |
 | Critical charge, extracted tile (fC) | 100 min | 250 | 178 | 368 | 833 | 379 | met |
 | Recovery after 100 fC, schematic (ns) | 2.0 | 0.95 | 1.40 | 1.33 | 0.76 | 1.15 | met |
-| Recovery after 100 fC, extracted tile (ns) | 2.0 | | 1.57 at worst | | | | met |
+| Recovery after 100 fC, extracted tile (ns) | 2.0 | 1.02 | 1.58 | 1.42 | 0.81 | 1.22 | met |
 | Critical charge, stretch (fC) | 1000 min | | | | | | missed at every corner |
 | Plain 6T critical charge, same devices (fC) | reference | 51.1 | 40.9 | 42.8 | 62.0 | 46.8 | reference |
 | Checkerboard and inverse, fast mode, 100 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Checkerboard, robust mode, 50 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Address-unique words, fast mode (errors) | 0 | 0 | | | | | met |
-| Model fast-mode access against the transistors (%) | 15 | 2.18 | 0.48 | 2.47 | 2.87 | 2.53 | met |
-| Unselected word line, address 0.15 ns late (mV) | 300 | 3.1 | 2.3 | 2.8 | 10.4 | 2.9 | met |
+| Model fast-mode access against the transistors (%) | 15 | 1.01 | 0.08 | 2.49 | 3.03 | 1.36 | met |
+| Unselected word line, address 0.15 ns late (mV) | 300 | 3.1 | 2.9 | 2.7 | 9.7 | 3.0 | met |
 | Array hold leakage per bit (nA) | 25 | | | | 2.35 | | met |
-| Supply current, 100 MHz, writes and reads alternating, every write flipping 16 bits (mA) | 0.5 | 1.232 | | | | | missed after attempt 3 (best 1.163, not adopted) |
+| Supply current, 100 MHz, writes and reads alternating, every write flipping 16 bits (mA) | 0.5 | 1.163 | | | | | out of reach after four attempts |
 
 The mismatch and logic figures of the same run are below.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Column failures, 40 mismatch samples at ss_cold and ss_hot, both modes (count) | 0 | 0 | met |
-| Smallest split at sense enable in mismatch (mV) | | 206.5 at ss_hot | split over sigma 26, goal 5 |
-| Sense amplifier offset sigma, 40 samples (mV) | | 7.09 at ss_cold, 8.00 at ss_hot | |
+| Smallest split at sense enable in mismatch (mV) | | 85.5 at ss_cold | split over sigma 8.1, goal 5 |
+| Sense amplifier offset sigma, 40 samples (mV) | | 9.30 at ss_cold, 10.61 at ss_hot | |
 | Sequencer bench around the model (failures) | 0 | 0 of 2,163 checks | met |
 | Unknown sequencer outputs after reset (count) | 0 | 0 | met |
+
+The supply bench splits the 1.163 mA into 17.11 pC a write and 6.15 pC a
+read (`doc/datasheet.rst`, section 4.4). A write of 16 flipped cells takes
+13.7 pC in the array and the column I/O, because the cell fights its own
+restoring devices for the drag time that gives its critical charge, so the
+0.5 mA limit is out of reach for this cell (`doc/cell.rst`, section 6).
 
 The drawn tile is 68.76 by 16.36 um, 17.19 by 8.18 um a cell (140.6 um2),
 and the sign-off run gives its bounding box as 1142.1 um2. A 16 by 16 array
@@ -149,44 +157,38 @@ A sign-off run has 60 minutes on the 8 cores of the CI machine, that is
 beside it at `-j 2`. Five column runs side by side already fill the memory
 bandwidth: at eight they took 85 to 100 s each against 59 s at five, so a
 higher `-j` would not help. It starts the runs in the order of the rows, so
-the whole-macro runs come last. The plan below gives each bench's runs and
-their CPU time as ngspice reported it. The sense, strike, leakage and decoder
-figures are from the clean-clone run of `.ci/run` on 2026-12-24 (commit
-c97f9ad). The column and macro figures are from `signoff sim` runs on
-2026-12-25 with the decks' present tolerances, at ss_hot, the slowest
-corner, with four to six simulations sharing the machine, and the other
-corners are counted at the same cost.
+the whole-macro runs come last, and it reruns each planted fault on one core
+after the spec. The plan below gives each bench's runs and their wall time
+as ngspice reported it, from the clean-clone run of `.ci/run` on 2026-12-25
+(commit b7d64c3), in which five to seven simulations shared the machine.
 
-| Bench | Runs | Made up of | CPU s a run | CPU s |
+| Bench | Runs | Made up of | Seconds a run | Seconds |
 |---|---|---|---|---|
-| column | 170 | 5 corners in 2 modes, 40 samples at ss_cold and ss_hot in 2 modes | about 44 | about 7,500 |
-| sense_offset | 80 | 40 samples at ss_cold and ss_hot | about 2 | about 170 |
-| strike, and strike under the planted fault | 10 | 5 corners each | about 12 | about 120 |
-| leakage | 1 | ff_hot | 14 | 14 |
-| rowdec | 5 | 5 corners | 9 | 46 |
-| supply | 1 | tt, fast mode | 422 | 422 |
-| macro, fast mode | 5 | 5 corners | about 700 (695 at ss_hot) | about 3,500 |
-| macro, robust mode | 5 | 5 corners | about 430 (428 at ss_hot) | about 2,150 |
-| macro_unique | 1 | tt, fast mode | about 350 (331 s of transient) | about 350 |
-| Drawn tile, strike on the extracted tile | 5 | 5 corners, beside the macro's run on two cores | about 60 | about 300 |
-| stock flow and routed timing, run once by `make clock-to-output` before sign-off (2026-12-25, 77 s), whose figures the logic_flow bench prints | 1 | two threads | 100 | 100 |
-| model, block decks and two nominal column runs (`signoff sim`, 2026-12-25) | 5 | 5 corners | 130 to 180 | about 750 |
-| column under the swapped-tap fault | 5 | 5 corners, fast mode | about 50 | about 250 |
+| column | 170 | 5 corners in 2 modes, 40 samples at ss_cold and ss_hot in 2 modes | 34 to 63, mean 45 | 7,595 |
+| sense_offset | 80 | 40 samples at ss_cold and ss_hot | about 1 | about 80 |
+| strike, and strike under the planted fault | 10 | 5 corners each | about 11 | about 110 |
+| leakage | 1 | ff_hot | 24 | 24 |
+| rowdec | 5 | 5 corners | 9 | 47 |
+| supply | 1 | tt, fast mode | 514 | 514 |
+| macro, fast mode | 5 | 5 corners | 635 to 699 | 3,404 |
+| macro, robust mode | 5 | 5 corners | 390 to 453 | 2,186 |
+| macro_unique | 1 | tt, fast mode | 318 | 318 |
+| Drawn tile, strike on the extracted tile | 5 | 5 corners, beside the macro's run on two cores | about 64 | about 320 |
+| stock flow and routed timing, run once by `make clock-to-output` before sign-off, whose figures the logic_flow bench prints | 1 | two threads | about 70 | about 70 |
+| model, block decks and two nominal column runs, on two threads | 5 | 5 corners | 100 to 137 of CPU | 572 |
+| column under the swapped-tap fault | 5 | 5 corners, fast mode, one after another | 43 | 217 |
+| `make sim`, the typical column runs before `make test` | 2 | tt, both modes | about 50 | about 100 |
 | logic_bench, logic_reset, and logic_bench under its fault | 3 | Icarus | under 5 | under 15 |
 
-That is about 15,700 CPU seconds, 55% of the budget, but runs in row order
-leave cores idle at the end. The clean-clone run of `.ci/run` on 2026-12-25
-(commit 3fc2061, empty HOME, 8 cores) took 59.4 minutes (3,562 s) in all,
-inside the 60-minute target with little to spare. Its column phase took
-about 29 minutes, the supply and whole-macro runs about 21, and the
-address-unique run, which follows the model and logic rows, ran nearly alone
-at the end for 6 minutes, with the planted faults' reruns after it for 3. A
-second clean-clone run of the same kind on commit 5cbd8b5, whose model bench
-takes its column loads from the deck generator, took 54.4 minutes (3,261 s)
-and gave every figure of both configurations unchanged to the last digit.
-The clean-clone run on commit ed24495, with the routed sequencer and the
-timer's faster precharge release, took 53.4 minutes (3,202 s). For part of
-it a single-thread simulation outside CI shared the machine.
+That is about 15,600 seconds of simulation, and the run took 15,670 s of
+CPU in all, 54% of the budget, but runs in row order leave cores idle at
+the end. The run took 57.8 minutes (3,468 s) from the package install to
+the printed open items, inside the 60-minute target. Its column phase took
+about 26 minutes, the supply, whole-macro and model runs about 25, with the
+address-unique run at their end, and the planted faults' reruns after them
+about 4. An earlier clean-clone run of the same day (commit eb62311) took
+61.5 minutes with the same plan and failed on the model bench (*cirhold
+design failures*, section 5.8), so the margin under 60 minutes is small.
 
 The decks' simulator tolerances and time-step limit, the trials that chose
 them and the CPU of whole-macro runs made alone are given in *cirhold
