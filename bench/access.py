@@ -58,6 +58,10 @@ def completion_margin(log_text, sequencer, write, clear):
     """
     restore = deck_figure(log_text, "restore_slack_ns", -100, 100)
     done = deck_figure(log_text, "done_slack_ns", -100, 100)
+    return margin_after(restore, done, sequencer, write, clear)
+
+
+def margin_after(restore, done, sequencer, write, clear):
     return min(restore, done) - max(sequencer, write) - clear
 
 

@@ -150,7 +150,7 @@ def sequencer_terms(record, limits):
         sequencer = access.clock_to_output((ROOT / access.TABLE).read_text(), borrowed)
         write = access.clock_to_output((ROOT / access.WRITE_TABLE).read_text(), borrowed)
         clear = access.clock_to_output((ROOT / access.CLEAR_TABLE).read_text(), borrowed)
-        margin = min(found["restore_slack_ns"], found["done_slack_ns"]) - max(sequencer, write) - clear
+        margin = access.margin_after(found["restore_slack_ns"], found["done_slack_ns"], sequencer, write, clear)
         found["completion_margin_ns"] = round(margin, 4)
         if "wordline_release_ns" in found:
             found["wordline_release_margin_ns"] = round(found["wordline_release_ns"] - clear, 4)

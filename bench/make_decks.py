@@ -598,8 +598,8 @@ COLUMN_SUPPLIES = ["buffers", "timer", "rowdec", "column_io", "sense", "array", 
 
 
 def column_deck(supplies=False):
-    """The column bench; with supplies set, every block draws through its own
-    zero-volt source and the deck integrates each one over every cycle."""
+    """The column bench; with supplies set, every block draws from its own
+    source to ground and the deck integrates each one over every cycle."""
     stimulus = column_patterns()
     net = {block: f"vdd_{block}" if supplies else "vdd" for block in COLUMN_SUPPLIES}
     lines = [banner("column.sp", "critical path of one column, both taps", "column bench, critical read and write path"), ""]
