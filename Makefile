@@ -159,23 +159,24 @@ $(MODEL_DIR)/logic_bench.vvp: $(MODEL_RTL) bench/logic_bench.sv $(SEQUENCER_RTL)
 	@iverilog -g2012 -o $@ $^
 
 # ------------------------------------------------------------------------------
-# Drawn tile
+# Drawn blocks
 # ------------------------------------------------------------------------------
 
 LAYOUT_DIR := build/layout
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS    := cirhold_tile cirhold_column_io cirhold_sense
 
 .PHONY: layout
 
-layout: $(LAYOUT_DIR)/cirhold_tile.gds
+layout: $(LAYOUTS:%=$(LAYOUT_DIR)/%.gds)
 
 # Magic waits at its prompt after a script error, so stdin is closed
-$(LAYOUT_DIR)/cirhold_tile.gds: layout/cirhold_tile.tcl
+$(LAYOUT_DIR)/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< $@ < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1
-	@grep "^cirhold_tile:" $(LAYOUT_DIR)/magic.log
-	@test -s $@ || { cat $(LAYOUT_DIR)/magic.log; false; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< $@ < /dev/null > $(LAYOUT_DIR)/$*.log 2>&1
+	@grep "^$*:" $(LAYOUT_DIR)/$*.log
+	@test -s $@ || { cat $(LAYOUT_DIR)/$*.log; false; }
 
 # ------------------------------------------------------------------------------
 # Crossing corners, outside CI
