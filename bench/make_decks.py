@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# make_decks.py      types the column, macro, supply and leakage decks
+# make_decks.py      types the macro, column, supply and I/O decks
 # ==============================================================================
 
 import sys
@@ -799,9 +799,126 @@ def leakage_deck():
     return "\n".join(lines)
 
 
+# ------------------------------------------------------------------------------
+# Column I/O deck
+# ------------------------------------------------------------------------------
+
+COLUMN_IO_INPUTS = """.include ../netlist/cirhold_column_io.sp
+
+.csparam half      = {0.5 * vdd}
+.csparam tenth     = {0.1 * vdd}
+.csparam ninetieth = {0.9 * vdd}
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+vdd     vdd     0  {vdd}
+vss     vss     0  0
+
+* ------------------------------------------------------------------------------
+* Inputs
+* ------------------------------------------------------------------------------
+
+* Two cycles of 10 ns: precharge released, word line up, write 0 then
+* write 1, word line and write_enable down, precharge again. The word line
+* stays up 4.3 ns, because at fs_hot the twin of the written cell crosses
+* over 2.4 ns after write_enable rises, and a word line of 2.3 ns leaves
+* the cell holding its old value.
+vpre    pre_source   0  pwl(0 0 1.0n 0 1.1n {vdd} 5.8n {vdd} 5.9n 0
++                           11.0n 0 11.1n {vdd} 15.8n {vdd} 15.9n 0)
+vwe     we_source    0  pwl(0 0 1.5n 0 1.6n {vdd} 5.5n {vdd} 5.6n 0
++                           11.5n 0 11.6n {vdd} 15.5n {vdd} 15.6n 0)
+vdata   data_source  0  pwl(0 0 8.0n 0 8.1n {vdd})
+vwl     wl_source    0  pwl(0 0 1.2n 0 1.3n {vdd} 5.5n {vdd} 5.6n 0
++                           11.2n 0 11.3n {vdd} 15.5n {vdd} 15.6n 0)
+rpre    pre_source   precharge_n   1k
+rwe     we_source    write_enable  1k
+rdata   data_source  data          1k
+rwl     wl_source    wl            1k
+"""
+
+COLUMN_IO_MEASURES = """* ------------------------------------------------------------------------------
+* Measurements
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save precharge_n write_enable bl blb xt0.xc00.q xt0.xc00.qc xt0.xc00.qb xt0.xc00.qbc
+tran 1p 21n 0 2p
+
+* Crossing times are taken from the output grid, not from meas, so that a
+* missing edge shows as a time beyond the run instead of an error.
+define rising(x, h, t0)  vecmin(time + (x lt h) + (time lt t0))
+define falling(x, h, t0) vecmin(time + (x gt h) + (time lt t0))
+define window(t0, t1)    (time ge t0) * (time lt t1)
+define value(x, t0)      vecmax(x * window(t0, t0 + 4p) - 10 * (1 - window(t0, t0 + 4p)))
+
+* write 0 pulls bl, write 1 pulls blb
+let enable_1 = rising(v(write_enable), half, 1n)
+let enable_2 = rising(v(write_enable), half, 11n)
+let write    = max(falling(v(bl), tenth, enable_1) - enable_1, falling(v(blb), tenth, enable_2) - enable_2) * 1e9
+let fight    = max(value(v(bl), 5.4n), value(v(blb), 15.4n)) * 1e3
+
+* precharge from the written level
+let start_1   = falling(v(precharge_n), half, 5.5n)
+let start_2   = falling(v(precharge_n), half, 15.5n)
+let precharge = max(rising(v(bl), ninetieth, start_1) - start_1, rising(v(blb), ninetieth, start_2) - start_2) * 1e9
+let equalize  = max(abs(value(v(bl) - v(blb), start_1 + 0.5n)), abs(value(v(bl) - v(blb), start_2 + 0.5n))) * 1e3
+
+* every storage node must hold the written value at the end of each write
+define held(x, t0) value(x, t0) gt half
+let zero_kept  = held(v(xt0.xc00.q), 10.9n) + held(v(xt0.xc00.qc), 10.9n) + (1 - held(v(xt0.xc00.qb), 10.9n)) + (1 - held(v(xt0.xc00.qbc), 10.9n))
+let one_kept   = (1 - held(v(xt0.xc00.q), 20.9n)) + (1 - held(v(xt0.xc00.qc), 20.9n)) + held(v(xt0.xc00.qb), 20.9n) + held(v(xt0.xc00.qbc), 20.9n)
+let unwritten  = zero_kept + one_kept
+
+echo "write_ns = $&write"
+echo "fight_mv = $&fight"
+echo "precharge_ns = $&precharge"
+echo "equalize_mv = $&equalize"
+echo "unwritten = $&unwritten"
+.endc
+
+.end
+"""
+
+
+def column_io_deck():
+    """The column I/O on a column of 16 drawn cells in eight tiles. It writes
+    cell xt0.xc00, which holds 1 so that each write flips it, and precharges
+    from the written level. The tiles' other columns sit on precharged lines,
+    every other word line is low, and the other cells hold alternate data."""
+    lines = [banner("column_io.sp", "write a cell, then precharge",
+                    "cirhold column write driver, precharge and equalize") + "\n" + COLUMN_IO_INPUTS,
+             "* ------------------------------------------------------------------------------",
+             "* Column and loads",
+             "* ------------------------------------------------------------------------------",
+             "",
+             "xdut    bl blb precharge_n write_enable data vdd vss cirhold_column_io",
+             "",
+             "* column 0 of eight tiles",
+             "vidle   wl_idle  0  0"]
+    for tile in range(8):
+        rows = "wl wl_idle" if tile == 0 else "wl_idle wl_idle"
+        lines.append(f"xt{tile} bl vdd vdd vdd blb vdd vdd vdd {rows} vdd vss cirhold_tile")
+    lines.append("")
+    for tile in range(8):
+        for row in range(2):
+            nodes = []
+            for column in range(4):
+                high, low = ("{vdd}", "0") if (tile * 2 + row + column) % 2 == 0 else ("0", "{vdd}")
+                cell = f"xt{tile}.xc{row}{column}"
+                nodes += [f"v({cell}.q)={high}", f"v({cell}.qc)={high}", f"v({cell}.qb)={low}",
+                          f"v({cell}.qbc)={low}"]
+            lines += [".ic " + " ".join(nodes[:8]), ".ic " + " ".join(nodes[8:])]
+    return "\n".join(lines) + "\n" + COLUMN_IO_MEASURES
+
+
+
 if __name__ == "__main__":
     (HERE / "macro.sp").write_text(macro_deck())
     (HERE / "macro_unique.sp").write_text(macro_unique_deck())
     (HERE / "supply.sp").write_text(supply_deck())
     (HERE / "column.sp").write_text(column_deck())
     (HERE / "leakage.sp").write_text(leakage_deck())
+    (HERE / "column_io.sp").write_text(column_io_deck())
