@@ -8,10 +8,10 @@
 # it on metal4 at the tile's x, so the three blocks abut edge to edge.
 
 # ------------------------------------------------------------------------------
-# Device sizes (um), from the column I/O schematic
+# Device sizes (um) and fingers, from the column I/O schematic
 # ------------------------------------------------------------------------------
-# Drivers on a bitline are drawn as two fingers around a shared drain, which
-# halves the junction on the bitline.
+# The write drivers are drawn as two fingers of half the width around a shared
+# drain, which cuts the junction they hang on the bitline by about 40%.
 
 array set device {
     xpre    {pfet 1.2  0.15 1}
@@ -88,6 +88,12 @@ proc track {y x0 x1} {
     rect metal3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
 }
 
+proc pin {name layer x y {port 0}} {
+    square $layer $x $y 0.3
+    label $name c $layer
+    if {$port} { port make }
+}
+
 proc device_cell {name} {
     lassign $::device($name) type w l fingers
     set cell [format "cirhold_%s_w%03d_l%03d_f%d" $type [expr {round($w * 100)}] [expr {round($l * 100)}] $fingers]
@@ -132,15 +138,17 @@ proc X {x} { expr {$::mirror ? $::cell_width - $x : $x} }
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# nfets hang from the top row and pfets stand on the bottom row. The gate
-# tracks run between them, those of pfet gates low and those of nfet gates
-# high, so that no two risers meet.
+# nfets hang from the top row and pfets stand on the bottom row, with the
+# gate tracks in the channel between them. Tracks fed from pfet gates lie below
+# those fed from nfet gates, so that risers from the two rows never meet.
+# enable runs on top, apart from the other tracks, because its wire load
+# delays every write.
 
 set cell_width 17.19
 set centre     [expr {$cell_width / 2.0}]
 set rail       0.48
 set p_bottom   1.10
-set n_bottom   7.60
+set n_bottom   8.20
 set n_top      [expr {$n_bottom + [width xwen]}]
 set height     [grid [expr {$n_top + 1.05}]]
 set well       5.60
@@ -155,15 +163,15 @@ set x_up       [expr {($x_upa + $x_upb) / 2.0}]
 set x_nand_a   6.55
 set x_nand_b   7.55
 set x_nand     [expr {($x_nand_a + $x_nand_b) / 2.0}]
-set x_dinv     9.80
-set x_eninv    11.10
+set x_eninv    9.80
+set x_dinv     11.10
 
-set track [dict create precharge_n 4.70 write_enable 5.34 enable 5.98 data 6.62 data_b 7.26]
+set track [dict create precharge_n 4.70 write_enable 5.34 data_b 5.98 data 6.62 enable 7.60]
 set y_bitline  1.70
 set y_up       [expr {$p_bottom + [width xwup] + 0.42}]
-set y_enable_b 9.60
-set y_stack    8.85
-set y_inner    9.45
+set y_enable_b [expr {$n_top - 0.5}]
+set y_stack    [expr {$n_bottom + 1.25}]
+set y_inner    [expr {$n_top - 0.65}]
 set y_outer    1.50
 
 proc top_n    {name} { return $::n_top }
@@ -203,7 +211,7 @@ snap internal
 # One bitline's devices; the mirror draws blb's, where data and data_b trade
 proc bitline_side {} {
     global x_bitline x_wen x_wdn x_pre x_upb x_upa x_up y_bitline y_up y_stack y_inner y_outer
-    global n_top p_bottom height centre
+    global n_top p_bottom height
 
     if {$::mirror} {
         set side c; set data data_b; set data_b data
@@ -273,7 +281,7 @@ proc bitline_side {} {
     # Precharge gate
     gate_to_track $x_pre [gate_p xpre] precharge_n
 
-    # Pull-up gate node: both drains of the upper pair, the nfet drain and the
+    # Pull-up gate node: the pfet pair's shared drain, the nfet drain and the
     # driver's gate contact
     set y_gate [gate_p xwup]
     via1 [X [expr {$x_wen + 0.24}]] $y_gate
@@ -289,29 +297,24 @@ proc bitline_side {} {
     rect metal2 [X [expr {$x_up - 0.16}]] [expr {$y_drain - 0.16}] [X [expr {$x_drain + 0.16}]] [expr {$y_drain + 0.16}]
     riser [X $x_up] $y_outer $y_drain
 
-    # Series node of the lower pair, and its rails
+    # Series node of the nfet pair, and the pairs' rails
     rect metal1 [X [expr {$x_upb + [strip xupn_b] - 0.115}]] [expr {$y_inner - 0.16}] \
                 [X [expr {$x_upa - [strip xupn_a] + 0.115}]] [expr {$y_inner + 0.16}]
     to_vss [expr {$x_upb - [strip xupn_b]}]
     to_vdd [expr {$x_upb - [strip xupp_b]}]
     to_vdd [expr {$x_upa + [strip xupp_a]}]
 
-    # Pair gates, tied in poly and fed from the nfet's contact
+    # Pair gates. The enable pair takes a metal2 riser from each row, which
+    # loads enable less than a poly tie across the channel.
     poly_tie $x_upb xupn_b xupp_b
-    poly_tie $x_upa xupn_a xupp_a
     gate_to_track $x_upb [gate_n xupn_b] $data
     gate_to_track $x_upa [gate_n xupn_a] enable
+    gate_to_track $x_upa [gate_p xupp_a] enable
 
     # Labels
     pin stack_$side metal2 [X [expr {($x_wen + $x_wdn) / 2.0}]] $y_stack
     pin up_${side}_b metal3 [X [expr {($x_pre + $x_up) / 2.0}]] $y_up
     pin up_${side}_s metal1 [X $x_up] $y_inner
-}
-
-proc pin {name layer x y {port 0}} {
-    square $layer $x $y 0.3
-    label $name c $layer
-    if {$port} { port make }
 }
 
 foreach mirror {0 1} { bitline_side }
@@ -343,21 +346,27 @@ poly_tie $x_nand_a xenn_a xenp_a
 poly_tie $x_nand_b xenn_b xenp_b
 gate_to_track $x_nand_a [gate_p xenp_a] write_enable
 gate_to_track $x_nand_b [gate_p xenp_b] precharge_n
+set x_left  [expr {$x_nand_a - [strip xenn_a]}]
+set x_right [expr {$x_nand_b + [strip xenn_b]}]
 rect metal1 [expr {$x_nand_a + 0.105}] [expr {$y_inner - 0.16}] [expr {$x_nand_b - 0.105}] [expr {$y_inner + 0.16}]
 rect metal1 [expr {$x_nand_a + 0.105}] [expr {$y_outer - 0.16}] [expr {$x_nand_b - 0.105}] [expr {$y_outer + 0.16}]
-to_vss [expr {$x_nand_b + 0.22}]
-to_vdd [expr {$x_nand_a - 0.22}]
-to_vdd [expr {$x_nand_b + 0.22}]
+to_vss $x_right
+to_vdd $x_left
+to_vdd $x_right
+
+# Output, from the shared pfet drains and the nfet drain to the inverter's gate
 via1  $x_nand $y_outer
 riser $x_nand $y_outer $y_enable_b
 via2  $x_nand $y_enable_b
-via1  [expr {$x_nand_a - 0.22}] $y_enable_b
-via2  [expr {$x_nand_a - 0.22}] $y_enable_b
-rect metal3 [expr {$x_nand_a - 0.39}] [expr {$y_enable_b - 0.17}] [expr {$x_eninv + 0.17}] [expr {$y_enable_b + 0.17}]
+via1  $x_left $y_enable_b
+via2  $x_left $y_enable_b
+rect metal3 [expr {$x_left - 0.17}] [expr {$y_enable_b - 0.17}] [expr {$x_eninv + 0.17}] [expr {$y_enable_b + 0.17}]
 
 # Inverters, each output on a metal2 column beside its devices
-foreach {n p x y_n y_p net} [list xdinv_n xdinv_p $x_dinv 9.50 2.30 data_b xeninvn xeninvp $x_eninv 9.40 2.60 enable] {
+foreach {n p x net} [list xdinv_n xdinv_p $x_dinv data_b xeninvn xeninvp $x_eninv enable] {
     poly_tie $x $n $p
+    set y_n [expr {[bottom_n $n] + 0.2}]
+    set y_p [expr {[top_p $p] - 0.2}]
     set x_column [expr {$x + 0.48}]
     rect metal1 [expr {$x + 0.105}] [expr {$y_n - 0.16}] $x_column [expr {$y_n + 0.16}]
     rect metal1 [expr {$x + 0.205}] [expr {$y_p - 0.16}] $x_column [expr {$y_p + 0.16}]
@@ -375,6 +384,7 @@ via1  $x_dinv $y_gate
 riser $x_dinv 0 $y_gate
 via2  $x_dinv [dict get $track data]
 
+# Enable inverter's gate from the NAND output
 set y_gate [gate_n xeninvn]
 via1  $x_eninv $y_gate
 riser $x_eninv $y_gate $y_enable_b
