@@ -2,16 +2,18 @@
 # Makefile      cirhold build and logic targets
 # ==============================================================================
 
-SEQUENCER_RTL := rtl/cirhold_sequencer.sv
-COSIM_RTL     := rtl/cirhold_sequencer_cosim.sv
-SEQUENCER_DIR := build/sequencer
-COSIM_DIR     := build/cosim
-COSIM_LIBRARY := build/cirhold_sequencer.so
+SEQUENCER_RTL    := rtl/cirhold_sequencer.sv
+COSIM_RTL        := rtl/cirhold_sequencer_cosim.sv
+SEQUENCER_DIR    := build/sequencer
+COSIM_DIR        := build/cosim
+COSIM_LIBRARY    := build/cirhold_sequencer.so
 
-PYTHON        := python3
-SIGNOFF       := signoff
-CONFIG        := signoff/cirhold.toml
-TILE_CONFIG   := signoff/cirhold_tile.toml
+PYTHON           := python3
+SIGNOFF          := signoff
+CONFIG           := signoff/cirhold.toml
+TILE_CONFIG      := signoff/cirhold_tile.toml
+SENSE_CONFIG     := signoff/cirhold_sense.toml
+COLUMN_IO_CONFIG := signoff/cirhold_column_io.toml
 
 .PHONY: all sim test pytest signoff netlists cell cosim clock-to-output logic-reset logic-late logic-bench \
         model-figures
@@ -36,16 +38,20 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Five runs at once: a whole-macro run holds 4 GB. The macro's decks place the
-# extracted tile, so the layout is built first. The tile's own configuration
-# runs small strike decks on two more cores beside the macro's, and its log is
-# printed once both have ended.
+# extracted tile, column I/O and sense amplifier, so the layouts are built
+# first. The drawn blocks' own configurations run one after another on two
+# more cores beside the macro's, and their logs are printed once all have
+# ended.
+BLOCK_CONFIGS := $(TILE_CONFIG) $(SENSE_CONFIG) $(COLUMN_IO_CONFIG)
+
 signoff: cosim clock-to-output layout
 	@mkdir -p build
-	$(SIGNOFF) run -j 2 $(TILE_CONFIG) > build/signoff_tile.log 2>&1 & tile=$$!; \
+	( status=0; for config in $(BLOCK_CONFIGS); do \
+	    $(SIGNOFF) run -j 2 $$config || status=1; done; exit $$status ) > build/signoff_blocks.log 2>&1 & blocks=$$!; \
 	$(SIGNOFF) run -j 5 $(CONFIG); macro=$$?; \
-	wait $$tile; tile_status=$$?; \
-	echo; cat build/signoff_tile.log; \
-	test $$macro -eq 0 && test $$tile_status -eq 0
+	wait $$blocks; blocks_status=$$?; \
+	echo; cat build/signoff_blocks.log; \
+	test $$macro -eq 0 && test $$blocks_status -eq 0
 
 # The instance lists and generated decks must match their scripts
 netlists:

@@ -333,11 +333,6 @@ def supply_start(stimulus):
     return lines + [""]
 
 
-# Devices of one column's I/O whose current is split out of its supply: the
-# precharge pair, which restores the bitlines, and the write pull-ups
-RESTORE_DEVICES = ["xpre_t", "xpre_c"]
-PULLUP_DEVICES  = ["xwup_t", "xwup_c"]
-
 # Measured window of the supply bench, as cycle indices
 SUPPLY_CYCLES = range(4, 12)
 
@@ -355,14 +350,11 @@ def supply_patterns():
     return stimulus
 
 
-def device_current(column, device):
-    """Drain current of a kit device inside a column's I/O; positive from source to drain in a PMOS."""
-    return f"@m.xmacro.xcolumn{column}.{device}.msky130_fd_pr__pfet_01v8[id]"
-
-
 def supply_charges(stimulus):
-    """Measures of each block's charge per write and per read, the column I/O
-    split and the bitline capacitance, over the cycles of the window.
+    """Measures of each block's charge per write and per read over the cycles
+    of the window. The column I/O deck splits the column I/O's charge into
+    restore, pull-up and gate drive, because the drawn block's devices are
+    renumbered by its extraction and can't be probed here.
 
     No expression holds more than 16 terms, so the column sums go by column
     and then by cycle."""
@@ -384,49 +376,15 @@ def supply_charges(stimulus):
         lines.append(f".meas tran q_total{index} param='" + " + ".join(f"q_{block}{index}" for block in SUPPLY_BLOCKS)
                      + "'")
 
-    lines += ["", "* column I/O current through the precharge pairs and the write pull-ups"]
-    for part, devices in (("restore", RESTORE_DEVICES), ("pullup", PULLUP_DEVICES)):
-        for index in SUPPLY_CYCLES:
-            columns = []
-            for column in range(BITS):
-                names = []
-                for device in devices:
-                    name = f"q_{part}{index}_{column}{device[-1]}"
-                    lines.append(f".meas tran {name} integ {device_current(column, device)} {window[index]}")
-                    names.append(name)
-                lines.append(f".meas tran q_{part}{index}_{column} param='{' + '.join(names)}'")
-                columns.append(f"q_{part}{index}_{column}")
-            lines.append(f".meas tran q_{part}{index} param='{' + '.join(columns)}'")
-
-    lines += ["", "* bitline swing in each cycle, from the level at the clock edge to the lowest"]
-    for index in SUPPLY_CYCLES:
-        edge = stimulus.edge(index)
-        columns = []
-        for column in range(BITS):
-            terms = []
-            for line in (f"bl{column}", f"blb{column}"):
-                name = f"{line}_{index}"
-                lines.append(f".meas tran {name}_top find v(xmacro.{line}) at={edge:.1f}n")
-                lines.append(f".meas tran {name}_low min v(xmacro.{line}) {window[index]}")
-                terms.append(f"{name}_top - {name}_low")
-            lines.append(f".meas tran swing{index}_{column} param='{' + '.join(terms)}'")
-            columns.append(f"swing{index}_{column}")
-        lines.append(f".meas tran swing{index} param='{' + '.join(columns)}'")
-
-    lines += ["", "* per access, pC; supply currents are negative, device currents positive"]
-    parts = SUPPLY_BLOCKS + ["total", "restore", "pullup"]
+    lines += ["", "* per access, pC; supply currents are negative"]
+    parts = SUPPLY_BLOCKS + ["total"]
     for kind in ("write", "read"):
         cycles = [index for index in SUPPLY_CYCLES if kinds[index] == kind]
         for part in parts:
-            sign = "-1e12" if part in SUPPLY_BLOCKS + ["total"] else "1e12"
             names = [f"q_{part}{index}" for index in cycles]
-            lines.append(f".meas tran {part}_{kind}_pc param='{sign}*(" + " + ".join(names) + f")/{count[kind]}'")
-        lines.append(f".meas tran gates_{kind}_pc param='column_io_{kind}_pc - restore_{kind}_pc - pullup_{kind}_pc'")
+            lines.append(f".meas tran {part}_{kind}_pc param='-1e12*(" + " + ".join(names) + f")/{count[kind]}'")
         lines.append(f".meas tran blocks_{kind}_pc param='"
                      + " + ".join(f"{block}_{kind}_pc" for block in SUPPLY_BLOCKS) + "'")
-        restored = " + ".join(f"q_restore{index}" for index in cycles)
-        swings = " + ".join(f"swing{index}" for index in cycles)
-        lines.append(f".meas tran bitline_{kind}_ff param='({restored})/({swings})*1e15'")
         for index in cycles:
             lines.append(f".meas tran charge{index}_pc param='-q_total{index}*1e12'")
 
@@ -434,19 +392,8 @@ def supply_charges(stimulus):
               "* charge over the window, per write and read pair (mA times ns)",
               ".meas tran charge_blocks_pc param='blocks_write_pc + blocks_read_pc'",
               f".meas tran charge_total_pc param='current_ma*{2 * stimulus.period:g}'",
-              ".meas tran charge_gap_pct param='abs(charge_blocks_pc - charge_total_pc)/charge_total_pc*100'",
-              ".meas tran bitline_ff param='bitline_read_ff'"]
+              ".meas tran charge_gap_pct param='abs(charge_blocks_pc - charge_total_pc)/charge_total_pc*100'"]
     return lines
-
-
-def supply_saves():
-    """Save lines of the column I/O device currents and the bitlines that the
-    charge measures read."""
-    currents = [device_current(column, device) for column in range(BITS)
-                for device in RESTORE_DEVICES + PULLUP_DEVICES]
-    bitlines = [f"v(xmacro.{line}{column})" for column in range(BITS) for line in ("bl", "blb")]
-    return ([".save " + " ".join(currents[first:first + 8]) for first in range(0, len(currents), 8)]
-            + [".save " + " ".join(bitlines[first:first + 8]) for first in range(0, len(bitlines), 8)])
 
 
 def supply_deck():
@@ -478,7 +425,6 @@ def supply_deck():
     lines += late_checks(stimulus, "s") + [".meas tran late_cycles param='slate_cycles'"]
     lines += [f".tran 100p {stop + 1:.1f}n",
               ".save " + " ".join(f"i(vsupply_{block})" for block in SUPPLY_BLOCKS) + " v(late)"]
-    lines += supply_saves()
     lines += ["", ".end", ""]
     return "\n".join(lines)
 
@@ -844,7 +790,7 @@ COLUMN_IO_MEASURES = """* ------------------------------------------------------
 
 .control
 set num_threads=1
-save precharge_n write_enable bl blb xt0.xc00.q xt0.xc00.qc xt0.xc00.qb xt0.xc00.qbc
+save precharge_n write_enable bl blb xt0.xc00.q xt0.xc00.qc xt0.xc00.qb xt0.xc00.qbc i(vio) i(vbl) i(vblb)
 tran 1p 21n 0 2p
 
 * Crossing times are taken from the output grid, not from meas, so that a
@@ -872,11 +818,35 @@ let zero_kept  = held(v(xt0.xc00.q), 10.9n) + held(v(xt0.xc00.qc), 10.9n) + (1 -
 let one_kept   = (1 - held(v(xt0.xc00.q), 20.9n)) + (1 - held(v(xt0.xc00.qc), 20.9n)) + held(v(xt0.xc00.qb), 20.9n) + held(v(xt0.xc00.qbc), 20.9n)
 let unwritten  = zero_kept + one_kept
 
+* Charge of each phase, fC: the write from precharge release to its
+* return, the precharge from there to the next release. Bitline currents
+* flow out of the column I/O, the supply current into it is negative.
+let last     = length(time) - 1
+let step     = time[1, last] - time[0, last - 1]
+let middle   = 0.5 * (time[1, last] + time[0, last - 1])
+define mid(x) 0.5 * (x[1, last] + x[0, last - 1])
+define total(x, t0, t1) mean(x * step * (middle ge t0) * (middle lt t1)) * last * 1e15
+let line_t   = mid(i(vbl))
+let line_c   = mid(i(vblb))
+let lines    = line_t + line_c
+let upward   = line_t * (line_t gt 0) + line_c * (line_c gt 0)
+let drawn    = -1 * mid(i(vio))
+let restore  = 0.5 * (total(lines, start_1, 11n) + total(lines, start_2, 21n))
+let pullup   = 0.5 * (total(upward, 1n, start_1) + total(upward, 11n, start_2))
+let supplied = 0.5 * total(drawn, 1n, 21n)
+let gates    = supplied - restore - pullup
+let swing    = value(v(bl), start_1 + 4.5n) - value(v(bl), start_1) + value(v(blb), start_2 + 4.5n) - value(v(blb), start_2)
+let bitline  = restore * 2 / swing
+
 echo "write_ns = $&write"
 echo "fight_mv = $&fight"
 echo "precharge_ns = $&precharge"
 echo "equalize_mv = $&equalize"
 echo "unwritten = $&unwritten"
+echo "restore_fc = $&restore"
+echo "pullup_fc = $&pullup"
+echo "gates_fc = $&gates"
+echo "bitline_ff = $&bitline"
 .endc
 
 .end
@@ -894,7 +864,12 @@ def column_io_deck():
              "* Column and loads",
              "* ------------------------------------------------------------------------------",
              "",
-             "xdut    bl blb precharge_n write_enable data vdd vss cirhold_column_io",
+             "* The column I/O has a source of its own, and its bitline currents pass",
+             "* zero-volt sources, so its charge splits into restore, pull-up and gates.",
+             "vio     vdd_io   0       {vdd}",
+             "vbl     bl_io    bl      0",
+             "vblb    blb_io   blb     0",
+             "xdut    bl_io blb_io precharge_n write_enable data vdd_io vss cirhold_column_io",
              "",
              "* column 0 of eight tiles",
              "vidle   wl_idle  0  0"]

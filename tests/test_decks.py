@@ -146,7 +146,7 @@ def test_block_charges_add_every_block_and_every_cycle_of_their_kind():
     for kind, cycles in (("write", "4 6 8 10"), ("read", "5 7 9 11")):
         blocks = meas(deck, f"blocks_{kind}_pc")
         assert sorted(re.findall(r"(\w+)_" + kind + "_pc", blocks)) == sorted(make_netlists.SUPPLIES)
-        for block in make_netlists.SUPPLIES + ["total", "restore", "pullup"]:
+        for block in make_netlists.SUPPLIES + ["total"]:
             terms = re.findall(rf"q_{block}(\d+)\b", meas(deck, f"{block}_{kind}_pc"))
             assert " ".join(terms) == cycles
             assert meas(deck, f"{block}_{kind}_pc").endswith("/4'")
@@ -161,17 +161,6 @@ def test_every_block_has_a_source_to_ground():
     deck = make_decks.supply_deck()
     sources = re.findall(r"^vsupply\S* .*$", deck, re.M)
     assert sorted(sources) == sorted(f"vsupply_{block} vdd_{block} 0 {{vdd}}" for block in make_netlists.SUPPLIES)
-
-
-def test_column_charges_cover_every_column_and_device():
-    deck = make_decks.supply_deck()
-    text = (ROOT / "netlist" / "cirhold_column_io.sp").read_text()
-    for device in make_decks.RESTORE_DEVICES + make_decks.PULLUP_DEVICES:
-        assert re.search(rf"^{device}\s+\S+\s+\S+\s+vdd\s+vdd sky130_fd_pr__pfet_01v8 ", text, re.M)
-    for part in ("restore", "pullup"):
-        columns = re.findall(rf"q_{part}4_(\d+)\b", meas(deck, f"q_{part}4"))
-        assert sorted(map(int, columns)) == list(range(make_decks.BITS))
-    assert "@m.xmacro.xcolumn15.xwup_c.msky130_fd_pr__pfet_01v8[id]" in meas(deck, "q_pullup11_15c")
 
 
 def test_no_supply_expression_holds_more_than_16_terms():
@@ -317,7 +306,7 @@ def charge_circuit(stimulus):
 @pytest.mark.ngspice
 def test_ngspice_charges_known_answer(tmp_path):
     stimulus = make_decks.supply_patterns()
-    lines = charge_circuit(stimulus) + make_decks.supply_charges(stimulus) + make_decks.supply_saves()
+    lines = charge_circuit(stimulus) + make_decks.supply_charges(stimulus)
     lines += ["".join(f".save i(vsupply_{block})\n" for block in make_netlists.SUPPLIES)]
     lines += [f".tran 20p {stimulus.edge(12) + 1}n 0 20p", ".end", ""]
     deck = tmp_path / "charges.sp"
@@ -327,11 +316,8 @@ def test_ngspice_charges_known_answer(tmp_path):
     figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.M)}
     for kind in ("write", "read"):
         restore = make_decks.BITS * BITLINE_FF * SWING[kind] * 1e-3
-        assert figures[f"bitline_{kind}_ff"] == pytest.approx(BITLINE_FF, rel=0.02)
-        assert figures[f"restore_{kind}_pc"] == pytest.approx(restore, rel=0.02)
         assert figures[f"array_{kind}_pc"] == pytest.approx(10, rel=1e-3)
-        assert figures[f"gates_{kind}_pc"] == pytest.approx(10, abs=0.02)
-        assert abs(figures[f"pullup_{kind}_pc"]) < 0.01
+        assert figures[f"column_io_{kind}_pc"] == pytest.approx(10 + restore, rel=0.02)
     assert figures["charge_blocks_pc"] == pytest.approx(figures["charge_total_pc"], rel=1e-4)
     restored = make_decks.BITS * BITLINE_FF * (SWING["write"] + SWING["read"]) * 1e-3
     assert figures["charge_total_pc"] == pytest.approx(120 + restored, rel=1e-3)
