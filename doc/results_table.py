@@ -15,8 +15,15 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "fs_hot"]
 CONFIGURATIONS = [
     ("cirhold", ["signoff/cirhold.limits.toml", "signoff/cirhold.toml"]),
     ("cirhold_tile", ["signoff/cirhold_tile.limits.toml", "signoff/cirhold_tile.toml"]),
+    ("cirhold_sense", ["signoff/cirhold_sense.limits.toml", "signoff/cirhold_sense.toml"]),
+    ("cirhold_column_io", ["signoff/cirhold_column_io.limits.toml", "signoff/cirhold_column_io.toml"]),
 ]
 SOURCE = {"schematic": "schematic", "layout": "extracted", "configured": "logic or flow"}
+
+# Benches of the macro's configuration that hold the drawn column from the
+# cells to dout (tiles, column I/O and sense amplifier) as extracted, with
+# the decoder, timer and buffers still schematic
+EXTRACTED_COLUMN = {"column", "sense_offset", "leakage", "supply", "macro", "macro_unique", "model"}
 
 
 class TableError(Exception):
@@ -38,7 +45,8 @@ def rows_of(files):
                 limit = f"{spec['max']:g}"
             else:
                 limit = ""
-            rows[spec["name"]] = (spec.get("about", spec["name"]), limit, spec.get("unit", ""))
+            bench = spec.get("figure", "").split(".")[0]
+            rows[spec["name"]] = (spec.get("about", spec["name"]), limit, spec.get("unit", ""), bench)
     return rows
 
 
@@ -109,12 +117,18 @@ def table(run, folder):
         for name, records in found.items():
             if name not in rows:
                 raise TableError(f"row {name} of {configuration} has no entry in its limits")
-            about, limit, unit = rows[name]
+            about, limit, unit, bench = rows[name]
             if about not in status:
                 raise TableError(f"row {name} is missing from {spec / 'table.md'}")
             cells, sampled = cells_of(records)
-            source = "model against schematic" if name.startswith("model") else \
-                " and ".join(sorted({SOURCE.get(netlist, netlist) for *_, netlist in records}))
+            if configuration == "cirhold" and bench in EXTRACTED_COLUMN:
+                source = "extracted column"
+                if name.startswith("model"):
+                    source = "model against extracted column"
+            elif name.startswith("model"):
+                source = "model against schematic"
+            else:
+                source = " and ".join(sorted({SOURCE.get(netlist, netlist) for *_, netlist in records}))
             if sampled:
                 lines += [f"   * - {about}", f"     - {limit}", f"     - {unit}",
                           f"     - {cells[0]}"] + ["     -"] * (len(CORNERS) - 1)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plot_tile.py      PNG of the built tile layout
+# plot_layout.py      PNG of a built block's layout
 # ==============================================================================
 
 import argparse
@@ -23,16 +23,17 @@ SHOWN = {
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "cirhold_tile.gds"))
-    parser.add_argument("--out", default=str(ROOT / "doc" / "tile_layout.png"))
+    parser.add_argument("cell", help="drawn block, for example cirhold_tile")
+    parser.add_argument("--out", help="PNG file, by default doc/<block without its prefix>_layout.png")
     parser.add_argument("--width", type=int, default=1400)
     arguments = parser.parse_args()
 
-    gds = Path(arguments.gds)
+    gds = ROOT / "build" / "layout" / f"{arguments.cell}.gds"
+    out = arguments.out or str(ROOT / "doc" / f"{arguments.cell.removeprefix('cirhold_')}_layout.png")
     if not gds.is_file():
-        sys.exit(f"plot_tile: no layout at {gds}; run make layout")
+        sys.exit(f"plot_layout: no layout at {gds}; run make layout")
     if not LAYER_PROPERTIES.is_file():
-        sys.exit(f"plot_tile: no layer properties at {LAYER_PROPERTIES}")
+        sys.exit(f"plot_layout: no layer properties at {LAYER_PROPERTIES}")
 
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
@@ -55,8 +56,8 @@ def main():
     height = int(arguments.width * box.height() / box.width())
     view.resize(arguments.width, height)
     view.zoom_box(box.enlarged(0.5, 0.5))
-    view.save_image(arguments.out, arguments.width, height)
-    print(f"plot_tile: wrote {arguments.out}")
+    view.save_image(out, arguments.width, height)
+    print(f"plot_layout: wrote {out}")
 
 
 if __name__ == "__main__":
