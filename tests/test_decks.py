@@ -322,3 +322,46 @@ def test_ngspice_charges_known_answer(tmp_path):
     restored = make_decks.BITS * BITLINE_FF * (SWING["write"] + SWING["read"]) * 1e-3
     assert figures["charge_total_pc"] == pytest.approx(120 + restored, rel=1e-3)
     assert figures["charge_gap_pct"] < 0.01
+
+
+# ------------------------------------------------------------------------------
+# Column I/O charge split through ngspice
+# ------------------------------------------------------------------------------
+
+def pulse(start, current):
+    """A 1 ns current pulse, in a pwl of ns and A."""
+    return f"pwl(0 0 {start}n 0 {start + 0.01}n {current} {start + 1}n {current} {start + 1.01}n 0)"
+
+
+def split_circuit():
+    """Known charges in place of the column I/O, in fC: restore 40 then 60,
+    pull-up 100 then 200, gate drive 30 a cycle, and pull-downs of 45 that
+    the bitlines give up and the supply never sees. Each cycle's restore
+    lifts the line that the deck takes its swing from, on 50 fF lines."""
+    inputs = make_decks.COLUMN_IO_INPUTS.replace(".include ../netlist/cirhold_column_io.sp", "")
+    return ["* column I/O charge split check", ".param vdd=1.8", inputs,
+            ".subckt storage", "rq q 0 1k", "rqc qc 0 1k", "rqb qb 0 1k", "rqbc qbc 0 1k", ".ends storage",
+            ".subckt tile", "xc00 storage", ".ends tile", "xt0 tile",
+            "vio vdd_io 0 {vdd}", "vbl bl_io bl 0", "vblb blb_io blb 0",
+            "cbl bl 0 50f", "cblb blb 0 50f", "rbl bl 0 1g", "rblb blb 0 1g",
+            f"irestore1 vdd_io bl_io {pulse(6.5, 40e-6)}",
+            f"irestore2 vdd_io blb_io {pulse(16.5, 60e-6)}",
+            f"ipullup1 vdd_io blb_io {pulse(2, 100e-6)}",
+            f"ipullup2 vdd_io bl_io {pulse(12, 200e-6)}",
+            f"igates1 vdd_io 0 {pulse(8, 30e-6)}",
+            f"igates2 vdd_io 0 {pulse(18, 30e-6)}",
+            f"ipulldown1 bl_io 0 {pulse(3, 45e-6)}",
+            f"ipulldown2 blb_io 0 {pulse(13, 45e-6)}",
+            make_decks.COLUMN_IO_MEASURES]
+
+
+@pytest.mark.ngspice
+def test_ngspice_column_io_split_known_answer(tmp_path):
+    deck = tmp_path / "split.sp"
+    deck.write_text("\n".join(split_circuit()))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    assert figures["restore_fc"] == pytest.approx(50, rel=0.01)
+    assert figures["pullup_fc"] == pytest.approx(150, rel=0.01)
+    assert figures["gates_fc"] == pytest.approx(30, abs=0.5)
+    assert figures["bitline_ff"] == pytest.approx(50, rel=0.01)
