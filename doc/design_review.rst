@@ -633,14 +633,18 @@ were in.
        and the 20 to 30 fF assumed for the bitline does not match the
        0.09 pC a bit of a write's bitline swing, which implies about 50 fF.
      - a budget that may not close
-     - The supply bench splits the column I/O charge per write and per read
-       into bitline restore (through the precharge pairs), the write
-       pull-ups and gate drive (the rest). It also prints the bitline
-       capacitance as restore charge over the bitline swing.
-     - Supply bench. The known-answer ngspice run of
-       ``tests/test_decks.py`` (50 fF lines) checks the restore charge and
-       the capacitance within 2%. No row reads these figures. The supply
-       bench at tt gives 41 to 45 fF a bitline and 1.60 pC of restore a
+     - The column I/O charge is split into bitline restore, the write
+       pull-ups and gate drive (the rest), with the bitline capacitance as
+       restore charge over the bitline swing. The supply bench made the
+       split by probing the precharge and pull-up devices of the schematic
+       column I/O. The drawn column I/O's extraction renumbers its devices,
+       so the column I/O bench now makes it from zero-volt sources on the
+       block's bitlines, on a column of 16 drawn cells.
+     - Column I/O bench (``restore_fc``, ``pullup_fc``, ``gates_fc``,
+       ``bitline_ff``). The known-answer ngspice run of
+       ``tests/test_decks.py`` checks all four within 1%. No row reads
+       these figures. The supply bench of commit b7d64c3, on the schematic
+       column I/O, gave 41 to 45 fF a bitline and 1.60 pC of restore a
        read, so the 0.6 pC budget is not met while the bitlines swing
        fully (row 39).
    * - 50
