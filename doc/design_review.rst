@@ -642,7 +642,7 @@ were in.
        block's bitlines, on a column of 16 drawn cells.
      - Column I/O bench (``restore_fc``, ``pullup_fc``, ``gates_fc``,
        ``bitline_ff``). The known-answer ngspice run of
-       ``tests/test_decks.py`` checks all four within 1%. No row reads
+       ``tests/test_decks.py`` checks all four within 1% or 0.5 fC. No row reads
        these figures. The supply bench of commit b7d64c3, on the schematic
        column I/O, gave 41 to 45 fF a bitline and 1.60 pC of restore a
        read, so the 0.6 pC budget is not met while the bitlines swing
