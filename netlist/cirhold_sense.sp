@@ -8,8 +8,9 @@
 * StrongARM latch
 * ------------------------------------------------------------------------------
 
-* tail, decision in 0.11 ns at ss_cold and 0.14 ns at ss_hot with a 150 mV split
-xtail   tail     sense_enable vss      vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* tail, 3 um for the drawn latch's wiring, decision in 0.13 ns at ss_hot
+* extracted with a 150 mV split
+xtail   tail     sense_enable vss      vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
 * The latch NMOS refers its threshold offset to the input almost one to one
 * (0.8 to 0.9 at the shortest length, about 1.1 at L = 0.25), so the pair and
@@ -43,15 +44,15 @@ xrsd_c  drain_c  sense_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * gave 15 mV of offset that followed the stored data. The wide PMOS lifts the
 * threshold for speed, still well below the 1.08 V dip of the side that stays
 * high.
-xinp_t  set      latch_t      vdd      vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
+xinp_t  set      latch_t      vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xinn_t  set      latch_t      vss      vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
-xinp_c  reset    latch_c      vdd      vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
+xinp_c  reset    latch_c      vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xinn_c  reset    latch_c      vss      vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
 
 * set-reset latch, each side driven both ways, sized for the output driver
-xdrp_q  q        latch_t      vdd      vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
+xdrp_q  q        latch_t      vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xdrn_q  q        reset        vss      vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
-xdrp_b  q_b      latch_c      vdd      vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
+xdrp_b  q_b      latch_c      vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xdrn_b  q_b      set          vss      vss sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
 
 * keeper, long and weak so the drivers overpower it
