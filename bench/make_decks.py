@@ -437,14 +437,14 @@ def supply_deck():
 # lines, as sized in cirhold_column_io and cirhold_sense: name, gate net,
 # device, width and length (um), drain or source area (um2) and perimeter (um)
 COLUMN_GATES = [
-    ("xpre_t", "precharge_n",  "pfet", 1.2,  0.15, 0.348,  2.98),
-    ("xpre_c", "precharge_n",  "pfet", 1.2,  0.15, 0.348,  2.98),
-    ("xequ",   "precharge_n",  "pfet", 1.5,  0.15, 0.435,  3.58),
-    ("xenp_a", "write_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xenp_b", "precharge_n",  "pfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xenn_a", "write_enable", "nfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xenn_b", "precharge_n",  "nfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xtail",  "sense_enable", "nfet", 2.0,  0.15, 0.58,   4.58),
+    ("xpre_t", "precharge_n",  "pfet", 2.4,  0.15, 0.696,  5.38),
+    ("xpre_c", "precharge_n",  "pfet", 2.4,  0.15, 0.696,  5.38),
+    ("xequ",   "precharge_n",  "pfet", 3.0,  0.15, 0.87,   6.58),
+    ("xenp_a", "write_enable", "pfet", 1.5,  0.15, 0.435,  3.58),
+    ("xenp_b", "precharge_n",  "pfet", 1.5,  0.15, 0.435,  3.58),
+    ("xenn_a", "write_enable", "nfet", 1.5,  0.15, 0.435,  3.58),
+    ("xenn_b", "precharge_n",  "nfet", 1.5,  0.15, 0.435,  3.58),
+    ("xtail",  "sense_enable", "nfet", 3.0,  0.15, 0.87,   6.58),
     ("xrst_t", "sense_enable", "pfet", 0.42, 0.15, 0.1218, 1.42),
     ("xrst_c", "sense_enable", "pfet", 0.42, 0.15, 0.1218, 1.42),
     ("xrsd_t", "sense_enable", "pfet", 0.42, 0.15, 0.1218, 1.42),
@@ -768,16 +768,16 @@ vss     vss     0  0
 
 * Two cycles of 10 ns: precharge released, word line up, write 0 then
 * write 1, word line and write_enable down, precharge again. The word line
-* stays up 4.3 ns, because at fs_hot the twin of the written cell crosses
-* over 2.4 ns after write_enable rises, and a word line of 2.3 ns leaves
-* the cell holding its old value.
-vpre    pre_source   0  pwl(0 0 1.0n 0 1.1n {vdd} 5.8n {vdd} 5.9n 0
-+                           11.0n 0 11.1n {vdd} 15.8n {vdd} 15.9n 0)
-vwe     we_source    0  pwl(0 0 1.5n 0 1.6n {vdd} 5.5n {vdd} 5.6n 0
-+                           11.5n 0 11.6n {vdd} 15.5n {vdd} 15.6n 0)
-vdata   data_source  0  pwl(0 0 8.0n 0 8.1n {vdd})
-vwl     wl_source    0  pwl(0 0 1.2n 0 1.3n {vdd} 5.5n {vdd} 5.6n 0
-+                           11.2n 0 11.3n {vdd} 15.5n {vdd} 15.6n 0)
+* stays up 6.2 ns, because at fs_hot the twin of a cell on a column of drawn
+* cells crosses over 4.3 ns after write_enable rises, where the bit cell
+* with ideal bitlines needed 2.4 ns.
+vpre    pre_source   0  pwl(0 0 1.0n 0 1.1n {vdd} 7.8n {vdd} 7.9n 0
++                           11.0n 0 11.1n {vdd} 17.8n {vdd} 17.9n 0)
+vwe     we_source    0  pwl(0 0 1.5n 0 1.6n {vdd} 7.5n {vdd} 7.6n 0
++                           11.5n 0 11.6n {vdd} 17.5n {vdd} 17.6n 0)
+vdata   data_source  0  pwl(0 0 9.0n 0 9.1n {vdd})
+vwl     wl_source    0  pwl(0 0 1.2n 0 1.3n {vdd} 7.5n {vdd} 7.6n 0
++                           11.2n 0 11.3n {vdd} 17.5n {vdd} 17.6n 0)
 rpre    pre_source   precharge_n   1k
 rwe     we_source    write_enable  1k
 rdata   data_source  data          1k
@@ -804,11 +804,11 @@ define value(x, t0)      vecmax(x * window(t0, t0 + 4p) - 10 * (1 - window(t0, t
 let enable_1 = rising(v(write_enable), half, 1n)
 let enable_2 = rising(v(write_enable), half, 11n)
 let write    = max(falling(v(bl), tenth, enable_1) - enable_1, falling(v(blb), tenth, enable_2) - enable_2) * 1e9
-let fight    = max(value(v(bl), 5.4n), value(v(blb), 15.4n)) * 1e3
+let fight    = max(value(v(bl), 7.4n), value(v(blb), 17.4n)) * 1e3
 
 * precharge from the written level
-let start_1   = falling(v(precharge_n), half, 5.5n)
-let start_2   = falling(v(precharge_n), half, 15.5n)
+let start_1   = falling(v(precharge_n), half, 7.5n)
+let start_2   = falling(v(precharge_n), half, 17.5n)
 let precharge = max(rising(v(bl), ninetieth, start_1) - start_1, rising(v(blb), ninetieth, start_2) - start_2) * 1e9
 let equalize  = max(abs(value(v(bl) - v(blb), start_1 + 0.5n)), abs(value(v(bl) - v(blb), start_2 + 0.5n))) * 1e3
 
@@ -835,7 +835,7 @@ let restore  = 0.5 * (total(lines, start_1, 11n) + total(lines, start_2, 21n))
 let pullup   = 0.5 * (total(upward, 1n, start_1) + total(upward, 11n, start_2))
 let supplied = 0.5 * total(drawn, 1n, 21n)
 let gates    = supplied - restore - pullup
-let swing    = value(v(bl), start_1 + 4.5n) - value(v(bl), start_1) + value(v(blb), start_2 + 4.5n) - value(v(blb), start_2)
+let swing    = value(v(bl), start_1 + 3n) - value(v(bl), start_1) + value(v(blb), start_2 + 3n) - value(v(blb), start_2)
 let bitline  = restore * 2 / swing
 
 echo "write_ns = $&write"

@@ -8,10 +8,11 @@
 * Precharge and equalize
 * ------------------------------------------------------------------------------
 
-* 0 V to 90% in 0.5 ns at ss_cold, kept small for bitline junction load
-xpre_t  bl       precharge_n  vdd      vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
-xpre_c  blb      precharge_n  vdd      vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
-xequ    bl       precharge_n  blb      vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+* 0 V to 90% in 0.35 ns at ss_cold on a column of 16 drawn cells; 1.2 um
+* took 0.63 ns there once the drawn tile's bitline wire was on the line
+xpre_t  bl       precharge_n  vdd      vdd sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.696  as=0.696  pd=5.38  ps=5.38
+xpre_c  blb      precharge_n  vdd      vdd sky130_fd_pr__pfet_01v8 w=2.4  l=0.15 ad=0.696  as=0.696  pd=5.38  ps=5.38
+xequ    bl       precharge_n  blb      vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
 * ------------------------------------------------------------------------------
 * Write enable
@@ -20,12 +21,15 @@ xequ    bl       precharge_n  blb      vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15
 * The drivers are enabled only once precharge is released, because the
 * sequencer raises write_enable on the same edge and a driver fighting the
 * equalizer drags both bitlines down.
-xenp_a  enable_b write_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xenp_b  enable_b precharge_n  vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xenn_a  enable_b write_enable enable_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126  pd=2.26  ps=1.98
-xenn_b  enable_s precharge_n  vss      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126  as=0.2436 pd=1.98  ps=2.26
-xeninvp enable   enable_b     vdd      vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.35 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ off in hold, L 0.35 for hot leakage
-xeninvn enable   enable_b     vss      vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* The enable line spans both write drivers in the drawn block, about 10 fF
+* of wire; the gate and inverter are sized for it, and its falling edge
+* also ends the drivers' pull at the start of precharge.
+xenp_a  enable_b write_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xenp_b  enable_b precharge_n  vdd      vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xenn_a  enable_b write_enable enable_s vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.225  pd=3.58  ps=3.3
+xenn_b  enable_s precharge_n  vss      vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.225  as=0.435  pd=3.3   ps=3.58
+xeninvp enable   enable_b     vdd      vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.35 ad=1.45   as=1.45   pd=10.58 ps=10.58  $ off in hold, L 0.35 for hot leakage
+xeninvn enable   enable_b     vss      vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 
 * data inverter, drives two stack pairs
 xdinv_p data_b   data         vdd      vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.35 ad=0.725  as=0.725  pd=5.58  ps=5.58  $ off while data is high

@@ -344,8 +344,8 @@ def split_circuit():
             ".subckt tile", "xc00 storage", ".ends tile", "xt0 tile",
             "vio vdd_io 0 {vdd}", "vbl bl_io bl 0", "vblb blb_io blb 0",
             "cbl bl 0 50f", "cblb blb 0 50f", "rbl bl 0 1g", "rblb blb 0 1g",
-            f"irestore1 vdd_io bl_io {pulse(6.5, 40e-6)}",
-            f"irestore2 vdd_io blb_io {pulse(16.5, 60e-6)}",
+            f"irestore1 vdd_io bl_io {pulse(8.5, 40e-6)}",
+            f"irestore2 vdd_io blb_io {pulse(18.5, 60e-6)}",
             f"ipullup1 vdd_io blb_io {pulse(2, 100e-6)}",
             f"ipullup2 vdd_io bl_io {pulse(12, 200e-6)}",
             f"igates1 vdd_io 0 {pulse(8, 30e-6)}",
@@ -365,3 +365,36 @@ def test_ngspice_column_io_split_known_answer(tmp_path):
     assert figures["pullup_fc"] == pytest.approx(150, rel=0.01)
     assert figures["gates_fc"] == pytest.approx(30, abs=0.5)
     assert figures["bitline_ff"] == pytest.approx(50, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Idle column loads
+# ------------------------------------------------------------------------------
+
+def schematic_devices():
+    """Name to (gate, kind, w, l) of the column I/O and sense amplifier. The
+    idle loads tie every terminal but the gate to a rail, so their junctions
+    carry no charge and their areas are not compared."""
+    devices = {}
+    for block in ("cirhold_column_io", "cirhold_sense"):
+        for line in (ROOT / "netlist" / f"{block}.sp").read_text().splitlines():
+            fields = line.split()
+            if len(fields) > 5 and fields[0].startswith("x") and fields[5].startswith("sky130_fd_pr__"):
+                values = dict(field.split("=") for field in fields[6:] if "=" in field)
+                devices[fields[0]] = (fields[2], fields[5].split("__")[1][:4], float(values["w"]), float(values["l"]))
+    return devices
+
+
+def test_idle_column_gates_follow_the_schematics():
+    devices = schematic_devices()
+    for name, gate, kind, width, length, _, _ in make_decks.COLUMN_GATES:
+        assert devices[name] == (gate, kind, width, length), name
+
+
+def test_idle_data_gates_follow_the_schematic():
+    devices = schematic_devices()
+    for line in make_decks.IDLE_DATA.splitlines()[1:-1]:
+        fields = line.split()
+        values = dict(field.split("=") for field in fields[6:])
+        gate, kind, width, length = devices[fields[0]]
+        assert (fields[2], float(values["w"]), float(values["l"])) == (gate, width, length), fields[0]
