@@ -333,11 +333,6 @@ def supply_start(stimulus):
     return lines + [""]
 
 
-# Devices of one column's I/O whose current is split out of its supply: the
-# precharge pair, which restores the bitlines, and the write pull-ups
-RESTORE_DEVICES = ["xpre_t", "xpre_c"]
-PULLUP_DEVICES  = ["xwup_t", "xwup_c"]
-
 # Measured window of the supply bench, as cycle indices
 SUPPLY_CYCLES = range(4, 12)
 
@@ -355,14 +350,11 @@ def supply_patterns():
     return stimulus
 
 
-def device_current(column, device):
-    """Drain current of a kit device inside a column's I/O; positive from source to drain in a PMOS."""
-    return f"@m.xmacro.xcolumn{column}.{device}.msky130_fd_pr__pfet_01v8[id]"
-
-
 def supply_charges(stimulus):
-    """Measures of each block's charge per write and per read, the column I/O
-    split and the bitline capacitance, over the cycles of the window.
+    """Measures of each block's charge per write and per read over the cycles
+    of the window. The column I/O deck splits the column I/O's charge into
+    restore, pull-up and gate drive, because the drawn block's devices are
+    renumbered by its extraction and can't be probed here.
 
     No expression holds more than 16 terms, so the column sums go by column
     and then by cycle."""
@@ -384,49 +376,15 @@ def supply_charges(stimulus):
         lines.append(f".meas tran q_total{index} param='" + " + ".join(f"q_{block}{index}" for block in SUPPLY_BLOCKS)
                      + "'")
 
-    lines += ["", "* column I/O current through the precharge pairs and the write pull-ups"]
-    for part, devices in (("restore", RESTORE_DEVICES), ("pullup", PULLUP_DEVICES)):
-        for index in SUPPLY_CYCLES:
-            columns = []
-            for column in range(BITS):
-                names = []
-                for device in devices:
-                    name = f"q_{part}{index}_{column}{device[-1]}"
-                    lines.append(f".meas tran {name} integ {device_current(column, device)} {window[index]}")
-                    names.append(name)
-                lines.append(f".meas tran q_{part}{index}_{column} param='{' + '.join(names)}'")
-                columns.append(f"q_{part}{index}_{column}")
-            lines.append(f".meas tran q_{part}{index} param='{' + '.join(columns)}'")
-
-    lines += ["", "* bitline swing in each cycle, from the level at the clock edge to the lowest"]
-    for index in SUPPLY_CYCLES:
-        edge = stimulus.edge(index)
-        columns = []
-        for column in range(BITS):
-            terms = []
-            for line in (f"bl{column}", f"blb{column}"):
-                name = f"{line}_{index}"
-                lines.append(f".meas tran {name}_top find v(xmacro.{line}) at={edge:.1f}n")
-                lines.append(f".meas tran {name}_low min v(xmacro.{line}) {window[index]}")
-                terms.append(f"{name}_top - {name}_low")
-            lines.append(f".meas tran swing{index}_{column} param='{' + '.join(terms)}'")
-            columns.append(f"swing{index}_{column}")
-        lines.append(f".meas tran swing{index} param='{' + '.join(columns)}'")
-
-    lines += ["", "* per access, pC; supply currents are negative, device currents positive"]
-    parts = SUPPLY_BLOCKS + ["total", "restore", "pullup"]
+    lines += ["", "* per access, pC; supply currents are negative"]
+    parts = SUPPLY_BLOCKS + ["total"]
     for kind in ("write", "read"):
         cycles = [index for index in SUPPLY_CYCLES if kinds[index] == kind]
         for part in parts:
-            sign = "-1e12" if part in SUPPLY_BLOCKS + ["total"] else "1e12"
             names = [f"q_{part}{index}" for index in cycles]
-            lines.append(f".meas tran {part}_{kind}_pc param='{sign}*(" + " + ".join(names) + f")/{count[kind]}'")
-        lines.append(f".meas tran gates_{kind}_pc param='column_io_{kind}_pc - restore_{kind}_pc - pullup_{kind}_pc'")
+            lines.append(f".meas tran {part}_{kind}_pc param='-1e12*(" + " + ".join(names) + f")/{count[kind]}'")
         lines.append(f".meas tran blocks_{kind}_pc param='"
                      + " + ".join(f"{block}_{kind}_pc" for block in SUPPLY_BLOCKS) + "'")
-        restored = " + ".join(f"q_restore{index}" for index in cycles)
-        swings = " + ".join(f"swing{index}" for index in cycles)
-        lines.append(f".meas tran bitline_{kind}_ff param='({restored})/({swings})*1e15'")
         for index in cycles:
             lines.append(f".meas tran charge{index}_pc param='-q_total{index}*1e12'")
 
@@ -434,19 +392,8 @@ def supply_charges(stimulus):
               "* charge over the window, per write and read pair (mA times ns)",
               ".meas tran charge_blocks_pc param='blocks_write_pc + blocks_read_pc'",
               f".meas tran charge_total_pc param='current_ma*{2 * stimulus.period:g}'",
-              ".meas tran charge_gap_pct param='abs(charge_blocks_pc - charge_total_pc)/charge_total_pc*100'",
-              ".meas tran bitline_ff param='bitline_read_ff'"]
+              ".meas tran charge_gap_pct param='abs(charge_blocks_pc - charge_total_pc)/charge_total_pc*100'"]
     return lines
-
-
-def supply_saves():
-    """Save lines of the column I/O device currents and the bitlines that the
-    charge measures read."""
-    currents = [device_current(column, device) for column in range(BITS)
-                for device in RESTORE_DEVICES + PULLUP_DEVICES]
-    bitlines = [f"v(xmacro.{line}{column})" for column in range(BITS) for line in ("bl", "blb")]
-    return ([".save " + " ".join(currents[first:first + 8]) for first in range(0, len(currents), 8)]
-            + [".save " + " ".join(bitlines[first:first + 8]) for first in range(0, len(bitlines), 8)])
 
 
 def supply_deck():
@@ -478,7 +425,6 @@ def supply_deck():
     lines += late_checks(stimulus, "s") + [".meas tran late_cycles param='slate_cycles'"]
     lines += [f".tran 100p {stop + 1:.1f}n",
               ".save " + " ".join(f"i(vsupply_{block})" for block in SUPPLY_BLOCKS) + " v(late)"]
-    lines += supply_saves()
     lines += ["", ".end", ""]
     return "\n".join(lines)
 
@@ -491,14 +437,14 @@ def supply_deck():
 # lines, as sized in cirhold_column_io and cirhold_sense: name, gate net,
 # device, width and length (um), drain or source area (um2) and perimeter (um)
 COLUMN_GATES = [
-    ("xpre_t", "precharge_n",  "pfet", 1.2,  0.15, 0.348,  2.98),
-    ("xpre_c", "precharge_n",  "pfet", 1.2,  0.15, 0.348,  2.98),
-    ("xequ",   "precharge_n",  "pfet", 1.5,  0.15, 0.435,  3.58),
-    ("xenp_a", "write_enable", "pfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xenp_b", "precharge_n",  "pfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xenn_a", "write_enable", "nfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xenn_b", "precharge_n",  "nfet", 0.84, 0.15, 0.2436, 2.26),
-    ("xtail",  "sense_enable", "nfet", 2.0,  0.15, 0.58,   4.58),
+    ("xpre_t", "precharge_n",  "pfet", 2.4,  0.15, 0.696,  5.38),
+    ("xpre_c", "precharge_n",  "pfet", 2.4,  0.15, 0.696,  5.38),
+    ("xequ",   "precharge_n",  "pfet", 3.0,  0.15, 0.87,   6.58),
+    ("xenp_a", "write_enable", "pfet", 1.5,  0.15, 0.435,  3.58),
+    ("xenp_b", "precharge_n",  "pfet", 1.5,  0.15, 0.435,  3.58),
+    ("xenn_a", "write_enable", "nfet", 1.5,  0.15, 0.435,  3.58),
+    ("xenn_b", "precharge_n",  "nfet", 1.5,  0.15, 0.435,  3.58),
+    ("xtail",  "sense_enable", "nfet", 3.0,  0.15, 0.87,   6.58),
     ("xrst_t", "sense_enable", "pfet", 0.42, 0.15, 0.1218, 1.42),
     ("xrst_c", "sense_enable", "pfet", 0.42, 0.15, 0.1218, 1.42),
     ("xrsd_t", "sense_enable", "pfet", 0.42, 0.15, 0.1218, 1.42),
@@ -822,16 +768,16 @@ vss     vss     0  0
 
 * Two cycles of 10 ns: precharge released, word line up, write 0 then
 * write 1, word line and write_enable down, precharge again. The word line
-* stays up 4.3 ns, because at fs_hot the twin of the written cell crosses
-* over 2.4 ns after write_enable rises, and a word line of 2.3 ns leaves
-* the cell holding its old value.
-vpre    pre_source   0  pwl(0 0 1.0n 0 1.1n {vdd} 5.8n {vdd} 5.9n 0
-+                           11.0n 0 11.1n {vdd} 15.8n {vdd} 15.9n 0)
-vwe     we_source    0  pwl(0 0 1.5n 0 1.6n {vdd} 5.5n {vdd} 5.6n 0
-+                           11.5n 0 11.6n {vdd} 15.5n {vdd} 15.6n 0)
-vdata   data_source  0  pwl(0 0 8.0n 0 8.1n {vdd})
-vwl     wl_source    0  pwl(0 0 1.2n 0 1.3n {vdd} 5.5n {vdd} 5.6n 0
-+                           11.2n 0 11.3n {vdd} 15.5n {vdd} 15.6n 0)
+* stays up 6.2 ns, because at fs_hot the twin of a cell on a column of drawn
+* cells crosses over 4.3 ns after write_enable rises, where the bit cell
+* with ideal bitlines needed 2.4 ns.
+vpre    pre_source   0  pwl(0 0 1.0n 0 1.1n {vdd} 7.8n {vdd} 7.9n 0
++                           11.0n 0 11.1n {vdd} 17.8n {vdd} 17.9n 0)
+vwe     we_source    0  pwl(0 0 1.5n 0 1.6n {vdd} 7.5n {vdd} 7.6n 0
++                           11.5n 0 11.6n {vdd} 17.5n {vdd} 17.6n 0)
+vdata   data_source  0  pwl(0 0 9.0n 0 9.1n {vdd})
+vwl     wl_source    0  pwl(0 0 1.2n 0 1.3n {vdd} 7.5n {vdd} 7.6n 0
++                           11.2n 0 11.3n {vdd} 17.5n {vdd} 17.6n 0)
 rpre    pre_source   precharge_n   1k
 rwe     we_source    write_enable  1k
 rdata   data_source  data          1k
@@ -844,7 +790,7 @@ COLUMN_IO_MEASURES = """* ------------------------------------------------------
 
 .control
 set num_threads=1
-save precharge_n write_enable bl blb xt0.xc00.q xt0.xc00.qc xt0.xc00.qb xt0.xc00.qbc
+save precharge_n write_enable bl blb xt0.xc00.q xt0.xc00.qc xt0.xc00.qb xt0.xc00.qbc i(vio) i(vbl) i(vblb)
 tran 1p 21n 0 2p
 
 * Crossing times are taken from the output grid, not from meas, so that a
@@ -858,11 +804,11 @@ define value(x, t0)      vecmax(x * window(t0, t0 + 4p) - 10 * (1 - window(t0, t
 let enable_1 = rising(v(write_enable), half, 1n)
 let enable_2 = rising(v(write_enable), half, 11n)
 let write    = max(falling(v(bl), tenth, enable_1) - enable_1, falling(v(blb), tenth, enable_2) - enable_2) * 1e9
-let fight    = max(value(v(bl), 5.4n), value(v(blb), 15.4n)) * 1e3
+let fight    = max(value(v(bl), 7.4n), value(v(blb), 17.4n)) * 1e3
 
 * precharge from the written level
-let start_1   = falling(v(precharge_n), half, 5.5n)
-let start_2   = falling(v(precharge_n), half, 15.5n)
+let start_1   = falling(v(precharge_n), half, 7.5n)
+let start_2   = falling(v(precharge_n), half, 17.5n)
 let precharge = max(rising(v(bl), ninetieth, start_1) - start_1, rising(v(blb), ninetieth, start_2) - start_2) * 1e9
 let equalize  = max(abs(value(v(bl) - v(blb), start_1 + 0.5n)), abs(value(v(bl) - v(blb), start_2 + 0.5n))) * 1e3
 
@@ -872,11 +818,35 @@ let zero_kept  = held(v(xt0.xc00.q), 10.9n) + held(v(xt0.xc00.qc), 10.9n) + (1 -
 let one_kept   = (1 - held(v(xt0.xc00.q), 20.9n)) + (1 - held(v(xt0.xc00.qc), 20.9n)) + held(v(xt0.xc00.qb), 20.9n) + held(v(xt0.xc00.qbc), 20.9n)
 let unwritten  = zero_kept + one_kept
 
+* Charge of each phase, fC: the write from precharge release to its
+* return, the precharge from there to the next release. Bitline currents
+* flow out of the column I/O, the supply current into it is negative.
+let last     = length(time) - 1
+let step     = time[1, last] - time[0, last - 1]
+let middle   = 0.5 * (time[1, last] + time[0, last - 1])
+define mid(x) 0.5 * (x[1, last] + x[0, last - 1])
+define total(x, t0, t1) mean(x * step * (middle ge t0) * (middle lt t1)) * last * 1e15
+let line_t   = mid(i(vbl))
+let line_c   = mid(i(vblb))
+let lines    = line_t + line_c
+let upward   = line_t * (line_t gt 0) + line_c * (line_c gt 0)
+let drawn    = -1 * mid(i(vio))
+let restore  = 0.5 * (total(lines, start_1, 11n) + total(lines, start_2, 21n))
+let pullup   = 0.5 * (total(upward, 1n, start_1) + total(upward, 11n, start_2))
+let supplied = 0.5 * total(drawn, 1n, 21n)
+let gates    = supplied - restore - pullup
+let swing    = value(v(bl), start_1 + 3n) - value(v(bl), start_1) + value(v(blb), start_2 + 3n) - value(v(blb), start_2)
+let bitline  = restore * 2 / swing
+
 echo "write_ns = $&write"
 echo "fight_mv = $&fight"
 echo "precharge_ns = $&precharge"
 echo "equalize_mv = $&equalize"
 echo "unwritten = $&unwritten"
+echo "restore_fc = $&restore"
+echo "pullup_fc = $&pullup"
+echo "gates_fc = $&gates"
+echo "bitline_ff = $&bitline"
 .endc
 
 .end
@@ -894,7 +864,12 @@ def column_io_deck():
              "* Column and loads",
              "* ------------------------------------------------------------------------------",
              "",
-             "xdut    bl blb precharge_n write_enable data vdd vss cirhold_column_io",
+             "* The column I/O has a source of its own, and its bitline currents pass",
+             "* zero-volt sources, so its charge splits into restore, pull-up and gates.",
+             "vio     vdd_io   0       {vdd}",
+             "vbl     bl_io    bl      0",
+             "vblb    blb_io   blb     0",
+             "xdut    bl_io blb_io precharge_n write_enable data vdd_io vss cirhold_column_io",
              "",
              "* column 0 of eight tiles",
              "vidle   wl_idle  0  0"]

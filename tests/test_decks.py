@@ -146,7 +146,7 @@ def test_block_charges_add_every_block_and_every_cycle_of_their_kind():
     for kind, cycles in (("write", "4 6 8 10"), ("read", "5 7 9 11")):
         blocks = meas(deck, f"blocks_{kind}_pc")
         assert sorted(re.findall(r"(\w+)_" + kind + "_pc", blocks)) == sorted(make_netlists.SUPPLIES)
-        for block in make_netlists.SUPPLIES + ["total", "restore", "pullup"]:
+        for block in make_netlists.SUPPLIES + ["total"]:
             terms = re.findall(rf"q_{block}(\d+)\b", meas(deck, f"{block}_{kind}_pc"))
             assert " ".join(terms) == cycles
             assert meas(deck, f"{block}_{kind}_pc").endswith("/4'")
@@ -161,17 +161,6 @@ def test_every_block_has_a_source_to_ground():
     deck = make_decks.supply_deck()
     sources = re.findall(r"^vsupply\S* .*$", deck, re.M)
     assert sorted(sources) == sorted(f"vsupply_{block} vdd_{block} 0 {{vdd}}" for block in make_netlists.SUPPLIES)
-
-
-def test_column_charges_cover_every_column_and_device():
-    deck = make_decks.supply_deck()
-    text = (ROOT / "netlist" / "cirhold_column_io.sp").read_text()
-    for device in make_decks.RESTORE_DEVICES + make_decks.PULLUP_DEVICES:
-        assert re.search(rf"^{device}\s+\S+\s+\S+\s+vdd\s+vdd sky130_fd_pr__pfet_01v8 ", text, re.M)
-    for part in ("restore", "pullup"):
-        columns = re.findall(rf"q_{part}4_(\d+)\b", meas(deck, f"q_{part}4"))
-        assert sorted(map(int, columns)) == list(range(make_decks.BITS))
-    assert "@m.xmacro.xcolumn15.xwup_c.msky130_fd_pr__pfet_01v8[id]" in meas(deck, "q_pullup11_15c")
 
 
 def test_no_supply_expression_holds_more_than_16_terms():
@@ -317,7 +306,7 @@ def charge_circuit(stimulus):
 @pytest.mark.ngspice
 def test_ngspice_charges_known_answer(tmp_path):
     stimulus = make_decks.supply_patterns()
-    lines = charge_circuit(stimulus) + make_decks.supply_charges(stimulus) + make_decks.supply_saves()
+    lines = charge_circuit(stimulus) + make_decks.supply_charges(stimulus)
     lines += ["".join(f".save i(vsupply_{block})\n" for block in make_netlists.SUPPLIES)]
     lines += [f".tran 20p {stimulus.edge(12) + 1}n 0 20p", ".end", ""]
     deck = tmp_path / "charges.sp"
@@ -327,12 +316,85 @@ def test_ngspice_charges_known_answer(tmp_path):
     figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.M)}
     for kind in ("write", "read"):
         restore = make_decks.BITS * BITLINE_FF * SWING[kind] * 1e-3
-        assert figures[f"bitline_{kind}_ff"] == pytest.approx(BITLINE_FF, rel=0.02)
-        assert figures[f"restore_{kind}_pc"] == pytest.approx(restore, rel=0.02)
         assert figures[f"array_{kind}_pc"] == pytest.approx(10, rel=1e-3)
-        assert figures[f"gates_{kind}_pc"] == pytest.approx(10, abs=0.02)
-        assert abs(figures[f"pullup_{kind}_pc"]) < 0.01
+        assert figures[f"column_io_{kind}_pc"] == pytest.approx(10 + restore, rel=0.02)
     assert figures["charge_blocks_pc"] == pytest.approx(figures["charge_total_pc"], rel=1e-4)
     restored = make_decks.BITS * BITLINE_FF * (SWING["write"] + SWING["read"]) * 1e-3
     assert figures["charge_total_pc"] == pytest.approx(120 + restored, rel=1e-3)
     assert figures["charge_gap_pct"] < 0.01
+
+
+# ------------------------------------------------------------------------------
+# Column I/O charge split through ngspice
+# ------------------------------------------------------------------------------
+
+def pulse(start, current):
+    """A 1 ns current pulse, in a pwl of ns and A."""
+    return f"pwl(0 0 {start}n 0 {start + 0.01}n {current} {start + 1}n {current} {start + 1.01}n 0)"
+
+
+def split_circuit():
+    """Known charges in place of the column I/O, in fC: restore 40 then 60,
+    pull-up 100 then 200, gate drive 30 a cycle, and pull-downs of 45 that
+    the bitlines give up and the supply never sees. Each cycle's restore
+    lifts the line that the deck takes its swing from, on 50 fF lines."""
+    inputs = make_decks.COLUMN_IO_INPUTS.replace(".include ../netlist/cirhold_column_io.sp", "")
+    return ["* column I/O charge split check", ".param vdd=1.8", inputs,
+            ".subckt storage", "rq q 0 1k", "rqc qc 0 1k", "rqb qb 0 1k", "rqbc qbc 0 1k", ".ends storage",
+            ".subckt tile", "xc00 storage", ".ends tile", "xt0 tile",
+            "vio vdd_io 0 {vdd}", "vbl bl_io bl 0", "vblb blb_io blb 0",
+            "cbl bl 0 50f", "cblb blb 0 50f", "rbl bl 0 1g", "rblb blb 0 1g",
+            f"irestore1 vdd_io bl_io {pulse(8.5, 40e-6)}",
+            f"irestore2 vdd_io blb_io {pulse(18.5, 60e-6)}",
+            f"ipullup1 vdd_io blb_io {pulse(2, 100e-6)}",
+            f"ipullup2 vdd_io bl_io {pulse(12, 200e-6)}",
+            f"igates1 vdd_io 0 {pulse(8, 30e-6)}",
+            f"igates2 vdd_io 0 {pulse(18, 30e-6)}",
+            f"ipulldown1 bl_io 0 {pulse(3, 45e-6)}",
+            f"ipulldown2 blb_io 0 {pulse(13, 45e-6)}",
+            make_decks.COLUMN_IO_MEASURES]
+
+
+@pytest.mark.ngspice
+def test_ngspice_column_io_split_known_answer(tmp_path):
+    deck = tmp_path / "split.sp"
+    deck.write_text("\n".join(split_circuit()))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    assert figures["restore_fc"] == pytest.approx(50, rel=0.01)
+    assert figures["pullup_fc"] == pytest.approx(150, rel=0.01)
+    assert figures["gates_fc"] == pytest.approx(30, abs=0.5)
+    assert figures["bitline_ff"] == pytest.approx(50, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Idle column loads
+# ------------------------------------------------------------------------------
+
+def schematic_devices():
+    """Name to (gate, kind, w, l) of the column I/O and sense amplifier. The
+    idle loads tie every terminal but the gate to a rail, so their junctions
+    carry no charge and their areas are not compared."""
+    devices = {}
+    for block in ("cirhold_column_io", "cirhold_sense"):
+        for line in (ROOT / "netlist" / f"{block}.sp").read_text().splitlines():
+            fields = line.split()
+            if len(fields) > 5 and fields[0].startswith("x") and fields[5].startswith("sky130_fd_pr__"):
+                values = dict(field.split("=") for field in fields[6:] if "=" in field)
+                devices[fields[0]] = (fields[2], fields[5].split("__")[1][:4], float(values["w"]), float(values["l"]))
+    return devices
+
+
+def test_idle_column_gates_follow_the_schematics():
+    devices = schematic_devices()
+    for name, gate, kind, width, length, _, _ in make_decks.COLUMN_GATES:
+        assert devices[name] == (gate, kind, width, length), name
+
+
+def test_idle_data_gates_follow_the_schematic():
+    devices = schematic_devices()
+    for line in make_decks.IDLE_DATA.splitlines()[1:-1]:
+        fields = line.split()
+        values = dict(field.split("=") for field in fields[6:])
+        gate, kind, width, length = devices[fields[0]]
+        assert (fields[2], float(values["w"]), float(values["l"])) == (gate, width, length), fields[0]
