@@ -3,9 +3,10 @@
 # ==============================================================================
 
 # The block is one column pitch wide (17.19 um, the tile's cell width) and sits
-# between the cell array and the sense amplifier. Its top edge is a vss rail
-# over a p-tap row, the mirror of the tile's bottom edge, and bl and blb cross
-# it on metal4 at the tile's x, so the three blocks abut edge to edge.
+# between the cell array and the sense amplifier. Both its edges are vss rails
+# over p-tap rows, matching the tile's bottom edge and the sense amplifier's
+# top edge, and bl and blb cross it on metal4 at the tile's x, so the three
+# blocks abut edge to edge. The vdd rail and its n-well stay inside the block.
 
 # ------------------------------------------------------------------------------
 # Device sizes (um) and fingers, from the column I/O schematic
@@ -14,14 +15,14 @@
 # drain, which cuts the junction they hang on the bitline by about 40%.
 
 array set device {
-    xpre    {pfet 1.2  0.15 1}
-    xequ    {pfet 1.5  0.15 1}
-    xenp_a  {pfet 0.84 0.15 1}
-    xenp_b  {pfet 0.84 0.15 1}
-    xenn_a  {nfet 0.84 0.15 1}
-    xenn_b  {nfet 0.84 0.15 1}
-    xeninvp {pfet 3.0  0.35 1}
-    xeninvn {nfet 1.0  0.15 1}
+    xpre    {pfet 2.4  0.15 1}
+    xequ    {pfet 3.0  0.15 1}
+    xenp_a  {pfet 1.5  0.15 1}
+    xenp_b  {pfet 1.5  0.15 1}
+    xenn_a  {nfet 1.5  0.15 1}
+    xenn_b  {nfet 1.5  0.15 1}
+    xeninvp {pfet 5.0  0.35 1}
+    xeninvn {nfet 1.5  0.15 1}
     xdinv_p {pfet 2.5  0.35 1}
     xdinv_n {nfet 0.84 0.15 1}
     xwen    {nfet 2.5  0.15 2}
@@ -142,16 +143,21 @@ proc X {x} { expr {$::mirror ? $::cell_width - $x : $x} }
 # gate tracks in the channel between them. Tracks fed from pfet gates lie below
 # those fed from nfet gates, so that risers from the two rows never meet.
 # enable runs on top, apart from the other tracks, because its wire load
-# delays every write.
+# delays every write. The enable inverter's PMOS stands tall into the channel
+# under the tracks, which keeps the enable column short.
 
 set cell_width 17.19
 set centre     [expr {$cell_width / 2.0}]
 set rail       0.48
-set p_bottom   1.10
-set n_bottom   8.20
+set vdd_bottom [expr {$rail + 0.14}]
+set vdd_top    [expr {$vdd_bottom + $rail}]
+set y_vdd      [expr {($vdd_bottom + $vdd_top) / 2.0}]
+set p_bottom   [expr {$vdd_top + 0.62}]
+set n_bottom   [expr {$p_bottom + 7.10}]
 set n_top      [expr {$n_bottom + [width xwen]}]
 set height     [grid [expr {$n_top + 1.05}]]
-set well       5.60
+set well_low   [expr {0.41 + 0.13}]
+set well_high  [expr {$p_bottom + [width xeninvp] + 0.50}]
 
 set x_bitline  0.68
 set x_wen      0.80
@@ -165,14 +171,20 @@ set x_nand_b   7.55
 set x_nand     [expr {($x_nand_a + $x_nand_b) / 2.0}]
 set x_eninv    9.80
 set x_dinv     11.10
+set x_strap    5.55
 
-set track [dict create precharge_n 4.70 write_enable 5.34 data_b 5.98 data 6.62 enable 7.60]
-set y_bitline  1.70
+set track [dict create \
+    precharge_n  [expr {$p_bottom + 3.60}] \
+    write_enable [expr {$p_bottom + 4.24}] \
+    data_b       [expr {$p_bottom + 4.88}] \
+    data         [expr {$p_bottom + 5.52}] \
+    enable       [expr {$p_bottom + 6.50}]]
+set y_bitline  [expr {$p_bottom + 0.60}]
 set y_up       [expr {$p_bottom + [width xwup] + 0.42}]
 set y_enable_b [expr {$n_top - 0.5}]
 set y_stack    [expr {$n_bottom + 1.25}]
 set y_inner    [expr {$n_top - 0.65}]
-set y_outer    1.50
+set y_outer    [expr {$p_bottom + 0.40}]
 
 proc top_n    {name} { return $::n_top }
 proc bottom_n {name} { expr {$::n_top - [width $name]} }
@@ -182,7 +194,7 @@ proc top_p    {name} { expr {$::p_bottom + [width $name]} }
 proc gate_n {name} { expr {[bottom_n $name] - 0.375} }
 proc gate_p {name} { expr {[top_p $name] + 0.42} }
 
-proc to_vdd {x} { rect metal1 [expr {[X $x] - 0.115}] 0 [expr {[X $x] + 0.115}] $::p_bottom }
+proc to_vdd {x} { rect metal1 [expr {[X $x] - 0.115}] $::vdd_bottom [expr {[X $x] + 0.115}] $::p_bottom }
 proc to_vss {x} { rect metal1 [expr {[X $x] - 0.115}] $::n_top [expr {[X $x] + 0.115}] $::height }
 
 proc gate_to_track {x y net} {
@@ -211,7 +223,7 @@ snap internal
 # One bitline's devices; the mirror draws blb's, where data and data_b trade
 proc bitline_side {} {
     global x_bitline x_wen x_wdn x_pre x_upb x_upa x_up y_bitline y_up y_stack y_inner y_outer
-    global n_top p_bottom height
+    global n_top p_bottom height y_vdd
 
     if {$::mirror} {
         set side c; set data data_b; set data_b data
@@ -273,8 +285,8 @@ proc bitline_side {} {
     set x_inner [expr {$x_wen - [strip xwup]}]
     set y_source [expr {$p_bottom + 0.2}]
     via1  [X $x_inner] $y_source
-    riser [X $x_inner] $y_source 0.24
-    via1  [X $x_inner] 0.24
+    riser [X $x_inner] $y_source $y_vdd
+    via1  [X $x_inner] $y_vdd
     to_vdd [expr {$x_wen + [strip xwup]}]
     to_vdd [expr {$x_pre + [strip xpre]}]
 
@@ -405,20 +417,31 @@ foreach mirror {0 1} {
 set mirror 0
 
 rect metal1 0 0 $cell_width $rail
+rect metal1 0 $vdd_bottom $cell_width $vdd_top
 rect metal1 0 [expr {$height - $rail}] $cell_width $height
-rect nwell  0 0 $cell_width $well
+rect nwell  0 $well_low $cell_width $well_high
 
-# The p-tap row reaches the top edge and merges with the tile's bottom row
+# The p-tap rows reach the edges and merge with the tile's bottom row and
+# the sense amplifier's top row
+rect psubdiff 0.3 0 [expr {$cell_width - 0.3}] 0.41
+rect locali   0.3 0 [expr {$cell_width - 0.3}] 0.41
 rect psubdiff 0.3 [expr {$height - 0.41}] [expr {$cell_width - 0.3}] $height
 rect locali   0.3 [expr {$height - 0.41}] [expr {$cell_width - 0.3}] $height
-rect nsubdiff 0.3 0.18 [expr {$cell_width - 0.3}] 0.48
-rect locali   0.3 0.18 [expr {$cell_width - 0.3}] 0.48
+rect nsubdiff 0.3 [expr {$y_vdd - 0.14}] [expr {$cell_width - 0.3}] [expr {$y_vdd + 0.16}]
+rect locali   0.3 [expr {$y_vdd - 0.14}] [expr {$cell_width - 0.3}] [expr {$y_vdd + 0.16}]
 for {set x 0.6} {$x < $cell_width - 0.55} {set x [expr {$x + 0.6}]} {
+    square psubdiffcont $x 0.24 0.17
+    square mcon         $x 0.24 0.17
     square psubdiffcont $x [expr {$height - 0.24}] 0.17
     square mcon         $x [expr {$height - 0.24}] 0.17
-    square nsubdiffcont $x 0.33 0.17
-    square mcon         $x 0.33 0.17
+    square nsubdiffcont $x $y_vdd 0.17
+    square mcon         $x $y_vdd 0.17
 }
+
+# vss rails joined on metal2
+riser $x_strap [expr {$rail / 2.0}] [expr {$height - $rail / 2.0}]
+via1  $x_strap [expr {$rail / 2.0}]
+via1  $x_strap [expr {$height - $rail / 2.0}]
 
 # Bitlines, edge to edge
 foreach x [list $x_bitline [expr {$cell_width - $x_bitline}]] {
@@ -435,7 +458,7 @@ pin blb          metal4 [expr {$cell_width - $x_bitline}] [expr {$height / 2.0}]
 pin precharge_n  metal3 0.3 [dict get $track precharge_n] 1
 pin write_enable metal3 0.3 [dict get $track write_enable] 1
 pin data         metal2 $x_dinv 0.15 1
-pin vdd          metal1 0.3 0.24 1
+pin vdd          metal1 0.3 $y_vdd 1
 pin vss          metal1 0.3 [expr {$height - 0.24}] 1
 
 # Internal nets
