@@ -437,9 +437,9 @@ def supply_deck():
 # lines, as sized in cirhold_column_io and cirhold_sense: name, gate net,
 # device, width and length (um), drain or source area (um2) and perimeter (um)
 COLUMN_GATES = [
-    ("xpre_t", "precharge_n",  "pfet", 2.4,  0.15, 0.696,  5.38),
-    ("xpre_c", "precharge_n",  "pfet", 2.4,  0.15, 0.696,  5.38),
-    ("xequ",   "precharge_n",  "pfet", 3.0,  0.15, 0.87,   6.58),
+    ("xpre_t", "precharge_n",  "pfet", 2.0,  0.15, 0.58,   4.58),
+    ("xpre_c", "precharge_n",  "pfet", 2.0,  0.15, 0.58,   4.58),
+    ("xequ",   "precharge_n",  "pfet", 2.0,  0.15, 0.58,   4.58),
     ("xenp_a", "write_enable", "pfet", 1.5,  0.15, 0.435,  3.58),
     ("xenp_b", "precharge_n",  "pfet", 1.5,  0.15, 0.435,  3.58),
     ("xenn_a", "write_enable", "nfet", 1.5,  0.15, 0.435,  3.58),
