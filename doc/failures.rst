@@ -687,3 +687,55 @@ is 44.3 pJ (clean-clone run of 2026-12-25, commit ed24495). The block decks
 count each block's charge on its own supply and scale the 16-column blocks
 and the cells from one copy, while the supply bench measures the whole macro
 at once. The difference has not been broken down by block, and no fix is carried yet.
+
+9. Drawn column periphery
+=========================
+
+9.1 The drawn sense amplifier missed its output time
+----------------------------------------------------
+
+The first drawing of ``cirhold_sense``, with the schematic's sizes, gave
+dout 0.454 ns after sense_enable at ss_cold and 0.474 ns at ss_hot against
+the 0.40 ns row, where the schematic gave 0.329 and 0.354 ns (``signoff sim
+signoff/cirhold_sense.toml sense``, 2026-12-25). Its wiring put 6.8 fF on
+each latch output, 3.4 fF on q_b and 1.3 to 1.9 fF on set, reset and q.
+Taking extracted capacitors out one net at a time showed about 12 ps a fF on
+q_b and reset and 4.5 ps a fF on the latch outputs, and the falling dout
+(latch_c, then q_b against its keeper) was the late edge. The tail went
+from 2 to 3 um, the set-reset pull-ups and the set and reset inverters'
+PMOS from 1.2 to 2 um, and the latch's wiring was shortened.
+
+9.2 The column I/O's precharge was sized for a 25 fF bitline
+------------------------------------------------------------
+
+On a column of 16 drawn cells the schematic column I/O took 0.636 ns at
+ss_cold from precharge_n to the written-low bitline at 90% of vdd, against
+the 0.50 ns row (copy of the column I/O deck with the drawn tile,
+2026-12-25). Its 1.2 um precharge pair and 1.5 um equalizer had been sized
+on 25 fF, and the drawn column is about 45 fF. A 2.4 um pair with a 3 um
+equalizer took 0.35 ns, but the column bench then put the bitline 103 mV
+above vdd at ff_hot against the 100 mV row, because the gate-drain overlap
+of every device gated by precharge_n kicks the floating bitline up as
+precharge ends. The pair and the equalizer are 2 um each, which gives
+0.41 ns and 88 mV on the schematic column I/O.
+
+9.3 The drawn enable line slowed the write
+------------------------------------------
+
+The first drawn column I/O wrote 0.22 ns later than its schematic, and a
+write of 1 at fs_hot did not finish within the column I/O deck's 4.3 ns word
+line. The enable line must reach both bitlines' drivers across the column's
+17.19 um, about 10 fF of wire, and its 3 um PMOS of L = 0.35 um and the
+0.84 um gate ahead of it were sized for gates alone. The gate is now
+1.5 um and the inverter 5 um over 1.5 um. The deck's word line is 6.2 ns,
+because on the drawn tile the written cell's twin crosses over 4.3 ns after
+write_enable at fs_hot, where the cell with ideal bitlines needed 2.4 ns.
+
+9.4 The blocks' facing edges did not abut
+-----------------------------------------
+
+The first drawings put a vdd rail over an n-tap row on the column I/O's
+bottom edge and a vss rail over a p-tap row on the sense amplifier's top
+edge, so the two full-width metal1 rails would have shorted where the
+blocks abut. The column I/O's bottom edge is now a vss rail, as both its
+top edge and the sense amplifier's edges are.
