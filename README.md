@@ -202,8 +202,8 @@ machine that has the tools listed in the next section.
 
 | Command | Does |
 |---|---|
-| `make sim` | builds the sequencer's d_cosim library, its clock-to-output tables and the tile's layout, then runs the typical-corner column bench in fast and robust mode and prints its figures |
-| `make test` | checks the generated netlists and decks against their scripts, builds the tile's layout, runs the tests of the project's measurement scripts, and runs `signoff run` on `signoff/cirhold.toml` and `signoff/cirhold_tile.toml` |
+| `make sim` | builds the sequencer's d_cosim library, its clock-to-output tables and the drawn blocks' layouts, then runs the typical-corner column bench in fast and robust mode and prints its figures |
+| `make test` | checks the generated netlists and decks against their scripts, builds the drawn blocks' layouts, runs the tests of the project's measurement scripts, and runs `signoff run` on `signoff/cirhold.toml` and on the drawn blocks' own configurations, `signoff/cirhold_tile.toml`, `signoff/cirhold_sense.toml` and `signoff/cirhold_column_io.toml` |
 
 `make crossings` runs each block's shortest bench once at the crossing
 corners, outside CI, and its record is `doc/crossings.rst`.
@@ -238,11 +238,11 @@ packages and stops if one of the other tools is missing.
 | Folder | Holds |
 |---|---|
 | netlist/ | one SPICE subcircuit a block; `make_netlists.py`, `make_rowdec.py`, `make_buffers.py` and `make_tile.py` type the array, top, decoder, buffers and tile schematic |
-| layout/ | the Magic script that draws the 2 x 4 tile, and the generator of its picture |
+| layout/ | the Magic scripts that draw the 2 x 4 tile, the sense amplifier and the column I/O, and the generator of their pictures (`plot_layout.py`) |
 | rtl/ | the sequencer, its d_cosim wrapper and its ngspice view |
-| bench/ | ngspice decks, the strike bench, the cell candidate script, the read-time script; `make_decks.py` types the column, macro, supply and leakage decks |
+| bench/ | ngspice decks, the strike bench, the cell candidate script, the read-time script; `make_decks.py` types the column, macro, supply, leakage and column I/O decks |
 | model/ | the real-number model, its figures top and its generated typical parameter set |
 | flow/ | synthesis and clock-to-output scripts, the stock-flow script with its settings, constraints and routed-timing script |
-| signoff/ | the sign-off configuration, the limits copy and the open items |
+| signoff/ | the sign-off configurations, the limits copies and the open items |
 | tests/ | tests of the project's measurement scripts, their cases and the planted faults |
-| doc/ | cell note, design review table, design failures, crossings record, datasheet, simulator settings (`simulation.rst`), tile picture |
+| doc/ | cell note, design review table, design failures, crossings record, datasheet, simulator settings (`simulation.rst`), pictures of the drawn blocks |
