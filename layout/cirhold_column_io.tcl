@@ -15,8 +15,8 @@
 # drain, which cuts the junction they hang on the bitline by about 40%.
 
 array set device {
-    xpre    {pfet 2.4  0.15 1}
-    xequ    {pfet 3.0  0.15 1}
+    xpre    {pfet 2.0  0.15 1}
+    xequ    {pfet 2.0  0.15 1}
     xenp_a  {pfet 1.5  0.15 1}
     xenp_b  {pfet 1.5  0.15 1}
     xenn_a  {nfet 1.5  0.15 1}
