@@ -94,6 +94,18 @@ proc via3 {x y} {
     square via3   $x $y 0.32
 }
 
+# Device strips carry local interconnect only, which halves their coupling
+# across the gate, so every landing on a strip adds its own mcon
+proc tap {x y} {
+    square mcon   $x $y 0.17
+    rect   metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+
+proc strip_via {x y} {
+    square mcon $x $y 0.17
+    via1 $x $y
+}
+
 proc riser {x y0 y1} {
     rect metal2 [expr {$x - 0.16}] [expr {min($y0, $y1)}] [expr {$x + 0.16}] [expr {max($y0, $y1)}]
 }
@@ -120,7 +132,8 @@ proc device_cell {role} {
         box values 0 0 0 0
         set top [expr {$heads eq "top"}]
         set parameters [dict merge [sky130::sky130_fd_pr__${type}_01v8_defaults] \
-            [list w $w l $l nf 1 m 1 guard 0 full_metal 1 topc $top botc [expr {!$top}]]]
+            [list w $w l $l nf 1 m 1 guard 0 full_metal 1 viasrc 0 viadrn 0 \
+                  topc $top botc [expr {!$top}]]]
         sky130::sky130_fd_pr__${type}_01v8_draw $parameters
         load cirhold_sense
     }
@@ -141,8 +154,9 @@ proc place {role name x bottom} {
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Rows from the bottom: output NMOS, output PMOS, vdd rail, latch PMOS and
-# resets, latch NMOS, input pair and tail, vss rail.
+# Rows from the bottom: driver and keeper NMOS, driver and keeper PMOS, vdd
+# rail, latch PMOS with resets and the output stage PMOS, latch NMOS with the
+# output stage NMOS, input pair and tail, vss rail.
 
 set cell_width  17.19
 set centre      [expr {$cell_width / 2.0}]
@@ -154,7 +168,7 @@ set p2_top      [expr {$p2_bottom + [width driver_p]}]
 set vdd_bottom  [expr {$p2_top + 0.37}]
 set vdd_top     [expr {$vdd_bottom + $rail}]
 set p_top       [expr {$vdd_top + 0.35 + [width inverter_p]}]
-set b_bottom    [expr {$p_top + 1.5}]
+set b_bottom    [expr {$p_top + 2.0}]
 set b_top       [expr {$b_bottom + [width latch_n]}]
 set a_bottom    [expr {$b_top + 0.6}]
 set a_top       [expr {$a_bottom + [width input]}]
@@ -162,37 +176,38 @@ set height      [grid [expr {$a_top + 1.2}]]
 set well_bottom [expr {$n2_bottom + [width driver_n] + 0.72}]
 set well_top    [expr {$p_top + 0.6}]
 
-# StrongARM columns of the bl side. The input fingers sit 0.075 um left of
-# the latch fingers, so that the drain_t strips of both rows line up.
+# Columns of the bl side. The input fingers sit 0.075 um left of the latch
+# fingers, so that the drain_t strips of both rows line up. Column A holds the
+# set-reset pull-up and pull-down of the own node, column B the output
+# inverter driven by the other node.
 set latch_x     [expr {$centre - 2.75}]
 set input_x     [expr {$latch_x - 0.075}]
 set tail_x      [expr {$centre - 0.5}]
-set inverter_x  [expr {$latch_x - 2.0}]
-set pull_up_x   [expr {$latch_x - 3.245}]
-set spur_x      [expr {$latch_x - 2.745}]
+set column_a    [expr {$latch_x - 1.0}]
+set column_b    [expr {$latch_x - 2.25}]
 
 # Latch tracks on metal3 between the NMOS and PMOS rows. Each side's own node
 # runs on its own track, so the crossing is the only asymmetry.
 set y_head_p    [head latch_p [expr {$p_top - [width latch_p]}]]
 set y_head_b    [head latch_n $b_bottom]
-set y_low       [expr {$y_head_p + 0.14}]
-set y_high      [expr {$y_low + 0.64}]
+set y_low       [expr {$y_head_p + 0.53}]
+set y_high      [expr {$y_low + 0.65}]
 set y_enable    [head tail $a_bottom]
-set y_sense     [expr {$y_enable - 0.06}]
+set y_sense     [expr {$b_bottom + 1.5}]
 set y_pair      [expr {$p_top - 0.21}]
 set y_bar_b     [expr {$b_bottom + 0.3}]
+set y_ground    [expr {$b_bottom + 1.0}]
 set y_drain     [expr {$a_bottom - 0.3}]
 set y_tail      [expr {$a_bottom + 0.5}]
 set y_bl        [expr {$a_top + 0.32}]
+set y_stage_p   [expr {$p_top - [width inverter_p] / 2.0}]
 
-# Output tracks
-set y_reset     2.0
-set y_set       2.64
-set y_q         3.28
-set y_qb        3.92
+# Node tracks of the keepers
+set y_q         2.9
+set y_qb        3.6
 
 # ------------------------------------------------------------------------------
-# StrongARM half and output inverter
+# StrongARM half and output stage
 # ------------------------------------------------------------------------------
 
 load cirhold_sense
@@ -201,49 +216,55 @@ snap internal
 
 proc half {side} {
     global centre rail height a_bottom a_top b_bottom b_top p_top vdd_top
-    global latch_x input_x tail_x inverter_x pull_up_x spur_x
-    global y_head_p y_head_b y_low y_high y_enable y_pair y_bar_b y_drain y_tail y_bl
-    global y_set y_reset y_q y_qb
+    global latch_x input_x tail_x column_a column_b
+    global y_head_p y_head_b y_low y_high y_enable y_pair y_bar_b y_ground y_drain y_tail y_bl
+    global y_stage_p y_q y_qb
 
     set ::mirror [expr {$side eq "c"}]
     if {$side eq "t"} {
-        set own $y_low; set cross $y_high; set output $y_set; set drive $y_q
+        set own $y_low; set cross $y_high; set node $y_q
+        set inverter c; set pull q
     } else {
-        set own $y_high; set cross $y_low; set output $y_reset; set drive $y_qb
+        set own $y_high; set cross $y_low; set node $y_qb
+        set inverter t; set pull b
     }
-    set pull_up [expr {$side eq "t" ? "xdrp_q" : "xdrp_b"}]
-    set s_in    [strip input]
-    set s       [strip latch_n]
+    set s_in [strip input]
+    set s    [strip latch_n]
 
     # Input pair, tail half and outer dummy
-    place input xdummy_in_$side  [expr {$input_x - 1.15}] $a_bottom
-    place input xin_${side}_1    $input_x                  $a_bottom
-    place input xin_${side}_2    [expr {$input_x + 1.15}]  $a_bottom
-    place tail  xtail_$side      $tail_x                   $a_bottom
+    set dummy_x [expr {$input_x - 1.15}]
+    place input xdummy_$side  $dummy_x                  $a_bottom
+    place input xin_${side}_1 $input_x                  $a_bottom
+    place input xin_${side}_2 [expr {$input_x + 1.15}]  $a_bottom
+    place tail  xtail_$side   $tail_x                   $a_bottom
 
-    # Latch NMOS fingers, outer dummy and the output inverter NMOS
-    place latch_n    xdummy_latch_$side [expr {$latch_x - 1.0}] $b_bottom
-    place latch_n    xlatn_${side}_1    $latch_x                $b_bottom
-    place latch_n    xlatn_${side}_2    [expr {$latch_x + 1.0}] $b_bottom
-    place inverter_n xinn_$side         $inverter_x             $b_bottom
+    # Latch NMOS fingers, set-reset pull-down and output inverter NMOS
+    place latch_n    xlatn_${side}_1 $latch_x                $b_bottom
+    place latch_n    xlatn_${side}_2 [expr {$latch_x + 1.0}] $b_bottom
+    place pull_down  xdrn_$pull      $column_a               $b_bottom
+    place inverter_n xinn_$inverter  $column_b               $b_bottom
 
-    # Latch PMOS, resets, output inverter PMOS and set-reset pull-up
-    set top_of [list latch_p xlatp_$side $latch_x \
-                     reset   xrst_$side  [expr {$latch_x + 1.0}] \
-                     reset   xrsd_$side  [expr {$latch_x + 2.0}] \
-                     inverter_p xinp_$side $inverter_x \
-                     pull_up $pull_up    $pull_up_x]
+    # Latch PMOS, resets, set-reset pull-up and output inverter PMOS
+    set top_of [list latch_p    xlatp_$side     $latch_x \
+                     reset      xrst_$side      [expr {$latch_x + 1.0}] \
+                     reset      xrsd_$side      [expr {$latch_x + 2.0}] \
+                     pull_up    xdrp_$pull      $column_a \
+                     inverter_p xinp_$inverter  $column_b]
     foreach {role name x} $top_of {
         place $role $name $x [expr {$p_top - [width $role]}]
     }
 
-    # Dummies: one metal1 block over both, from the row b gates to the vss rail
-    set dummy_in [expr {$input_x - 1.15}]
-    set dummy_latch [expr {$latch_x - 1.0}]
-    rect metal1 [expr {$dummy_in - $s_in - 0.115}] $a_bottom [expr {$dummy_in + $s_in + 0.115}] $height
-    rect metal1 [expr {$dummy_latch - $s - 0.115}] [expr {$y_head_b - 0.115}] \
-        [expr {$dummy_latch + $s + 0.115}] $b_top
-    rect metal1 [expr {$dummy_latch - $s - 0.115}] $b_top [expr {$dummy_in + $s_in + 0.115}] $a_bottom
+    # Dummy strips and gate under one vss block from the rail, which also
+    # lands the pull-down source
+    set x_ground [expr {$column_a + $s}]
+    rect metal1 [expr {$dummy_x - $s_in - 0.115}] [expr {$y_drain - 0.16}] \
+        [expr {$dummy_x + $s_in + 0.115}] $height
+    rect metal1 [expr {$dummy_x - $s_in - 0.115}] [expr {$y_drain - 0.16}] \
+        [expr {$x_ground + 0.16}] [expr {$y_drain + 0.16}]
+
+    foreach x [list [expr {$dummy_x - $s_in}] [expr {$dummy_x + $s_in}]] {
+        tap $x [expr {$a_bottom + [width input] / 2.0}]
+    }
 
     # Bitline down to the joined input gates
     set x_gate [expr {$input_x + 0.575}]
@@ -256,73 +277,87 @@ proc half {side} {
 
     # Tail strips to the tail bar, vss strip of the tail half to the rail
     foreach x [list [expr {$input_x - $s_in}] [expr {$input_x + 1.15 + $s_in}] [expr {$tail_x - $s}]] {
-        via1 $x $y_tail
+        strip_via $x $y_tail
     }
-    column [expr {$tail_x + $s}] [expr {$a_bottom + [width tail]}] [expr {$height - $rail}]
+    tap [expr {$tail_x + $s}] [expr {$a_bottom + [width tail] - 0.15}]
+    column [expr {$tail_x + $s}] [expr {$a_bottom + [width tail] - 0.15}] [expr {$height - $rail}]
 
     # drain_t: input and latch strips joined between the rows, riser to the reset
     set x_reset_drain [expr {$latch_x + 2.0 - $s}]
     foreach x [list [expr {$latch_x + $s}] [expr {$latch_x + 1.0 - $s}]] {
-        column $x $b_top $a_bottom
+        tap $x [expr {$b_top - 0.15}]
+        tap $x [expr {$a_bottom + 0.15}]
+        column $x [expr {$b_top - 0.15}] [expr {$a_bottom + 0.15}]
     }
     rect metal1 [expr {$latch_x + $s - 0.115}] [expr {$y_drain - 0.16}] \
         [expr {$x_reset_drain + 0.16}] [expr {$y_drain + 0.16}]
     via1 $x_reset_drain $y_drain
     riser $x_reset_drain $y_drain $y_pair
-    via1 $x_reset_drain $y_pair
+    strip_via $x_reset_drain $y_pair
 
     # latch_t: outer latch strips, riser to the PMOS drains and the own track
     set x_riser [expr {$latch_x + 0.5}]
-    via1 [expr {$latch_x - $s}] $y_bar_b
-    via1 [expr {$latch_x + 1.0 + $s}] $y_bar_b
+    strip_via [expr {$latch_x - $s}] $y_bar_b
+    strip_via [expr {$latch_x + 1.0 + $s}] $y_bar_b
     rect metal2 [expr {$latch_x - $s - 0.16}] [expr {$y_bar_b - 0.16}] \
         [expr {$latch_x + 1.0 + $s + 0.16}] [expr {$y_bar_b + 0.16}]
-    via1 [expr {$latch_x + $s}] $y_pair
-    via1 [expr {$latch_x + 1.0 - $s}] $y_pair
+    strip_via [expr {$latch_x + $s}] $y_pair
+    strip_via [expr {$latch_x + 1.0 - $s}] $y_pair
     rect metal2 [expr {$latch_x + $s - 0.16}] [expr {$y_pair - 0.16}] \
         [expr {$latch_x + 1.0 - $s + 0.16}] [expr {$y_pair + 0.16}]
     riser $x_riser $y_pair $y_bar_b
     via2 $x_riser $own
 
-    # latch_c gates: NMOS fingers joined below row b, down to the PMOS gate
-    bar [expr {$latch_x - 0.145}] [expr {$latch_x + 1.145}] $y_head_b
-    column $latch_x [expr {$y_head_p - 0.115}] [expr {$y_head_b + 0.115}]
+    # latch_t to the pull-up gate, whose pad is stretched clear of the q riser
+    set x_pad [expr {$column_a + 0.25}]
+    rect metal1 [expr {$column_a - 0.145}] [expr {$y_head_p - 0.115}] [expr {$x_pad + 0.16}] [expr {$y_head_p + 0.115}]
+    via1 $x_pad $y_head_p
+    rect metal2 $x_pad [expr {$y_head_p - 0.16}] $x_riser [expr {$y_head_p + 0.16}]
+
+    # latch_c gates: latch NMOS and inverter NMOS joined below row b, down to
+    # the latch PMOS and inverter PMOS
+    bar [expr {$column_b - 0.145}] [expr {$latch_x + 1.145}] $y_head_b
+    foreach x [list $latch_x $column_b] {
+        column $x [expr {$y_head_p - 0.115}] [expr {$y_head_b + 0.115}]
+    }
     via1 $latch_x $cross
     via2 $latch_x $cross
 
     # PMOS sources to the vdd rail
     foreach {role x} [list latch_p [expr {$latch_x - $s}] reset [expr {$latch_x + 1.0 + $s}] \
-                           reset [expr {$latch_x + 2.0 + $s}] inverter_p [expr {$inverter_x + $s}] \
-                           pull_up [expr {$pull_up_x + $s}]] {
-        column $x $vdd_top [expr {$p_top - [width $role]}]
+                           reset [expr {$latch_x + 2.0 + $s}] pull_up [expr {$column_a + $s}] \
+                           inverter_p [expr {$column_b - $s}]] {
+        set bottom [expr {$p_top - [width $role]}]
+        tap $x [expr {$bottom + 0.15}]
+        column $x $vdd_top [expr {$bottom + 0.15}]
     }
 
-    # Output inverter and pull-up gates on latch_t, spur to the own track
-    column $inverter_x [expr {$y_head_p - 0.115}] [expr {$y_head_b + 0.115}]
-    bar [expr {$pull_up_x - 0.145}] [expr {$inverter_x + 0.145}] $y_head_p
-    column $spur_x [expr {$y_head_p - 0.115}] [expr {$y_high + 0.16}]
-    via1 $spur_x $own
-    via2 $spur_x $own
+    # q: both set-reset drains on the outer strip of column A, down to the
+    # keeper track
+    set x_q [expr {$column_a - $s}]
+    strip_via $x_q $y_bar_b
+    strip_via $x_q $y_stage_p
+    riser $x_q $y_bar_b $node
+    via2 $x_q $node
 
-    # Inverter NMOS source into the dummy block
-    set bottom_n $b_bottom
-    rect metal1 [expr {$inverter_x + $s - 0.115}] $bottom_n [expr {$dummy_latch - $s - 0.115}] \
-        [expr {$bottom_n + [width inverter_n]}]
+    # Pull-down source up to the vss block
+    strip_via $x_ground $y_ground
+    riser $x_ground $y_ground $y_drain
+    via1 $x_ground $y_drain
 
-    # Inverter output down to its output track
-    set x_out [expr {$inverter_x - $s}]
-    set y_inverter_n [expr {$b_bottom + [width inverter_n] / 2.0}]
-    set y_inverter_p [expr {$p_top - [width inverter_p] / 2.0}]
-    via1 $x_out $y_inverter_n
-    via1 $x_out $y_inverter_p
-    riser $x_out $y_inverter_n $output
-    via2 $x_out $output
+    # reset: inverter drains, and over the top of column A to the pull-down gate
+    set x_out [expr {$column_b + $s}]
+    set y_gate [head pull_down $b_bottom]
+    strip_via $x_out $y_bar_b
+    strip_via $x_out $y_stage_p
+    riser $x_out $y_stage_p $y_bar_b
+    column $x_out $y_bar_b [expr {$y_gate + 0.115}]
+    bar [expr {$x_out - 0.115}] [expr {$column_a + 0.145}] $y_gate
 
-    # Pull-up drain down to its output track
-    set x_pull [expr {$pull_up_x - $s}]
-    via1 $x_pull $y_inverter_p
-    riser $x_pull $y_inverter_p $drive
-    via2 $x_pull $drive
+    # Inverter NMOS source to the vss rail
+    set y_top [expr {$b_bottom + [width inverter_n] - 0.15}]
+    tap [expr {$column_b - $s}] $y_top
+    column [expr {$column_b - $s}] $y_top $height
 
     set ::mirror 0
 }
@@ -337,11 +372,13 @@ half c
 set s [strip latch_n]
 bar [expr {$tail_x - 0.145}] [expr {2.0 * $centre - $tail_x + 0.145}] $y_enable
 bar [expr {$latch_x + 0.855}] [expr {2.0 * $centre - $latch_x - 0.855}] $y_head_p
-# The via sits below the gate bar, clear of the vss strips of the tail halves
-via1 $centre $y_sense
-via2 $centre $y_sense
+
+# The top via sits below the gate bar, clear of the vss strips of the tail
+# halves. The track crosses row b, away from the drain_t bars.
+via1 $centre [expr {$y_enable - 0.06}]
 via1 $centre $y_head_p
-riser $centre $y_head_p $y_sense
+riser $centre $y_head_p [expr {$y_enable - 0.06}]
+via2 $centre $y_sense
 track $y_sense 0 $cell_width
 
 # Tail bar across both halves
@@ -349,22 +386,19 @@ rect metal2 [expr {$input_x - [strip input] - 0.16}] [expr {$y_tail - 0.16}] \
     [expr {2.0 * $centre - $input_x + [strip input] + 0.16}] [expr {$y_tail + 0.16}]
 
 # Latch tracks: latch_t on the low track, latch_c on the high one
-track $y_low  $spur_x [expr {2.0 * $centre - $latch_x}]
-track $y_high $latch_x [expr {2.0 * $centre - $spur_x}]
+track $y_low  [expr {$latch_x + 0.5}] [expr {2.0 * $centre - $latch_x}]
+track $y_high $latch_x [expr {2.0 * $centre - $latch_x - 0.5}]
 
 # ------------------------------------------------------------------------------
-# Set-reset latch, keepers and output driver
+# Keepers and output driver
 # ------------------------------------------------------------------------------
 
-set pull_down_q 1.6
-set pull_down_b 9.6
-set keeper_q    5.0
-set keeper_b    7.4
-set driver_x    11.2
+set keeper_q    [expr {$centre - 1.2}]
+set keeper_b    [expr {$centre + 1.2}]
+set driver_x    [expr {$centre + 4.605}]
 set driver_n_x  [expr {$driver_x + 0.28}]
+set x_qb        [expr {2.0 * $centre - $column_a + $s}]
 
-place pull_down xdrn_q   $pull_down_q $n2_bottom
-place pull_down xdrn_b   $pull_down_b $n2_bottom
 place keeper_n  xkpn_q   $keeper_q    $n2_bottom
 place keeper_n  xkpn_b   $keeper_b    $n2_bottom
 place driver_n  xdrv_n   $driver_n_x  $n2_bottom
@@ -374,66 +408,54 @@ place driver_p  xdrv_p_1 $driver_x    $p2_bottom
 place driver_p  xdrv_p_2 [expr {$driver_x + 1.0}] $p2_bottom
 
 # Sources to the rails
-foreach {role x} [list pull_down $pull_down_q pull_down $pull_down_b keeper_n $keeper_q \
-                       keeper_n $keeper_b driver_n $driver_n_x] {
-    column [expr {$x - [strip $role]}] $rail [expr {$n2_bottom + [width $role]}]
+set keeper_strip [strip keeper_n]
+foreach {role x} [list keeper_n [expr {$keeper_q + $keeper_strip}] keeper_n [expr {$keeper_b - $keeper_strip}] \
+                       driver_n [expr {$driver_n_x - $s}]] {
+    tap $x [expr {$n2_bottom + 0.15}]
+    column $x $rail [expr {$n2_bottom + 0.15}]
 }
-foreach {role x} [list keeper_p [expr {$keeper_q - [strip keeper_p]}] keeper_p [expr {$keeper_b - [strip keeper_p]}] \
+foreach {role x} [list keeper_p [expr {$keeper_q + $keeper_strip}] keeper_p [expr {$keeper_b - $keeper_strip}] \
                        driver_p [expr {$driver_x - $s}] driver_p [expr {$driver_x + 1.0 + $s}]] {
-    column $x [expr {$p2_top - [width $role]}] $vdd_bottom
+    tap $x [expr {$p2_top - 0.15}]
+    column $x [expr {$p2_top - 0.15}] $vdd_bottom
 }
 
-# Pull-downs: gate pad to the left, drain up to its node track
-foreach {x gate node} [list $pull_down_q $y_reset $y_q $pull_down_b $y_set $y_qb] {
-    set y_gate [head pull_down $n2_bottom]
-    set x_via  [expr {$x - 0.65}]
-    bar $x_via $x $y_gate
-    via1 $x_via $y_gate
-    riser $x_via $y_gate $gate
+# Keepers: each pair is an inverter from one node to the other, drains on the
+# outer strips and gate pads stretched toward the centre
+foreach {x side gate node} [list $keeper_q -1 $y_qb $y_q $keeper_b 1 $y_q $y_qb] {
+    set y_n [expr {$n2_bottom + [width keeper_n] / 2.0}]
+    set y_p [expr {$p2_top - [width keeper_p] / 2.0}]
+    set x_drain [expr {$x + $side * $keeper_strip}]
+    set x_via   [expr {$x - $side * 0.6}]
+    column $x [head keeper_n $n2_bottom] [head keeper_p [expr {$p2_top - [width keeper_p]}]]
+    bar [expr {min($x, $x_via)}] [expr {max($x, $x_via)}] $gate
+    via1 $x_via $gate
     via2 $x_via $gate
-    set x_drain [expr {$x + $s}]
-    set y_middle [expr {$n2_bottom + [width pull_down] / 2.0}]
-    via1 $x_drain $y_middle
-    riser $x_drain $y_middle $node
+    strip_via $x_drain $y_n
+    strip_via $x_drain $y_p
+    riser $x_drain $y_n $y_p
     via2 $x_drain $node
 }
 
-# Keepers: each pair is an inverter from one node to the other
-set keeper_strip [strip keeper_n]
-foreach {x gate node} [list $keeper_q $y_qb $y_q $keeper_b $y_q $y_qb] {
-    set y_n [expr {$n2_bottom + [width keeper_n] / 2.0}]
-    set y_p [expr {$p2_top - [width keeper_p] / 2.0}]
-    column $x [head keeper_n $n2_bottom] [head keeper_p [expr {$p2_top - [width keeper_p]}]]
-    bar [expr {$x - 0.6}] $x $gate
-    via1 [expr {$x - 0.6}] $gate
-    via2 [expr {$x - 0.6}] $gate
-    via1 [expr {$x + $keeper_strip}] $y_n
-    via1 [expr {$x + $keeper_strip}] $y_p
-    riser [expr {$x + $keeper_strip}] $y_n $y_p
-    via2 [expr {$x + $keeper_strip}] $node
-}
-
-# Driver: both PMOS fingers and the NMOS drain on the dout riser
+# Driver: both PMOS fingers and the NMOS drain on the dout riser, gate bar
+# under the q_b riser
 set x_dout  [expr {$driver_x + 0.5}]
 set y_p_mid [expr {$p2_bottom + [width driver_p] / 2.0}]
 set y_gate  [head driver_p $p2_bottom]
-via1 [expr {$driver_x + $s}] $y_p_mid
-via1 [expr {$driver_x + 1.0 - $s}] $y_p_mid
+strip_via [expr {$driver_x + $s}] $y_p_mid
+strip_via [expr {$driver_x + 1.0 - $s}] $y_p_mid
 rect metal2 [expr {$driver_x + $s - 0.16}] [expr {$y_p_mid - 0.16}] \
     [expr {$driver_x + 1.0 - $s + 0.16}] [expr {$y_p_mid + 0.16}]
-via1 $x_dout [expr {$n2_bottom + [width driver_n] / 2.0}]
+strip_via $x_dout [expr {$n2_bottom + [width driver_n] / 2.0}]
 riser $x_dout 0 $y_p_mid
-bar [expr {$driver_x - 0.51}] [expr {$driver_x + 1.145}] $y_gate
+bar [expr {$x_qb - 0.16}] [expr {$driver_x + 1.145}] $y_gate
 column $driver_n_x [head driver_n $n2_bottom] $y_gate
-via1 [expr {$driver_x - 0.35}] $y_gate
-riser [expr {$driver_x - 0.35}] $y_gate $y_qb
-via2 [expr {$driver_x - 0.35}] $y_qb
+via1 $x_qb $y_gate
+riser $x_qb $y_gate $y_qb
 
 # Node tracks
-track $y_reset [expr {$pull_down_q - 0.65}] [expr {2.0 * $centre - $inverter_x + $s}]
-track $y_set   [expr {$inverter_x - $s}] [expr {$pull_down_b - 0.65}]
-track $y_q     [expr {$pull_down_q + $s}] [expr {$keeper_b - 0.6}]
-track $y_qb    [expr {$keeper_q - 0.6}] [expr {2.0 * $centre - $pull_up_x + $s}]
+track $y_q  [expr {$column_a - $s}] [expr {$keeper_b - 0.6}]
+track $y_qb [expr {$keeper_q + 0.6}] $x_qb
 
 # ------------------------------------------------------------------------------
 # Rails, taps, well and vss straps
@@ -487,15 +509,15 @@ pin vdd          metal1 0.3                               $y_vdd                
 pin vss          metal1 0.3                               0.24                   1
 
 # Internal nets, under their schematic names
-pin tail    metal2 $centre                                $y_tail
-pin drain_t metal1 [expr {$latch_x + 0.5}]                $y_drain
+pin tail    metal2 $centre                                 $y_tail
+pin drain_t metal1 [expr {$latch_x + 0.5}]                 $y_drain
 pin drain_c metal1 [expr {2.0 * $centre - $latch_x - 0.5}] $y_drain
-pin latch_t metal2 [expr {$latch_x + 0.5}]                $y_bar_b
+pin latch_t metal2 [expr {$latch_x + 0.5}]                 $y_bar_b
 pin latch_c metal2 [expr {2.0 * $centre - $latch_x - 0.5}] $y_bar_b
-pin set     metal3 [expr {$centre - 0.5}]                 $y_set
-pin reset   metal3 [expr {$centre - 0.5}]                 $y_reset
-pin q       metal3 [expr {$keeper_q - 1.0}]               $y_q
-pin q_b     metal3 [expr {$keeper_b + 1.0}]               $y_qb
+pin set     metal2 [expr {2.0 * $centre - $column_b - $s}] [expr {$y_stage_p + 0.8}]
+pin reset   metal2 [expr {$column_b + $s}]                 [expr {$y_stage_p + 0.8}]
+pin q       metal3 [expr {$keeper_q - 1.0}]                $y_q
+pin q_b     metal3 [expr {$keeper_b + 1.0}]                $y_qb
 
 # ------------------------------------------------------------------------------
 # Output
