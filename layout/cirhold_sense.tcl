@@ -11,17 +11,18 @@
 # ------------------------------------------------------------------------------
 # Gate contacts sit on the named side of the diffusion. The input pair, the
 # latch NMOS and the driver PMOS are split into two fingers, the tail into
-# two mirrored halves.
+# two mirrored halves. The dummies take the size of the latch NMOS and of the
+# input pair.
 
 array set device {
     input       {nfet 1.75 0.3  top}
     latch_n     {nfet 2.5  0.15 bottom}
     tail        {nfet 1.0  0.15 bottom}
-    inverter_n  {nfet 0.6  0.15 bottom}
     latch_p     {pfet 0.6  0.15 top}
     reset       {pfet 0.42 0.15 top}
-    inverter_p  {pfet 1.2  0.15 top}
-    pull_up     {pfet 1.2  0.15 top}
+    inverter_n  {nfet 0.6  0.15 top}
+    inverter_p  {pfet 1.2  0.15 bottom}
+    pull_up     {pfet 1.2  0.15 bottom}
     pull_down   {nfet 1.2  0.15 top}
     keeper_p    {pfet 0.42 0.35 bottom}
     keeper_n    {nfet 0.42 0.35 top}
@@ -154,60 +155,63 @@ proc place {role name x bottom} {
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Rows from the bottom: driver and keeper NMOS, driver and keeper PMOS, vdd
-# rail, latch PMOS with resets and the output stage PMOS, latch NMOS with the
-# output stage NMOS, input pair and tail, vss rail.
+# Rows from the bottom: output stage NMOS, output stage PMOS, vdd rail, latch
+# PMOS and resets, latch NMOS, input pair and tail, vss rail. The output stage
+# sits under the centre, so that q, q_b, set and reset stay a few microns long.
 
 set cell_width  17.19
 set centre      [expr {$cell_width / 2.0}]
 set rail        0.48
 
-set n2_bottom   0.78
-set p2_bottom   [expr {$n2_bottom + [width driver_n] + 1.32}]
-set p2_top      [expr {$p2_bottom + [width driver_p]}]
-set vdd_bottom  [expr {$p2_top + 0.37}]
+set n2_top      [expr {$rail + 0.3 + [width driver_n]}]
+set p2_bottom   [expr {$n2_top + 1.6}]
+set vdd_bottom  [expr {$p2_bottom + [width driver_p] + 0.37}]
 set vdd_top     [expr {$vdd_bottom + $rail}]
-set p_top       [expr {$vdd_top + 0.35 + [width inverter_p]}]
+set p_top       [expr {$vdd_top + 0.35 + [width latch_p]}]
 set b_bottom    [expr {$p_top + 2.0}]
 set b_top       [expr {$b_bottom + [width latch_n]}]
 set a_bottom    [expr {$b_top + 0.6}]
 set a_top       [expr {$a_bottom + [width input]}]
 set height      [grid [expr {$a_top + 1.2}]]
-set well_bottom [expr {$n2_bottom + [width driver_n] + 0.72}]
+set well_bottom [expr {$n2_top + 0.72}]
 set well_top    [expr {$p_top + 0.6}]
 
-# Columns of the bl side. The input fingers sit 0.075 um left of the latch
-# fingers, so that the drain_t strips of both rows line up. Column A holds the
-# set-reset pull-up and pull-down of the own node, column B the output
-# inverter driven by the other node.
+# StrongARM columns of the bl side. The input fingers sit 0.075 um left of
+# the latch fingers, so that the drain_t strips of both rows line up.
 set latch_x     [expr {$centre - 2.75}]
 set input_x     [expr {$latch_x - 0.075}]
 set tail_x      [expr {$centre - 0.5}]
-set column_a    [expr {$latch_x - 1.0}]
-set column_b    [expr {$latch_x - 2.25}]
+set riser_x     [expr {$latch_x + 0.5}]
+set comb_x      [expr {$latch_x - 0.25}]
 
 # Latch tracks on metal3 between the NMOS and PMOS rows. Each side's own node
 # runs on its own track, so the crossing is the only asymmetry.
 set y_head_p    [head latch_p [expr {$p_top - [width latch_p]}]]
 set y_head_b    [head latch_n $b_bottom]
-set y_low       [expr {$y_head_p + 0.53}]
-set y_high      [expr {$y_low + 0.65}]
+set y_low       [expr {$y_head_p + 0.5}]
+set y_high      $y_head_b
 set y_enable    [head tail $a_bottom]
 set y_sense     [expr {$b_bottom + 1.5}]
 set y_pair      [expr {$p_top - 0.21}]
 set y_bar_b     [expr {$b_bottom + 0.3}]
-set y_ground    [expr {$b_bottom + 1.0}]
 set y_drain     [expr {$a_bottom - 0.3}]
 set y_tail      [expr {$a_bottom + 0.5}]
 set y_bl        [expr {$a_top + 0.32}]
-set y_stage_p   [expr {$p_top - [width inverter_p] / 2.0}]
 
-# Node tracks of the keepers
-set y_q         2.9
-set y_qb        3.6
+# Output stage columns of the bl side and the levels between its rows: NMOS
+# gate pads, a free level, PMOS gate pads
+set inverter_x  [expr {$centre - 3.75}]
+set pull_x      [expr {$centre - 1.75}]
+set keeper_x    [expr {$centre - 0.65}]
+set driver_x    [expr {$centre - 5.75}]
+set y_gate_n    [expr {$n2_top + 0.275}]
+set y_free      [expr {$n2_top + 0.78}]
+set y_gate_p    [expr {$p2_bottom - 0.32}]
+set y_node_n    [expr {$n2_top - 0.21}]
+set y_node_p    [expr {$p2_bottom + 0.21}]
 
 # ------------------------------------------------------------------------------
-# StrongARM half and output stage
+# StrongARM half and its share of the output stage
 # ------------------------------------------------------------------------------
 
 load cirhold_sense
@@ -215,56 +219,55 @@ tech unlock *
 snap internal
 
 proc half {side} {
-    global centre rail height a_bottom a_top b_bottom b_top p_top vdd_top
-    global latch_x input_x tail_x column_a column_b
-    global y_head_p y_head_b y_low y_high y_enable y_pair y_bar_b y_ground y_drain y_tail y_bl
-    global y_stage_p y_q y_qb
+    global centre rail height a_bottom a_top b_bottom b_top p_top vdd_top vdd_bottom
+    global latch_x input_x tail_x riser_x comb_x
+    global y_head_p y_head_b y_low y_high y_enable y_pair y_bar_b y_drain y_tail y_bl
+    global n2_top p2_bottom inverter_x pull_x keeper_x
+    global y_gate_n y_free y_gate_p y_node_n y_node_p
 
     set ::mirror [expr {$side eq "c"}]
     if {$side eq "t"} {
-        set own $y_low; set cross $y_high; set node $y_q
-        set inverter c; set pull q
+        set own $y_low; set cross $y_high
+        set inverter t; set pull b; set keeper b
     } else {
-        set own $y_high; set cross $y_low; set node $y_qb
-        set inverter t; set pull b
+        set own $y_high; set cross $y_low
+        set inverter c; set pull q; set keeper q
     }
     set s_in [strip input]
     set s    [strip latch_n]
+    set s_k  [strip keeper_n]
 
     # Input pair, tail half and outer dummy
-    set dummy_x [expr {$input_x - 1.15}]
-    place input xdummy_$side  $dummy_x                  $a_bottom
-    place input xin_${side}_1 $input_x                  $a_bottom
-    place input xin_${side}_2 [expr {$input_x + 1.15}]  $a_bottom
-    place tail  xtail_$side   $tail_x                   $a_bottom
+    set dummy_in [expr {$input_x - 1.15}]
+    place input xdummy_in_$side $dummy_in                 $a_bottom
+    place input xin_${side}_1   $input_x                  $a_bottom
+    place input xin_${side}_2   [expr {$input_x + 1.15}]  $a_bottom
+    place tail  xtail_$side     $tail_x                   $a_bottom
 
-    # Latch NMOS fingers, set-reset pull-down and output inverter NMOS
-    place latch_n    xlatn_${side}_1 $latch_x                $b_bottom
-    place latch_n    xlatn_${side}_2 [expr {$latch_x + 1.0}] $b_bottom
-    place pull_down  xdrn_$pull      $column_a               $b_bottom
-    place inverter_n xinn_$inverter  $column_b               $b_bottom
+    # Latch NMOS fingers and outer dummy
+    set dummy_latch [expr {$latch_x - 1.0}]
+    place latch_n xdummy_latch_$side $dummy_latch            $b_bottom
+    place latch_n xlatn_${side}_1    $latch_x                $b_bottom
+    place latch_n xlatn_${side}_2    [expr {$latch_x + 1.0}] $b_bottom
 
-    # Latch PMOS, resets, set-reset pull-up and output inverter PMOS
-    set top_of [list latch_p    xlatp_$side     $latch_x \
-                     reset      xrst_$side      [expr {$latch_x + 1.0}] \
-                     reset      xrsd_$side      [expr {$latch_x + 2.0}] \
-                     pull_up    xdrp_$pull      $column_a \
-                     inverter_p xinp_$inverter  $column_b]
-    foreach {role name x} $top_of {
+    # Latch PMOS and resets
+    foreach {role name x} [list latch_p xlatp_$side $latch_x \
+                                reset   xrst_$side  [expr {$latch_x + 1.0}] \
+                                reset   xrsd_$side  [expr {$latch_x + 2.0}]] {
         place $role $name $x [expr {$p_top - [width $role]}]
     }
 
-    # Dummy strips and gate under one vss block from the rail, which also
-    # lands the pull-down source
-    set x_ground [expr {$column_a + $s}]
-    rect metal1 [expr {$dummy_x - $s_in - 0.115}] [expr {$y_drain - 0.16}] \
-        [expr {$dummy_x + $s_in + 0.115}] $height
-    rect metal1 [expr {$dummy_x - $s_in - 0.115}] [expr {$y_drain - 0.16}] \
-        [expr {$x_ground + 0.16}] [expr {$y_drain + 0.16}]
-
-    foreach x [list [expr {$dummy_x - $s_in}] [expr {$dummy_x + $s_in}]] {
+    # Dummy strips and gates under one vss block down from the rail
+    foreach x [list [expr {$dummy_in - $s_in}] [expr {$dummy_in + $s_in}]] {
         tap $x [expr {$a_bottom + [width input] / 2.0}]
     }
+    foreach x [list [expr {$dummy_latch - $s}] [expr {$dummy_latch + $s}]] {
+        tap $x [expr {$b_bottom + [width latch_n] / 2.0}]
+    }
+    rect metal1 [expr {$dummy_in - $s_in - 0.115}] $a_bottom [expr {$dummy_in + $s_in + 0.115}] $height
+    rect metal1 [expr {$dummy_latch - $s - 0.115}] [expr {$y_head_b - 0.115}] \
+        [expr {$dummy_latch + $s + 0.115}] $b_top
+    rect metal1 [expr {$dummy_latch - $s - 0.115}] $b_top [expr {$dummy_in + $s_in + 0.115}] $a_bottom
 
     # Bitline down to the joined input gates
     set x_gate [expr {$input_x + 0.575}]
@@ -295,8 +298,8 @@ proc half {side} {
     riser $x_reset_drain $y_drain $y_pair
     strip_via $x_reset_drain $y_pair
 
-    # latch_t: outer latch strips, riser to the PMOS drains and the own track
-    set x_riser [expr {$latch_x + 0.5}]
+    # latch_t: outer latch strips and PMOS drains, riser down to the output
+    # inverter and up to the own track
     strip_via [expr {$latch_x - $s}] $y_bar_b
     strip_via [expr {$latch_x + 1.0 + $s}] $y_bar_b
     rect metal2 [expr {$latch_x - $s - 0.16}] [expr {$y_bar_b - 0.16}] \
@@ -305,59 +308,78 @@ proc half {side} {
     strip_via [expr {$latch_x + 1.0 - $s}] $y_pair
     rect metal2 [expr {$latch_x + $s - 0.16}] [expr {$y_pair - 0.16}] \
         [expr {$latch_x + 1.0 - $s + 0.16}] [expr {$y_pair + 0.16}]
-    riser $x_riser $y_pair $y_bar_b
-    via2 $x_riser $own
+    riser $riser_x $y_free $y_bar_b
+    via2 $riser_x $own
+    via1 $riser_x $y_free
+    bar $inverter_x $riser_x $y_free
 
-    # latch_t to the pull-up gate, whose pad is stretched clear of the q riser
-    set x_pad [expr {$column_a + 0.25}]
-    rect metal1 [expr {$column_a - 0.145}] [expr {$y_head_p - 0.115}] [expr {$x_pad + 0.16}] [expr {$y_head_p + 0.115}]
-    via1 $x_pad $y_head_p
-    rect metal2 $x_pad [expr {$y_head_p - 0.16}] $x_riser [expr {$y_head_p + 0.16}]
-
-    # latch_c gates: latch NMOS and inverter NMOS joined below row b, down to
-    # the latch PMOS and inverter PMOS
-    bar [expr {$column_b - 0.145}] [expr {$latch_x + 1.145}] $y_head_b
-    foreach x [list $latch_x $column_b] {
-        column $x [expr {$y_head_p - 0.115}] [expr {$y_head_b + 0.115}]
-    }
+    # latch_c gates: both NMOS fingers joined below row b, down to the PMOS
+    # gate, and on down beside the latch PMOS to the pull-up gate
+    bar [expr {$latch_x - 0.145}] [expr {$latch_x + 1.145}] $y_head_b
+    column $latch_x [expr {$y_head_p - 0.115}] [expr {$y_head_b + 0.115}]
     via1 $latch_x $cross
     via2 $latch_x $cross
+    via1 $comb_x $y_head_p
+    riser $comb_x $y_gate_p $y_head_p
+    via1 $comb_x $y_gate_p
+    bar $comb_x [expr {$pull_x + 0.145}] $y_gate_p
 
     # PMOS sources to the vdd rail
     foreach {role x} [list latch_p [expr {$latch_x - $s}] reset [expr {$latch_x + 1.0 + $s}] \
-                           reset [expr {$latch_x + 2.0 + $s}] pull_up [expr {$column_a + $s}] \
-                           inverter_p [expr {$column_b - $s}]] {
+                           reset [expr {$latch_x + 2.0 + $s}]] {
         set bottom [expr {$p_top - [width $role]}]
         tap $x [expr {$bottom + 0.15}]
         column $x $vdd_top [expr {$bottom + 0.15}]
     }
 
-    # q: both set-reset drains on the outer strip of column A, down to the
-    # keeper track
-    set x_q [expr {$column_a - $s}]
-    strip_via $x_q $y_bar_b
-    strip_via $x_q $y_stage_p
-    riser $x_q $y_bar_b $node
-    via2 $x_q $node
+    # Output inverter on latch_t, set-reset pull-up on latch_c and pull-down
+    # on set, and the keeper whose drain is the pull-up's node
+    place inverter_n xinn_$inverter $inverter_x [expr {$n2_top - [width inverter_n]}]
+    place inverter_p xinp_$inverter $inverter_x $p2_bottom
+    place pull_down  xdrn_$pull     $pull_x     [expr {$n2_top - [width pull_down]}]
+    place pull_up    xdrp_$pull     $pull_x     $p2_bottom
+    place keeper_n   xkpn_$keeper   $keeper_x   [expr {$n2_top - [width keeper_n]}]
+    place keeper_p   xkpp_$keeper   $keeper_x   $p2_bottom
 
-    # Pull-down source up to the vss block
-    strip_via $x_ground $y_ground
-    riser $x_ground $y_ground $y_drain
-    via1 $x_ground $y_drain
+    # Sources: outer strips of the inverter and the pull pair, inner strip of
+    # the keeper
+    foreach {role x} [list inverter_n [expr {$inverter_x - $s}] pull_down [expr {$pull_x - $s}] \
+                           keeper_n [expr {$keeper_x + $s_k}]] {
+        set bottom [expr {$n2_top - [width $role]}]
+        tap $x [expr {$bottom + 0.15}]
+        column $x $rail [expr {$bottom + 0.15}]
+    }
+    foreach {role x} [list inverter_p [expr {$inverter_x - $s}] pull_up [expr {$pull_x - $s}] \
+                           keeper_p [expr {$keeper_x + $s_k}]] {
+        set top [expr {$p2_bottom + [width $role]}]
+        tap $x [expr {$top - 0.15}]
+        column $x [expr {$top - 0.15}] $vdd_bottom
+    }
 
-    # reset: inverter drains, and over the top of column A to the pull-down gate
-    set x_out [expr {$column_b + $s}]
-    set y_gate [head pull_down $b_bottom]
-    strip_via $x_out $y_bar_b
-    strip_via $x_out $y_stage_p
-    riser $x_out $y_stage_p $y_bar_b
-    column $x_out $y_bar_b [expr {$y_gate + 0.115}]
-    bar [expr {$x_out - 0.115}] [expr {$column_a + 0.145}] $y_gate
+    # Inverter gate line, and set over to the pull-down gate, whose pad is
+    # stretched clear of the pull pair's drain riser
+    set x_set [expr {$inverter_x + $s}]
+    set x_pad [expr {$pull_x - 0.55}]
+    column $inverter_x $y_gate_n $y_gate_p
+    strip_via $x_set $y_node_n
+    strip_via $x_set $y_node_p
+    riser $x_set $y_node_n $y_node_p
+    rect metal2 [expr {$x_set - 0.16}] [expr {$y_gate_n - 0.16}] $x_pad [expr {$y_gate_n + 0.16}]
+    via1 $x_pad $y_gate_n
+    bar $x_pad $pull_x $y_gate_n
 
-    # Inverter NMOS source to the vss rail
-    set y_top [expr {$b_bottom + [width inverter_n] - 0.15}]
-    tap [expr {$column_b - $s}] $y_top
-    column [expr {$column_b - $s}] $y_top $height
+    # Node of the pull pair and the keeper drain
+    set x_node [expr {$pull_x + $s}]
+    set x_keep [expr {$keeper_x - $s_k}]
+    foreach y [list $y_node_n $y_node_p] {
+        strip_via $x_node $y
+        strip_via $x_keep $y
+        rect metal2 [expr {$x_node - 0.16}] [expr {$y - 0.16}] [expr {$x_keep + 0.16}] [expr {$y + 0.16}]
+    }
+    riser $x_node $y_node_n $y_node_p
+
+    # Keeper gate line
+    column $keeper_x $y_gate_n $y_gate_p
 
     set ::mirror 0
 }
@@ -386,76 +408,55 @@ rect metal2 [expr {$input_x - [strip input] - 0.16}] [expr {$y_tail - 0.16}] \
     [expr {2.0 * $centre - $input_x + [strip input] + 0.16}] [expr {$y_tail + 0.16}]
 
 # Latch tracks: latch_t on the low track, latch_c on the high one
-track $y_low  [expr {$latch_x + 0.5}] [expr {2.0 * $centre - $latch_x}]
-track $y_high $latch_x [expr {2.0 * $centre - $latch_x - 0.5}]
+track $y_low  $riser_x [expr {2.0 * $centre - $latch_x}]
+track $y_high $latch_x [expr {2.0 * $centre - $riser_x}]
 
 # ------------------------------------------------------------------------------
-# Keepers and output driver
+# Keeper gates and output driver
 # ------------------------------------------------------------------------------
+# q_b is the pull pair node of the bl side, q that of the blb side. Each
+# crosses to the other side's keeper gate on metal2, at its own level.
 
-set keeper_q    [expr {$centre - 1.2}]
-set keeper_b    [expr {$centre + 1.2}]
-set driver_x    [expr {$centre + 4.605}]
-set driver_n_x  [expr {$driver_x + 0.28}]
-set x_qb        [expr {2.0 * $centre - $column_a + $s}]
+set x_qb       [expr {$pull_x + $s}]
+set x_q        [expr {2.0 * $centre - $x_qb}]
+set s_k        [strip keeper_n]
+rect metal2 [expr {$x_qb - 0.16}] [expr {$y_free - 0.16}] [expr {2.0 * $centre - $keeper_x + 0.16}] [expr {$y_free + 0.16}]
+via1 [expr {2.0 * $centre - $keeper_x}] $y_free
+rect metal2 [expr {$keeper_x - 0.16}] [expr {$y_gate_n - 0.16}] [expr {$x_q + 0.16}] [expr {$y_gate_n + 0.16}]
+via1 $keeper_x $y_gate_n
 
-place keeper_n  xkpn_q   $keeper_q    $n2_bottom
-place keeper_n  xkpn_b   $keeper_b    $n2_bottom
-place driver_n  xdrv_n   $driver_n_x  $n2_bottom
-place keeper_p  xkpp_q   $keeper_q    [expr {$p2_top - [width keeper_p]}]
-place keeper_p  xkpp_b   $keeper_b    [expr {$p2_top - [width keeper_p]}]
-place driver_p  xdrv_p_1 $driver_x    $p2_bottom
-place driver_p  xdrv_p_2 [expr {$driver_x + 1.0}] $p2_bottom
+set driver_n_x [expr {$driver_x + 0.28}]
+place driver_n xdrv_n   $driver_n_x               [expr {$n2_top - [width driver_n]}]
+place driver_p xdrv_p_1 $driver_x                 $p2_bottom
+place driver_p xdrv_p_2 [expr {$driver_x + 1.0}] $p2_bottom
 
-# Sources to the rails
-set keeper_strip [strip keeper_n]
-foreach {role x} [list keeper_n [expr {$keeper_q + $keeper_strip}] keeper_n [expr {$keeper_b - $keeper_strip}] \
-                       driver_n [expr {$driver_n_x - $s}]] {
-    tap $x [expr {$n2_bottom + 0.15}]
-    column $x $rail [expr {$n2_bottom + 0.15}]
-}
-foreach {role x} [list keeper_p [expr {$keeper_q + $keeper_strip}] keeper_p [expr {$keeper_b - $keeper_strip}] \
-                       driver_p [expr {$driver_x - $s}] driver_p [expr {$driver_x + 1.0 + $s}]] {
-    tap $x [expr {$p2_top - 0.15}]
-    column $x [expr {$p2_top - 0.15}] $vdd_bottom
-}
-
-# Keepers: each pair is an inverter from one node to the other, drains on the
-# outer strips and gate pads stretched toward the centre
-foreach {x side gate node} [list $keeper_q -1 $y_qb $y_q $keeper_b 1 $y_q $y_qb] {
-    set y_n [expr {$n2_bottom + [width keeper_n] / 2.0}]
-    set y_p [expr {$p2_top - [width keeper_p] / 2.0}]
-    set x_drain [expr {$x + $side * $keeper_strip}]
-    set x_via   [expr {$x - $side * 0.6}]
-    column $x [head keeper_n $n2_bottom] [head keeper_p [expr {$p2_top - [width keeper_p]}]]
-    bar [expr {min($x, $x_via)}] [expr {max($x, $x_via)}] $gate
-    via1 $x_via $gate
-    via2 $x_via $gate
-    strip_via $x_drain $y_n
-    strip_via $x_drain $y_p
-    riser $x_drain $y_n $y_p
-    via2 $x_drain $node
+# Driver sources to the rails
+set n_bottom [expr {$n2_top - [width driver_n]}]
+set p_top2   [expr {$p2_bottom + [width driver_p]}]
+tap [expr {$driver_n_x - $s}] [expr {$n_bottom + 0.15}]
+column [expr {$driver_n_x - $s}] $rail [expr {$n_bottom + 0.15}]
+foreach x [list [expr {$driver_x - $s}] [expr {$driver_x + 1.0 + $s}]] {
+    tap $x [expr {$p_top2 - 0.15}]
+    column $x [expr {$p_top2 - 0.15}] $vdd_bottom
 }
 
 # Driver: both PMOS fingers and the NMOS drain on the dout riser, gate bar
-# under the q_b riser
+# reached from q_b on metal3 over the output inverter
 set x_dout  [expr {$driver_x + 0.5}]
 set y_p_mid [expr {$p2_bottom + [width driver_p] / 2.0}]
-set y_gate  [head driver_p $p2_bottom]
+set x_gate  [expr {$driver_x + 1.4}]
 strip_via [expr {$driver_x + $s}] $y_p_mid
 strip_via [expr {$driver_x + 1.0 - $s}] $y_p_mid
 rect metal2 [expr {$driver_x + $s - 0.16}] [expr {$y_p_mid - 0.16}] \
     [expr {$driver_x + 1.0 - $s + 0.16}] [expr {$y_p_mid + 0.16}]
-strip_via $x_dout [expr {$n2_bottom + [width driver_n] / 2.0}]
+strip_via $x_dout [expr {$n_bottom + [width driver_n] / 2.0}]
 riser $x_dout 0 $y_p_mid
-bar [expr {$x_qb - 0.16}] [expr {$driver_x + 1.145}] $y_gate
-column $driver_n_x [head driver_n $n2_bottom] $y_gate
-via1 $x_qb $y_gate
-riser $x_qb $y_gate $y_qb
-
-# Node tracks
-track $y_q  [expr {$column_a - $s}] [expr {$keeper_b - 0.6}]
-track $y_qb [expr {$keeper_q + 0.6}] $x_qb
+bar [expr {$driver_x - 0.145}] [expr {$x_gate + 0.16}] $y_gate_p
+column $driver_n_x $y_gate_n $y_gate_p
+via1 $x_gate $y_gate_p
+via2 $x_gate $y_gate_p
+via2 $x_qb $y_gate_p
+track $y_gate_p $x_gate $x_qb
 
 # ------------------------------------------------------------------------------
 # Rails, taps, well and vss straps
@@ -514,10 +515,10 @@ pin drain_t metal1 [expr {$latch_x + 0.5}]                 $y_drain
 pin drain_c metal1 [expr {2.0 * $centre - $latch_x - 0.5}] $y_drain
 pin latch_t metal2 [expr {$latch_x + 0.5}]                 $y_bar_b
 pin latch_c metal2 [expr {2.0 * $centre - $latch_x - 0.5}] $y_bar_b
-pin set     metal2 [expr {2.0 * $centre - $column_b - $s}] [expr {$y_stage_p + 0.8}]
-pin reset   metal2 [expr {$column_b + $s}]                 [expr {$y_stage_p + 0.8}]
-pin q       metal3 [expr {$keeper_q - 1.0}]                $y_q
-pin q_b     metal3 [expr {$keeper_b + 1.0}]                $y_qb
+pin set     metal2 [expr {$inverter_x + $s}]               [expr {($y_node_n + $y_node_p) / 2.0}]
+pin reset   metal2 [expr {2.0 * $centre - $inverter_x - $s}] [expr {($y_node_n + $y_node_p) / 2.0}]
+pin q_b     metal2 $x_qb                                   [expr {($y_node_n + $y_node_p) / 2.0 + 0.5}]
+pin q       metal2 $x_q                                    [expr {($y_node_n + $y_node_p) / 2.0 + 0.5}]
 
 # ------------------------------------------------------------------------------
 # Output
