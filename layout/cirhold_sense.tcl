@@ -10,14 +10,15 @@
 # Device sizes (um), from the sense amplifier schematic
 # ------------------------------------------------------------------------------
 # Gate contacts sit on the named side of the diffusion. The input pair, the
-# latch NMOS and the driver PMOS are split into two fingers, the tail into
-# two mirrored halves. The dummies take the size of the latch NMOS and of the
+# latch NMOS and the driver PMOS are split into two fingers. The tail is one
+# device on the centre line, because two 1 um halves fall in another model
+# bin and cost 6 ps at ss_cold. The dummies take the size of the latch NMOS and of the
 # input pair.
 
 array set device {
     input       {nfet 1.75 0.3  top}
     latch_n     {nfet 2.5  0.15 bottom}
-    tail        {nfet 1.0  0.15 bottom}
+    tail        {nfet 2.0  0.15 bottom}
     latch_p     {pfet 0.6  0.15 top}
     reset       {pfet 0.42 0.15 top}
     inverter_n  {nfet 0.6  0.15 top}
@@ -180,7 +181,6 @@ set well_top    [expr {$p_top + 0.6}]
 # the latch fingers, so that the drain_t strips of both rows line up.
 set latch_x     [expr {$centre - 2.75}]
 set input_x     [expr {$latch_x - 0.075}]
-set tail_x      [expr {$centre - 0.5}]
 set riser_x     [expr {$latch_x + 0.5}]
 set comb_x      [expr {$latch_x - 0.25}]
 
@@ -220,7 +220,7 @@ snap internal
 
 proc half {side} {
     global centre rail height a_bottom a_top b_bottom b_top p_top vdd_top vdd_bottom
-    global latch_x input_x tail_x riser_x comb_x
+    global latch_x input_x riser_x comb_x
     global y_head_p y_head_b y_low y_high y_enable y_pair y_bar_b y_drain y_tail y_bl
     global n2_top p2_bottom inverter_x pull_x keeper_x
     global y_gate_n y_free y_gate_p y_node_n y_node_p
@@ -242,7 +242,6 @@ proc half {side} {
     place input xdummy_in_$side $dummy_in                 $a_bottom
     place input xin_${side}_1   $input_x                  $a_bottom
     place input xin_${side}_2   [expr {$input_x + 1.15}]  $a_bottom
-    place tail  xtail_$side     $tail_x                   $a_bottom
 
     # Latch NMOS fingers and outer dummy
     set dummy_latch [expr {$latch_x - 1.0}]
@@ -278,12 +277,10 @@ proc half {side} {
     via3 0.68 $y_bl
     rect metal4 0.48 [expr {$y_bl - 0.3}] 0.88 $height
 
-    # Tail strips to the tail bar, vss strip of the tail half to the rail
-    foreach x [list [expr {$input_x - $s_in}] [expr {$input_x + 1.15 + $s_in}] [expr {$tail_x - $s}]] {
+    # Input tail strips to the tail bar
+    foreach x [list [expr {$input_x - $s_in}] [expr {$input_x + 1.15 + $s_in}]] {
         strip_via $x $y_tail
     }
-    tap [expr {$tail_x + $s}] [expr {$a_bottom + [width tail] - 0.15}]
-    column [expr {$tail_x + $s}] [expr {$a_bottom + [width tail] - 0.15}] [expr {$height - $rail}]
 
     # drain_t: input and latch strips joined between the rows, riser to the reset
     set x_reset_drain [expr {$latch_x + 2.0 - $s}]
@@ -392,14 +389,16 @@ half c
 # ------------------------------------------------------------------------------
 
 set s [strip latch_n]
-bar [expr {$tail_x - 0.145}] [expr {2.0 * $centre - $tail_x + 0.145}] $y_enable
+place tail xtail $centre $a_bottom
+strip_via [expr {$centre - $s}] $y_tail
+tap [expr {$centre + $s}] [expr {$a_bottom + [width tail] - 0.15}]
+column [expr {$centre + $s}] [expr {$a_bottom + [width tail] - 0.15}] [expr {$height - $rail}]
 bar [expr {$latch_x + 0.855}] [expr {2.0 * $centre - $latch_x - 0.855}] $y_head_p
 
-# The top via sits below the gate bar, clear of the vss strips of the tail
-# halves. The track crosses row b, away from the drain_t bars.
-via1 $centre [expr {$y_enable - 0.06}]
+# The track crosses row b, away from the drain_t bars
+via1 $centre $y_enable
 via1 $centre $y_head_p
-riser $centre $y_head_p [expr {$y_enable - 0.06}]
+riser $centre $y_head_p $y_enable
 via2 $centre $y_sense
 track $y_sense 0 $cell_width
 
