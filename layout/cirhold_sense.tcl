@@ -158,7 +158,9 @@ proc place {role name x bottom} {
 # ------------------------------------------------------------------------------
 # Rows from the bottom: output stage NMOS, output stage PMOS, vdd rail, latch
 # PMOS and resets, latch NMOS, input pair and tail, vss rail. The output stage
-# sits under the centre, so that q, q_b, set and reset stay a few microns long.
+# sits under the centre, so that q, q_b, set and reset stay a few microns
+# long. Each side holds the inverter of its own latch node and the set-reset
+# pair whose pull-up hangs on its gate comb.
 
 set cell_width  17.19
 set centre      [expr {$cell_width / 2.0}]
@@ -182,7 +184,7 @@ set well_top    [expr {$p_top + 0.6}]
 set latch_x     [expr {$centre - 2.75}]
 set input_x     [expr {$latch_x - 0.075}]
 set riser_x     [expr {$latch_x + 0.5}]
-set comb_x      [expr {$latch_x - 0.25}]
+set comb_x      [expr {$latch_x - 0.75}]
 
 # Latch tracks on metal3 between the NMOS and PMOS rows. Each side's own node
 # runs on its own track, so the crossing is the only asymmetry.
@@ -200,10 +202,10 @@ set y_bl        [expr {$a_top + 0.32}]
 
 # Output stage columns of the bl side and the levels between its rows: NMOS
 # gate pads, a free level, PMOS gate pads
-set inverter_x  [expr {$centre - 3.75}]
+set inverter_x  [expr {$centre - 4.25}]
 set pull_x      [expr {$centre - 1.75}]
 set keeper_x    [expr {$centre - 0.65}]
-set driver_x    [expr {$centre - 5.75}]
+set driver_x    [expr {$centre - 6.25}]
 set y_gate_n    [expr {$n2_top + 0.275}]
 set y_free      [expr {$n2_top + 0.78}]
 set y_gate_p    [expr {$p2_bottom - 0.32}]
@@ -237,7 +239,7 @@ proc half {side} {
     set s    [strip latch_n]
     set s_k  [strip keeper_n]
 
-    # Input pair, tail half and outer dummy
+    # Input pair and outer dummy
     set dummy_in [expr {$input_x - 1.15}]
     place input xdummy_in_$side $dummy_in                 $a_bottom
     place input xin_${side}_1   $input_x                  $a_bottom
@@ -316,6 +318,7 @@ proc half {side} {
     column $latch_x [expr {$y_head_p - 0.115}] [expr {$y_head_b + 0.115}]
     via1 $latch_x $cross
     via2 $latch_x $cross
+    bar $comb_x $latch_x $y_head_p
     via1 $comb_x $y_head_p
     riser $comb_x $y_gate_p $y_head_p
     via1 $comb_x $y_gate_p
@@ -385,7 +388,7 @@ half t
 half c
 
 # ------------------------------------------------------------------------------
-# Shared centre: tail gates and reset gates on sense_enable
+# Tail and sense_enable
 # ------------------------------------------------------------------------------
 
 set s [strip latch_n]
