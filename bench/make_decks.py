@@ -459,20 +459,29 @@ def merged_gate(name, gate, kind, width, length, area, perimeter, count):
             f"ad={area * count:g} as={area * count:g} pd={perimeter * count:g} ps={perimeter * count:g}")
 
 
+# Wire of one drawn column on each line it shares with the others and on its
+# own data line, every capacitor on the net summed (signoff extract
+# signoff/cirhold_column_io.toml and signoff/cirhold_sense.toml)
+COLUMN_WIRE_FF = {"precharge_n": 6.68, "write_enable": 5.77, "sense_enable": 4.77}
+DATA_WIRE_FF = 9.05
+
+
 def merged_columns(name, gates, count):
-    """Subcircuit of the gates of count columns on their shared lines."""
+    """Subcircuit of the gates and wire of count columns on their shared lines."""
     nets = list(dict.fromkeys(gate[1] for gate in gates))
     body = [merged_gate(*gate, count) for gate in gates]
+    body += [f"cwire_{net} {net} vss {COLUMN_WIRE_FF[net] * count:.2f}f" for net in nets]
     return [f".subckt {name} {' '.join(nets)} vdd vss"] + body + [f".ends {name}"]
 
 
 # Gates that one column hangs on its own data line
-IDLE_DATA = """.subckt idle_data data vdd vss
+IDLE_DATA = f""".subckt idle_data data vdd vss
 xdinv_p  vdd data         vdd vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdinv_n  vss data         vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwdn_c   vss data         vss vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=0.75 as=1.45 pd=10.3 ps=10.58
 xupn_tb  vss data         vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26
 xupp_tb  vdd data         vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cwire    data vss         {DATA_WIRE_FF}f
 .ends idle_data"""
 
 IDLE_LOADS = """* ------------------------------------------------------------------------------
@@ -491,7 +500,8 @@ xcell vdd vdd wl vdd vss cirhold_bitcell
 
 * The gates that 15 idle columns hang on the shared control lines are merged
 * into one device of 15 times the width, junctions included, because they
-* load the lines alike. Each column's data gates sit on its own data line.""".split("\n") + merged_columns("idle_columns", COLUMN_GATES, 15) + \
+* load the lines alike. Each column's data gates and wire sit on its own
+* data line.""".split("\n") + merged_columns("idle_columns", COLUMN_GATES, 15) + \
     [""] + IDLE_DATA.split("\n") + [""]
 
 

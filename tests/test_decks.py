@@ -395,6 +395,8 @@ def test_idle_data_gates_follow_the_schematic():
     devices = schematic_devices()
     for line in make_decks.IDLE_DATA.splitlines()[1:-1]:
         fields = line.split()
+        if not fields[0].startswith("x"):
+            continue
         values = dict(field.split("=") for field in fields[6:])
         gate, kind, width, length = devices[fields[0]]
         assert (fields[2], float(values["w"]), float(values["l"])) == (gate, width, length), fields[0]
