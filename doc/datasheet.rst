@@ -338,13 +338,90 @@ range, which that case held.
 6. Area
 =======
 
-The drawn 2 x 4 tile is 68.76 by 16.36 um, and ``signoff run
-signoff/cirhold_tile.toml`` gives its bounding box as 1142.1 um2. One cell
-is 17.19 by 8.18 um (140.6 um2), most of it in the four links. An array of
-32 tiles would take about 36,000 um2 before the periphery, which is an
-estimate, because the array and the periphery are not drawn.
+Three blocks are drawn, each by its own Magic script at the column pitch of
+17.19 um, and their areas below are the bounding boxes that ``signoff run``
+gives for them, which hold the tap rows' implant, 0.125 um past the tile's
+and the column I/O's edges. A column of tiles, its column I/O and its sense
+amplifier abut in that order, with the bitlines running straight through on
+metal4 and vss rails on every facing edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Drawn size (um)
+     - Area (um2)
+     - Configuration
+   * - 2 x 4 tile
+     - 68.76 x 16.36
+     - 1142.1
+     - ``signoff/cirhold_tile.toml``
+   * - Column I/O
+     - 17.19 x 12.37
+     - 217.1
+     - ``signoff/cirhold_column_io.toml``
+   * - Sense amplifier
+     - 17.19 x 16.01
+     - 275.2
+     - ``signoff/cirhold_sense.toml``
+
+The macro is not drawn as a whole. Its area is estimated below from the
+drawn blocks at their pitch, from the routed sequencer of ``make flow``
+(a 64.84 um square die at the stock flow's utilization), and, for the row
+decoder, the timer and the buffers, from their transistor counts at the
+density of the drawn column periphery (9.0 um2 a device, the column I/O's
+and sense amplifier's 54 devices with fingers and dummies in 488 um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Basis
+     - Area (um2)
+   * - Array, 16 x 16 cells
+     - drawn cell pitch, 275.0 x 130.9 um
+     - 35,997
+   * - Column I/O and sense amplifier, 16 columns
+     - drawn, 275.0 x 28.4 um
+     - 7,806
+   * - Row decoder (184 devices)
+     - estimated
+     - 1,660
+   * - Timer (170 devices)
+     - estimated
+     - 1,530
+   * - Pin and sequencer buffers (200 devices)
+     - estimated
+     - 1,810
+   * - Sequencer
+     - routed block, not placed in the macro
+     - 4,204
+   * - Total
+     -
+     - about 53,000
+
+That is about 207 um2 a bit, 140.6 um2 of it in the array. The OpenRAM
+SKY130 single-port 1 kB macro (``sky130_sram_1kbyte_1rw_32x256_8``) takes
+13.05 um2 a bit, and 1.90 um2 a bit in its array, by the datasheet of that
+macro, so this macro is about 16 times larger a bit and its array about 74
+times. The cell is drawn under logic rules, where the foundry's 6T cell uses
+its own SRAM rules, and most of its area is in the four links, whose lengths
+of 3.5 and 2.4 um set the drag time that gives the cell its critical charge
+(*cirhold bit cell*, section 4).
 
 .. image:: tile_layout.png
+
+The column I/O (left) and the sense amplifier (right) are drawn below, each
+with its two sides mirrored about the column's centre line. The
+amplifier's input pair and latch NMOS are two fingers a side with a
+shorted dummy at each outer end, because the kit's generator draws no
+dummies of its own.
+
+.. image:: column_io_layout.png
+   :width: 45%
+
+.. image:: sense_layout.png
+   :width: 45%
 
 7. Crossing corners
 ===================
