@@ -126,14 +126,18 @@ write-drag replica, and dout keeps the last word read.
 =============================
 
 Every row of the specification is given below at each corner, from the
-clean-clone run of ``.ci/run`` on 2026-12-25 (commit b7d64c3), which ended in
+clean-clone run of ``.ci/run`` on 2026-12-25 (commit f359c25), which ended in
 ``SIGNOFF OPEN`` for the macro, with only the rows of ``signoff/pending``
-failing, and ``SIGNOFF PASS`` for the tile. Signoff calls a figure schematic
-when any block of its deck is a schematic. In those decks column 0 of the
-column bench and the whole array of the macro and supply benches are built
-from the drawn tile's extraction (capacitance only), and every other block is
-a schematic. The extracted rows simulate a cell inside the extracted tile on
-its own. Read times run from the clock pin to dout crossing half the supply,
+failing, and ``SIGNOFF PASS`` for the tile, the sense amplifier and the column
+I/O. Signoff calls a figure schematic when any block of its deck is a
+schematic. The column, sense_offset, leakage, supply, macro and model benches
+hold the drawn column from the cells to dout as extracted (capacitance only):
+the tiles, the column I/O and the sense amplifier. The row decoder, the
+timer and the buffers are still schematics, and the table's last but one
+column marks those rows as from the extracted column. The column bench
+simulates column 0 in full, and the other 15 columns as the gates and the
+drawn blocks' wire that they hang on the shared lines. The rows of the
+drawn blocks' own configurations simulate each block on its own. Read times run from the clock pin to dout crossing half the supply,
 into 20 fF, and include the sequencer's clock-to-output from OpenSTA on the
 routed block with its clock tree and extracted wiring, at each corner's
 Liberty and without derate (1.054 ns at ss_cold, 0.944 ns at ss_hot and
@@ -149,8 +153,8 @@ then robust mode.
 -----------------
 
 A fast-mode read at ss_cold is plotted below (``python3 doc/plots.py read``,
-2026-12-25 at commit b7d64c3, the column bench's deck rerun for its
-waveform). The deck runs the sequencer with no delay of its own, so the
+2026-12-25 at commit f359c25, the column bench's deck rerun on the drawn
+column for its waveform). The deck runs the sequencer with no delay of its own, so the
 routed clock-to-output comes on top of the times shown. The split is
 taken when ``sense_enable`` rises. The word line falls on the timer's
 decision, about 0.6 ns after sense enable, but by then the cell has
@@ -164,11 +168,14 @@ supply current (*cirhold design failures*, section 6.4).
 
 The fast-mode split at sense enable in the 40 mismatch samples at ss_cold and
 ss_hot is plotted below against five times the sense amplifier's offset
-sigma from the 40 samples of the same run (``python3 doc/plots.py split``
-on the spec folder of the clean-clone run of 2026-12-25 at commit b7d64c3).
-The smallest split, 85.5 mV at ss_cold, is 9.2 offset sigmas there (9.30 mV)
-and 8.1 against the larger sigma of ss_hot (10.61 mV), which the goal
-``split_over_offset`` takes.
+sigma from the 40 samples of the same run on the extracted amplifier
+(``python3 doc/plots.py split`` on the spec folder of the clean-clone run of
+2026-12-25 at commit f359c25). The smallest split, 166.9 mV at ss_hot, is
+13.1 offset sigmas against the larger sigma, that of ss_hot (12.74 mV,
+against 11.07 mV at ss_cold), which the goal ``split_over_offset`` takes.
+The ss_hot sigma is over the 12 mV that the amplifier was budgeted,
+where its schematic gave 10.61 mV (*cirhold design failures*, section 9.6),
+and the split at sense enable grew more than that with the drawn column.
 
 .. image:: split_mismatch.png
 
@@ -178,7 +185,7 @@ and 8.1 against the larger sigma of ss_hot (10.61 mV), which the goal
 The model bench gives the energy of one 16-bit read and one 16-bit write,
 and the hold leakage of the macro, from its block decks at each corner. The
 figures below are from the model bench of the clean-clone run of
-``.ci/run`` on 2026-12-25 (commit b7d64c3).
+``.ci/run`` on 2026-12-25 (commit f359c25), on the drawn column.
 
 .. list-table::
    :header-rows: 1
@@ -190,40 +197,40 @@ figures below are from the model bench of the clean-clone run of
      - Model against column, fast (ns)
      - Model error, robust (%)
    * - tt
-     - 11.7
-     - 31.3
-     - 0.075
-     - 0.932 against 0.922
-     - 0.32
+     - 14.0
+     - 37.1
+     - 0.078
+     - 0.970 against 0.948
+     - 1.25
    * - ss_cold
-     - 9.25
-     - 20.5
-     - 0.0054
-     - 1.310 against 1.309
-     - 0.05
+     - 11.0
+     - 25.3
+     - 0.0057
+     - 1.364 against 1.355
+     - 0.12
    * - ss_hot
-     - 9.80
-     - 29.0
-     - 1.14
-     - 1.314 against 1.282
-     - 1.86
+     - 11.7
+     - 34.0
+     - 1.18
+     - 1.363 against 1.318
+     - 2.29
    * - ff_hot
-     - 15.2
-     - 51.2
-     - 78.3
-     - 0.785 against 0.762
-     - 1.49
+     - 19.3
+     - 57.5
+     - 84.7
+     - 0.816 against 0.788
+     - 2.16
    * - fs_hot
-     - 10.1
-     - 34.4
-     - 16.1
-     - 1.166 against 1.150
-     - 0.65
+     - 12.1
+     - 39.5
+     - 17.0
+     - 1.214 against 1.182
+     - 1.41
 
-At tt the model's read and write energies are within 4.2% and 2.6% of the
-column deck's blocks fed apart (11.19 and 30.49 pJ, column 0 counted 16
-times), which the bench prints beside them, and within 5.4% and 1.6% of the
-supply bench's charge per access at 1.80 V (11.07 and 30.80 pJ, section
+At tt the model's read and write energies are within 3.0% and 6.5% of the
+column deck's blocks fed apart (13.63 and 34.83 pJ, column 0 counted 16
+times), which the bench prints beside them, and within 2.4% and 6.2% of the
+supply bench's charge per access at 1.80 V (13.71 and 34.95 pJ, section
 4.4). The hold leakage is that of the blocks with the clock stopped, and
 grows with temperature and the fast corner.
 
@@ -236,9 +243,8 @@ written to it, so that every write flips all 16 bits. Each block draws from
 its own source, and the bench integrates each source over every 10 ns cycle
 of the window from 50 to 130 ns. The current and the charge of one access by
 block are below, from the supply bench of the clean-clone run of ``.ci/run``
-on 2026-12-25 (commit b7d64c3), which gave the same figures as ``signoff sim
-signoff/cirhold.toml supply --corner tt`` earlier that day. The blocks'
-per-cycle charges add up to the supply figure within 0.02%.
+on 2026-12-25 (commit f359c25), with the drawn column. The blocks'
+per-cycle charges add up to the supply figure within 0.08%.
 
 .. list-table::
    :header-rows: 1
@@ -248,40 +254,49 @@ per-cycle charges add up to the supply figure within 0.02%.
      - Write (pC)
      - Read (pC)
    * - Array
-     - 0.271
-     - 5.41
+     - 0.269
+     - 5.38
      - 0.00
    * - Column I/O, precharge and write drivers
-     - 0.504
-     - 8.30
-     - 1.78
+     - 0.606
+     - 9.96
+     - 2.16
    * - Sense amplifiers and output latches
-     - 0.087
+     - 0.115
      - 0.02
-     - 1.71
+     - 2.28
    * - Timer
-     - 0.169
-     - 1.76
-     - 1.62
+     - 0.212
+     - 2.09
+     - 2.15
    * - Row decoder
      - 0.073
      - 0.82
      - 0.64
    * - Pin and sequencer buffers
-     - 0.059
-     - 0.80
+     - 0.077
+     - 1.15
      - 0.39
    * - Total
-     - 1.163
-     - 17.11
-     - 6.15
+     - 1.353
+     - 19.42
+     - 7.62
 
-The column I/O's write charge is 1.45 pC of bitline restore, 5.86 pC
-through the write pull-ups and 0.98 pC of gate drive, and its read charge
-is 1.60 pC of restore and 0.18 pC of gate drive. The bitline capacitance is
-41 to 45 fF. The row's limit of 0.5 mA is out of reach for this cell, whose
-write fights its own restoring devices for the drag time that gives its
-critical charge (*cirhold bit cell*, section 6).
+Against the schematic column of commit b7d64c3 (1.163 mA, 17.11 pC a write
+and 6.15 pC a read) the drawn column costs 2.3 pC more a write and 1.5 pC
+more a read. The column I/O's larger precharge devices and enable gate,
+the sense amplifier's larger tail and output stage, and the drawn blocks'
+wire on the shared lines and the data lines take most of it.
+
+The column I/O deck splits one column's charge on a column of 16 drawn
+cells, through zero-volt sources on the block's bitlines, because the
+extraction renumbers the block's devices and the supply bench can no longer
+probe them. At tt (same run) one write and its precharge take 82 fC of
+bitline restore, 426 fC through the write pull-ups and 148 fC of gate
+drive, and the bitline is 43.9 fF (42.8 to 47.7 fF over the corners). The
+row's limit of 0.5 mA is out of reach for this cell, whose write fights its
+own restoring devices for the drag time that gives its critical charge
+(*cirhold bit cell*, section 6).
 
 5. Strike tolerance
 ===================

@@ -646,7 +646,9 @@ were in.
        these figures. The supply bench of commit b7d64c3, on the schematic
        column I/O, gave 41 to 45 fF a bitline and 1.60 pC of restore a
        read, so the 0.6 pC budget is not met while the bitlines swing
-       fully (row 39).
+       fully (row 39). On the drawn block the column I/O bench gives 42.8
+       to 47.7 fF over the corners and 82 fC of restore a column at tt
+       (clean-clone run of commit f359c25).
    * - 50
      - A launch net with no tree was expected to leave ``done`` too little
        time to release before the next launch edge. That holds only in

@@ -703,7 +703,13 @@ Taking extracted capacitors out one net at a time showed about 12 ps a fF on
 q_b and reset and 4.5 ps a fF on the latch outputs, and the falling dout
 (latch_c, then q_b against its keeper) was the late edge. The tail went
 from 2 to 3 um, the set-reset pull-ups and the set and reset inverters'
-PMOS from 1.2 to 2 um, and the latch's wiring was shortened.
+PMOS from 1.2 to 2 um, and the latch's wiring was shortened to 5.7 fF on
+each output and 2.9 fF on q_b. The redrawn block gives 0.335 ns at ss_cold
+and 0.361 ns at ss_hot (same command). Its larger tail loads sense_enable,
+and so do the drawn blocks' wire on it, and sense_enable now rises later in
+the column. The fast-mode split grew from 115 to 152 mV to 183 to 256 mV
+and the fast read at ss_cold from 2.36 to 2.41 ns (clean-clone runs of
+commits b7d64c3 and f359c25).
 
 9.2 The column I/O's precharge was sized for a 25 fF bitline
 ------------------------------------------------------------
@@ -717,7 +723,8 @@ equalizer took 0.35 ns, but the column bench then put the bitline 103 mV
 above vdd at ff_hot against the 100 mV row, because the gate-drain overlap
 of every device gated by precharge_n kicks the floating bitline up as
 precharge ends. The pair and the equalizer are 2 um each, which gives
-0.41 ns and 88 mV on the schematic column I/O.
+0.41 ns and 88 mV on the schematic column I/O, and 0.43 ns and 84 mV on the
+drawn one (clean-clone run of commit f359c25).
 
 9.3 The drawn enable line slowed the write
 ------------------------------------------
@@ -739,3 +746,34 @@ bottom edge and a vss rail over a p-tap row on the sense amplifier's top
 edge, so the two full-width metal1 rails would have shorted where the
 blocks abut. The column I/O's bottom edge is now a vss rail, as both its
 top edge and the sense amplifier's edges are.
+
+9.5 The extracted amplifier has a systematic offset
+---------------------------------------------------
+
+With no mismatch, the ``sense_offset`` deck's search finds about +5.6 mV
+of offset at tt and +3.5 mV at ss_hot on the drawn amplifier, against
+about 0 on its schematic. With every extracted capacitor taken out it is
+still 5.5 mV, so the wiring is not the cause. Magic names the drain and
+source of a device by position, so the mirrored copies of the output
+inverters and the set-reset devices come out with drain and source
+exchanged between the two sides, and the kit's models do not treat the
+two ends alike. Naming those devices the same way on both sides gave 0
+without wiring and about 2.3 mV with it, in copies of the extracted
+netlist. No fix is carried, because the layout script cannot choose the
+names. The offset stays small against the smallest mismatch split.
+
+9.6 Fingers raised the amplifier's offset sigma
+-----------------------------------------------
+
+On the extracted amplifier the 40 mismatch samples give an offset sigma of
+11.07 mV at ss_cold and 12.74 mV at ss_hot (clean-clone run of commit
+f359c25), over the 12 mV budgeted, where the schematic gave 9.30 and
+10.61 mV. The drawing splits each input device and each latch NMOS into two
+parallel fingers of half the width, and the kit's mismatch model gives two
+half-width fingers more spread than one device of their summed width. The
+schematic with the same four devices split the same way gave 12.7 mV at
+ss_hot (``signoff sim signoff/cirhold.toml sense_offset --corner ss_hot
+--schematic --samples 40``, 2026-12-25). Drawing the four devices as single
+fingers, which the column's height allows, is the fix, and it is not yet
+carried. The smallest split in mismatch is 166.9 mV, 13.1 sigmas, so the
+goal of 5 sigmas holds.

@@ -8,9 +8,9 @@
 * Precharge and equalize
 * ------------------------------------------------------------------------------
 
-* 0 V to 90% in 0.41 ns at ss_cold on a column of 16 drawn cells, where
+* 0 V to 90% in 0.43 ns at ss_cold on a column of 16 drawn cells, where
 * 1.2 um took 0.63 ns. Their gate-drain overlap kicks the floating bitline
-* above vdd as precharge_n rises, 88 mV at ff_hot, and 2.4 um with a 3 um
+* above vdd as precharge_n rises, 84 mV at ff_hot, and 2.4 um with a 3 um
 * equalizer gave 103 mV.
 xpre_t  bl       precharge_n  vdd      vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xpre_c  blb      precharge_n  vdd      vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58

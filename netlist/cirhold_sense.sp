@@ -8,7 +8,7 @@
 * StrongARM latch
 * ------------------------------------------------------------------------------
 
-* tail, 3 um for the drawn latch's wiring, decision in 0.13 ns at ss_hot
+* tail, 3 um for the drawn latch's wiring, decision in 0.15 ns at ss_hot
 * extracted with a 150 mV split
 xtail   tail     sense_enable vss      vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
@@ -42,8 +42,9 @@ xrsd_c  drain_c  sense_enable vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * Inverters on both outputs give the latch equal loads whatever the stored
 * data. A NAND latch placed directly on the outputs loads them unequally and
 * gave 15 mV of offset that followed the stored data. The wide PMOS lifts the
-* threshold for speed, still well below the 1.08 V dip of the side that stays
-* high.
+* threshold for speed, and the side that stays high still dips too little
+* to flip its inverter, so the sense bench counts no extra dout edge at any
+* corner.
 xinp_t  set      latch_t      vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xinn_t  set      latch_t      vss      vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
 xinp_c  reset    latch_c      vdd      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58

@@ -32,14 +32,16 @@ more bitline split. Supply is 1.62 to 1.98 V from -40 to 125 C.
 ## Results
 
 The figures below are from the clean-clone run of `.ci/run` on 2026-12-25
-(commit b7d64c3, 57.8 minutes), which ended in `SIGNOFF OPEN` for
+(commit f359c25, 52.7 minutes), which ended in `SIGNOFF OPEN` for
 `signoff/cirhold.toml`, with only the supply row of `signoff/pending`
-failing, and `SIGNOFF PASS` for `signoff/cirhold_tile.toml`. The datasheet
+failing, and `SIGNOFF PASS` for `signoff/cirhold_tile.toml`,
+`signoff/cirhold_sense.toml` and `signoff/cirhold_column_io.toml`. The datasheet
 (`doc/datasheet.rst`, section 4) gives every row at every corner, generated
-from that run's output by `doc/results_table.py`. The bit cell, column and
-macro decks build column 0 and the array from the drawn 2 x 4 tile's
-extraction (capacitance only), and the other blocks are schematics. The
-strike figures are given both for the schematic cell and for cell xc01
+from that run's output by `doc/results_table.py`. The column, macro,
+supply and model decks hold the drawn column from the cells to dout as
+extracted (capacitance only): the 2 x 4 tiles, the column I/O and the sense
+amplifier. The row decoder, the timer and the buffers are still schematics.
+The strike figures are given both for the schematic cell and for cell xc01
 inside the extracted tile. Read times run from the clock pin to dout0 into
 20 fF and include the routed sequencer's OpenSTA clock-to-output delay of
 its launch outputs (0.50 ns at tt, 1.05 ns at ss_cold). The completion
@@ -48,14 +50,14 @@ clear-to-output. Two figures in one cell are fast mode, then robust mode.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Fast read, clock to dout (ns) | 3.5 | 1.42 | 2.36 | 2.23 | 1.10 | 2.09 | met |
-| Robust read (ns) | 6.0 | 1.54 | 2.55 | 2.39 | 1.18 | 2.22 | met |
-| Fast read, stretch (ns) | 2.5 | 1.42 | 2.36 | 2.23 | 1.10 | 2.09 | met |
-| Bitline split at sense enable, fast (mV) | 600 | 152 | 138 | 138 | 146 | 115 | met |
-| Bitline split at sense enable, robust (mV) | | 982 | 1107 | 842 | 871 | 701 | 4.62 times the largest fast split, goal 1.5 |
-| Bitline above vdd, both modes (mV) | 100 | 64 | 50 | 56 | 74 | 60 | met |
-| Completion margin to the next edge (ns) | 0.5 min | 4.08 | 1.59 | 0.76 | 4.69 | 1.42 | met |
-| Word-line reset released before the next word line (ns) | 0 min | 7.33 / 7.20 | 5.77 / 5.59 | 6.00 / 5.81 | 7.93 / 7.83 | 6.44 / 6.30 | met |
+| Fast read, clock to dout (ns) | 3.5 | 1.46 | 2.41 | 2.26 | 1.12 | 2.13 | met |
+| Robust read (ns) | 6.0 | 1.57 | 2.60 | 2.42 | 1.21 | 2.26 | met |
+| Fast read, stretch (ns) | 2.5 | 1.46 | 2.41 | 2.26 | 1.12 | 2.13 | met |
+| Bitline split at sense enable, fast (mV) | 600 | 241 | 232 | 208 | 256 | 183 | met |
+| Bitline split at sense enable, robust (mV) | | 1033 | 1172 | 875 | 945 | 735 | 2.87 times the largest fast split, goal 1.5 |
+| Bitline above vdd, both modes (mV) | 100 | 77 | 65 | 70 | 84 | 69 | met |
+| Completion margin to the next edge (ns) | 0.5 min | 4.16 | 1.74 | 0.83 | 4.72 | 1.52 | met |
+| Word-line reset released before the next word line (ns) | 0 min | 7.24 / 7.11 | 5.65 / 5.44 | 5.86 / 5.68 | 7.85 / 7.75 | 6.32 / 6.18 | met |
 | Critical charge, schematic cell (fC) | 100 min | 197 | 145 | 226 | 481 | 229 | met |
 | Critical charge, extracted tile (fC) | 100 min | 250 | 178 | 368 | 833 | 379 | met |
 | Recovery after 100 fC, schematic (ns) | 2.0 | 0.95 | 1.40 | 1.33 | 0.76 | 1.15 | met |
@@ -65,31 +67,36 @@ clear-to-output. Two figures in one cell are fast mode, then robust mode.
 | Checkerboard and inverse, fast mode, 100 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Checkerboard, robust mode, 50 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Address-unique words, fast mode (errors) | 0 | 0 | | | | | met |
-| Model fast-mode access against the transistors (%) | 15 | 1.01 | 0.08 | 2.49 | 3.03 | 1.36 | met |
+| Model fast-mode access against the transistors (%) | 15 | 2.26 | 0.68 | 3.44 | 3.58 | 2.72 | met |
 | Unselected word line, address 0.15 ns late (mV) | 300 | 3.1 | 2.9 | 2.7 | 9.7 | 3.0 | met |
-| Array hold leakage per bit (nA) | 25 | | | | 2.35 | | met |
-| Supply current, 100 MHz, writes and reads alternating, every write flipping 16 bits (mA) | 0.5 | 1.163 | | | | | out of reach after four attempts |
+| Array hold leakage per bit (nA) | 25 | | | | 2.17 | | met |
+| Supply current, 100 MHz, writes and reads alternating, every write flipping 16 bits (mA) | 0.5 | 1.353 | | | | | out of reach after four attempts |
+| Drawn sense amplifier, sense_enable to dout, 150 mV split (ns) | 0.40 | 0.241 | 0.335 | 0.361 | 0.200 | 0.322 | met |
+| Drawn column I/O, precharge_n to the written-low bitline at 90% (ns) | 0.50 | 0.292 | 0.428 | 0.356 | 0.228 | 0.300 | met |
 
 The mismatch and logic figures of the same run are below.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Column failures, 40 mismatch samples at ss_cold and ss_hot, both modes (count) | 0 | 0 | met |
-| Smallest split at sense enable in mismatch (mV) | | 85.5 at ss_cold | split over sigma 8.1, goal 5 |
-| Sense amplifier offset sigma, 40 samples (mV) | | 9.30 at ss_cold, 10.61 at ss_hot | |
+| Smallest split at sense enable in mismatch (mV) | | 166.9 at ss_hot | split over sigma 13.1, goal 5 |
+| Sense amplifier offset sigma, 40 samples on the extracted amplifier (mV) | | 11.07 at ss_cold, 12.74 at ss_hot | |
 | Sequencer bench around the model (failures) | 0 | 0 of 2,163 checks | met |
 | Unknown sequencer outputs after reset (count) | 0 | 0 | met |
 
-The supply bench splits the 1.163 mA into 17.11 pC a write and 6.15 pC a
+The supply bench splits the 1.353 mA into 19.42 pC a write and 7.62 pC a
 read (`doc/datasheet.rst`, section 4.4). A write of 16 flipped cells takes
-13.7 pC in the array and the column I/O, because the cell fights its own
+15.3 pC in the array and the column I/O, because the cell fights its own
 restoring devices for the drag time that gives its critical charge, so the
 0.5 mA limit is out of reach for this cell (`doc/cell.rst`, section 6).
 
-The drawn tile is 68.76 by 16.36 um, 17.19 by 8.18 um a cell (140.6 um2),
-and the sign-off run gives its bounding box as 1142.1 um2. A 16 by 16 array
-of 32 tiles would take about 36,000 um2 before the periphery, which is an
-estimate and not drawn.
+Three blocks are drawn at the column pitch of 17.19 um: the 2 x 4 tile
+(1142.1 um2, 140.6 um2 a cell), the column I/O (217.1 um2) and the sense
+amplifier (275.2 um2), each with its own configuration, whose DRC, LVS and
+block row pass. The macro is estimated at about 53,000 um2, 207 um2 a bit,
+with the decoder, timer and buffers estimated from their transistor counts
+(`doc/datasheet.rst`, section 6). The OpenRAM SKY130 1 kB macro takes
+13.05 um2 a bit by its datasheet.
 
 The sequencer's routed figures below are from `make clock-to-output` on
 2026-12-25, which runs the stock flow (`make flow`) first. The flow places
@@ -130,17 +137,18 @@ with extracted word-line tiles, a bitline of extracted tiles with its column
 and sense amplifier, and the sense amplifier alone at three splits. The bench
 compares the model's fast-mode access, less the sequencer's clock-to-output
 that both sums share, with a nominal run of the column bench at the same
-corner. At tt (`make model-params`, 2026-12-25) the model gives 0.932 ns
-against the column's 0.922 ns, 1.0% apart, and 1.041 ns against 1.037 ns in
-robust mode. Its energy of a write and of a read, 31.29 and 11.67 pJ, is
-within 2.6% and 4.2% of the column deck's blocks fed apart (30.49 and
-11.19 pJ, column 0 counted 16 times), which the bench prints beside it, and
-within 1.6% and 5.4% of the supply bench's 17.11 and 6.15 pC a write and a
-read at 1.80 V (30.80 and 11.07 pJ). Its bitline split is larger than the
-column's (385 mV against 152 mV at tt), because the slope is taken with the
+corner. At tt (`make model-params`, 2026-12-25) the model gives 0.970 ns
+against the column's 0.948 ns, 2.3% apart, and 1.076 ns against 1.063 ns in
+robust mode. Its energy of a write and of a read, 37.11 and 14.04 pJ, is
+within 6.5% and 3.0% of the column deck's blocks fed apart (34.83 and
+13.63 pJ, column 0 counted 16 times), which the bench prints beside it, and
+within 6.2% and 2.4% of the supply bench's 19.42 and 7.62 pC a write and a
+read at 1.80 V (34.95 and 13.71 pJ). Its bitline split is larger than the
+column's (536 mV against 241 mV at tt), because the slope is taken with the
 word line fully up, and it is not used by any row. The committed typical set
-`model/params/tt.params` is generated by that command, and the model bench of
-the clean-clone run of commit b7d64c3 wrote the same set.
+`model/params/tt.params` is generated by that command on the drawn column,
+and the model bench of the clean-clone run of commit f359c25 wrote the same
+set.
 
 The sequencer's self-checking bench (`bench/logic_bench.sv`, `make
 logic-bench`) runs the sequencer RTL around the model with the typical set,
@@ -154,42 +162,46 @@ cases. It made 2,163 checks with 0 failures on 2026-12-25. The Icarus reset test
 A sign-off run has 60 minutes on the 8 cores of the CI machine, that is
 28,800 CPU seconds. A whole-macro simulation holds 4.0 GB of the machine's
 24 GB, so at most five of them can run at once, and `signoff run` takes one
-`-j` for every bench, so it runs at `-j 5`, with the tile's configuration
-beside it at `-j 2`. Five column runs side by side already fill the memory
+`-j` for every bench, so it runs at `-j 5`. The drawn blocks' own
+configurations (tile, sense amplifier, column I/O) run one after another at
+`-j 2` beside it. Five column runs side by side already fill the memory
 bandwidth: at eight they took 85 to 100 s each against 59 s at five, so a
 higher `-j` would not help. It starts the runs in the order of the rows, so
 the whole-macro runs come last, and it reruns each planted fault on one core
 after the spec. The plan below gives each bench's runs and their wall time
 as ngspice reported it, from the clean-clone run of `.ci/run` on 2026-12-25
-(commit b7d64c3), in which five to seven simulations shared the machine.
+(commit f359c25), in which five to seven simulations shared the machine.
+Figures marked "about" were not broken out of that run and are those of the
+run of commit b7d64c3, whose decks for those benches were the same.
 
 | Bench | Runs | Made up of | Seconds a run | Seconds |
 |---|---|---|---|---|
-| column | 170 | 5 corners in 2 modes, 40 samples at ss_cold and ss_hot in 2 modes | 34 to 63, mean 45 | 7,595 |
+| column | 170 | 5 corners in 2 modes, 40 samples at ss_cold and ss_hot in 2 modes | 30 to 62, mean 42 | 7,068 |
 | sense_offset | 80 | 40 samples at ss_cold and ss_hot | about 1 | about 80 |
 | strike, and strike under the planted fault | 10 | 5 corners each | about 11 | about 110 |
-| leakage | 1 | ff_hot | 24 | 24 |
+| leakage | 1 | ff_hot | 22 | 22 |
 | rowdec | 5 | 5 corners | 9 | 47 |
-| supply | 1 | tt, fast mode | 514 | 514 |
-| macro, fast mode | 5 | 5 corners | 635 to 699 | 3,404 |
-| macro, robust mode | 5 | 5 corners | 390 to 453 | 2,186 |
-| macro_unique | 1 | tt, fast mode | 318 | 318 |
-| Drawn tile, strike on the extracted tile | 5 | 5 corners, beside the macro's run on two cores | about 64 | about 320 |
+| supply | 1 | tt, fast mode | 430 | 430 |
+| macro, fast mode | 5 | 5 corners | 562 to 653 | 3,096 |
+| macro, robust mode | 5 | 5 corners | 364 to 408 | 1,968 |
+| macro_unique | 1 | tt, fast mode | 300 | 300 |
+| Drawn tile, strike on the extracted tile | 5 | 5 corners, beside the macro's run on two cores | about 70 | 180 of wall time |
+| Drawn sense amplifier, its row and DRC, LVS and extraction | 5 | 5 corners, after the tile's on the same two cores | about 2 | 7 of wall time |
+| Drawn column I/O, its row on 16 drawn cells, DRC, LVS, extraction and the planted layout fault | 5 | 5 corners, after the sense amplifier's | about 85 | 217 of wall time |
 | stock flow and routed timing, run once by `make clock-to-output` before sign-off, whose figures the logic_flow bench prints | 1 | two threads | about 70 | about 70 |
-| model, block decks and two nominal column runs, on two threads | 5 | 5 corners | 100 to 137 of CPU | 572 |
-| column under the swapped-tap fault | 5 | 5 corners, fast mode, one after another | 43 | 217 |
+| model, block decks and two nominal column runs, on two threads | 5 | 5 corners | 101 to 118 of CPU | 543 |
+| column under the swapped-tap fault | 5 | 5 corners, fast mode, one after another | 32 | 159 |
 | `make sim`, the typical column runs before `make test` | 2 | tt, both modes | about 50 | about 100 |
 | logic_bench, logic_reset, and logic_bench under its fault | 3 | Icarus | under 5 | under 15 |
 
-That is about 15,600 seconds of simulation, and the run took 15,670 s of
-CPU in all, 54% of the budget, but runs in row order leave cores idle at
-the end. The run took 57.8 minutes (3,468 s) from the package install to
-the printed open items, inside the 60-minute target. Its column phase took
-about 26 minutes, the supply, whole-macro and model runs about 25, with the
-address-unique run at their end, and the planted faults' reruns after them
-about 4. An earlier clean-clone run of the same day (commit eb62311) took
-61.5 minutes with the same plan and failed on the model bench (*cirhold
-design failures*, section 5.8), so the margin under 60 minutes is small.
+The macro's configuration took 2,885 s for its rows and 164 s for its
+planted faults, and the whole run took 52.7 minutes (3,159 s) from the
+package install to the printed open items, with 14,410 s of CPU in all, 50%
+of the budget. The three block configurations ended well inside the
+macro's run. The drawn column adds 14 devices a column (fingers and the
+amplifier's dummies), and the macro runs were still a little shorter than in
+the run of commit b7d64c3 (57.8 minutes), so the run time moves by a few
+minutes from run to run with the machine's load.
 
 The decks' simulator tolerances and time-step limit, the trials that chose
 them and the CPU of whole-macro runs made alone are given in *cirhold
