@@ -354,8 +354,8 @@ range, which that case held.
 =======
 
 Three blocks are drawn, each by its own Magic script at the column pitch of
-17.19 um, and their areas below are the bounding boxes that ``signoff run``
-gives for them, which hold the tap rows' implant, 0.125 um past the tile's
+17.19 um, and their areas below are the bounding boxes that their
+configurations gave in the clean-clone run of commit f359c25, which hold the tap rows' implant, 0.125 um past the tile's
 and the column I/O's edges. A column of tiles, its column I/O and its sense
 amplifier abut in that order, with the bitlines running straight through on
 metal4 and vss rails on every facing edge.

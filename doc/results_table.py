@@ -20,9 +20,9 @@ CONFIGURATIONS = [
 ]
 SOURCE = {"schematic": "schematic", "layout": "extracted", "configured": "logic or flow"}
 
-# Benches of the macro's configuration that hold the drawn column from the
-# cells to dout (tiles, column I/O and sense amplifier) as extracted, with
-# the decoder, timer and buffers still schematic
+# Benches of the macro's configuration that hold the drawn column as
+# extracted, with the decoder, timer and buffers still schematic. All hold
+# the tiles and the column I/O, and all but leakage the sense amplifier.
 EXTRACTED_COLUMN = {"column", "sense_offset", "leakage", "supply", "macro", "macro_unique", "model"}
 
 

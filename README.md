@@ -93,7 +93,7 @@ restoring devices for the drag time that gives its critical charge, so the
 Three blocks are drawn at the column pitch of 17.19 um: the 2 x 4 tile
 (1142.1 um2, 140.6 um2 a cell), the column I/O (217.1 um2) and the sense
 amplifier (275.2 um2), each with its own configuration, whose DRC, LVS and
-block row pass. The macro is estimated at about 53,000 um2, 207 um2 a bit,
+block row pass (areas from the same clean-clone run). The macro is estimated at about 53,000 um2, 207 um2 a bit,
 with the decoder, timer and buffers estimated from their transistor counts
 (`doc/datasheet.rst`, section 6). The OpenRAM SKY130 1 kB macro takes
 13.05 um2 a bit by its datasheet.
