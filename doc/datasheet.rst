@@ -130,9 +130,11 @@ clean-clone run of ``.ci/run`` on 2026-12-25 (commit f359c25), which ended in
 ``SIGNOFF OPEN`` for the macro, with only the rows of ``signoff/pending``
 failing, and ``SIGNOFF PASS`` for the tile, the sense amplifier and the column
 I/O. Signoff calls a figure schematic when any block of its deck is a
-schematic. The column, sense_offset, leakage, supply, macro and model benches
-hold the drawn column from the cells to dout as extracted (capacitance only):
-the tiles, the column I/O and the sense amplifier. The row decoder, the
+schematic. The column, supply, macro and model benches hold the drawn
+column from the cells to dout as extracted (capacitance only): the tiles,
+the column I/O and the sense amplifier. The sense_offset bench holds the
+extracted amplifier, and the leakage bench the extracted tiles and column
+I/O. The row decoder, the
 timer and the buffers are still schematics, and the table's last but one
 column marks those rows as from the extracted column. The column bench
 simulates column 0 in full, and the other 15 columns as the gates and the
