@@ -101,7 +101,7 @@ Seven cases run at every crossing, each as one ``signoff sim`` of
      - bit_na
    * - rowdec
      - rowdec
-     - address 0.15 ns late
+     - every address bit 0.15 ns late
      - glitch_mv
 
 Every other case runs with ``--samples 0``, because a single nominal run is

@@ -49,7 +49,8 @@ The macro's pins are listed below.
      - write data
    * - dout[15:0]
      - out
-     - last word read; a write leaves it unchanged
+     - word of the last read; a write can replace it with the word
+       written, as it does at fs_hot
    * - late
      - out
      - high for one cycle after an edge whose access was refused
@@ -77,11 +78,14 @@ the bitlines. ``done`` follows a replica sense amplifier once it has
 resolved, and the same decision drives ``wordline_reset`` into the
 decoder's enable path, which ends the read's word line without waiting for
 the clear from ``done``. The reset is released when the columns' precharge
-returns, before the next access. On a write ``sense_enable`` stays low and ``done`` follows a
-replica of the cell's link and twin, dragged in three stages, which counts
-from ``write_enable`` and runs on writes only. ``done`` clears the sequencer's word-line, write and
-precharge-release registers, and the columns precharge again once the
-replica word line is below 10% of vdd.
+returns, before the next access. On a write ``done`` follows a replica of
+the cell's link and twin, dragged in three stages, which counts from
+``write_enable`` and runs on writes only. ``sense_enable`` is meant to stay
+low on a write, but where ``write_enable`` reaches the timer after the
+replica bitline has tripped, as at fs_hot with the routed sequencer, it
+fires and dout takes the written word. ``done`` clears the sequencer's
+word-line, write and precharge-release registers, and the columns precharge
+again once the replica word line is below 10% of vdd.
 
 A clock edge with cs high that arrives while the previous access still
 runs, or while its ``done`` is still high, starts no access. The sequencer
@@ -119,8 +123,8 @@ period each. Edges are drawn in order, not to scale.
 
 On a read the word line falls on the timer's decision, one gate chain after
 ``sense_enable``, and ``sense_enable`` ends when the columns' precharge
-returns. On a write ``sense_enable`` stays low, ``done`` follows the
-write-drag replica, and dout keeps the last word read.
+returns. On a write ``done`` follows the write-drag replica, and at fs_hot
+dout also takes the written word.
 
 4. Electrical characteristics
 =============================

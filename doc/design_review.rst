@@ -1,6 +1,6 @@
-==========================
+===========================
 cirhold design review table
-==========================
+===========================
 
 Before design work the plan was reviewed against the specification and the
 limits file alone, by a review that had no part in the plan. Nine faults were
@@ -85,7 +85,9 @@ which stands in signoff/pending.
    * - 8
      - The timer fired sense_enable on writes, so dout took din.
      - breaks the function
-     - sense_enable fires on reads only.
+     - The write flag blocks the sense-enable set, so sense_enable fires on
+       reads only while write_enable reaches the timer before the replica
+       bitline trips (row 52).
      - column and macro benches count any dout change during a write
    * - 9
      - Run-time estimates disagreed, and a fast macro run could exceed its
@@ -99,9 +101,9 @@ which stands in signoff/pending.
        address outputs arrive no later than wordline_enable. A late address
        at ss_cold reopens the old row.
      - breaks reads
-     - The replica covers an address 0.15 ns after wordline_enable. The flow
-       must bound that skew at every corner.
-     - rowdec bench with the address 0.15 ns late (row
+     - The replica covers every address bit changing 0.15 ns after
+       wordline_enable. The flow must bound that skew at every corner.
+     - rowdec bench with every address bit 0.15 ns late (row
        ``late_address_glitch``, 1 mV at ss_cold); the flow's skew check is
        pending (flow)
    * - 11
@@ -677,3 +679,26 @@ were in.
        and ran the typical column runs, and ``make test`` then ended in
        ``SIGNOFF OPEN`` with only the supply row open and ``SIGNOFF PASS``
        for the tile.
+
+7. Routed delays in the macro
+=============================
+
+A copy of the macro deck with the routed sequencer's delays at its outputs,
+not committed, found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 52
+     - At fs_hot ``write_enable`` reaches the timer after the replica
+       bitline trips, so a write fires ``sense_enable`` and dout takes the
+       written word.
+     - dout changes on a write
+     - None carried. The datasheet states it.
+     - none in CI

@@ -593,11 +593,11 @@ The latest address output arrived at 1.687 ns and the earliest rise of
 ``wordline_enable`` at 1.392 ns at ``ss_100C_1v60``, a skew of 0.295 ns.
 The registers fall more slowly than they rise, and the derate adds about
 0.15 ns between a late and an early path. The row late_address_glitch holds
-the decoder with the address only 0.15 ns late. The decoder bench run by
-hand with the address later than that (``signoff sim`` of a copy of the
-rowdec deck with the late edges moved, 2026-12-25) keeps the old row below
-300 mV up to 0.30 ns at ss_cold and ss_hot, 0.20 ns at tt and fs_hot, and
-only 0.15 ns at ff_hot, where it rose 1.1 V at 0.20 ns.
+the decoder with every address bit changing only 0.15 ns late. The decoder
+bench run outside CI with the address later than that (``signoff sim`` of a
+copy of the rowdec deck with the late edges moved, 2026-12-25) keeps the old
+row below 300 mV up to 0.30 ns at ss_cold and ss_hot, 0.20 ns at tt and
+fs_hot, and only 0.15 ns at ff_hot, where it rose 1.1 V at 0.20 ns.
 
 The address, data and tap registers now take rst_n at the clock edge, so
 they are ``dfxtp`` registers. Their slower edge (rising, 0.75 ns at
@@ -655,6 +655,65 @@ samples at ff_hot had no failure either. The wider detector also shortens
 0.68 to 0.72 ns, against 0.75 to 0.80 ns before, and the routed clear to
 output adds 0.26 ns in silicon. The access registers need a clear pulse of
 0.19 ns at ``ff_100C_1v95``.
+
+7.8 A write fired sense_enable with the routed delays
+-----------------------------------------------------
+
+The routed sequencer launches ``write_enable`` from the clock tree after
+``wordline_enable`` from ``launch_clk``, 0.314 ns later at
+``ss_n40C_1v60``, 0.335 ns at ``ss_100C_1v60`` (the Liberty of fs_hot),
+0.180 ns at ``tt_025C_1v80`` and 0.135 ns at ``ff_100C_1v95``, by the
+clock-to-output and write-to-output tables of ``make clock-to-output``
+(2026-12-25). The timer's write flag follows ``write_enable`` through two
+gates, while its sense word line leads the array's word line, so the
+replica bitline can trip the sense-enable set NOR before the flag blocks
+it. The project's benches run the sequencer with no delay, where both
+enables rise together and the flag is up in time, and add the routed delays
+to the read times afterwards, so none of them shows the case.
+
+A copy of the macro deck at fs_hot, not committed, placed the routed
+block's ``ss_100C_1v60`` delays between the sequencer's d_cosim outputs and
+the output buffers (rise 0.944 ns for the launch outputs, 1.279 ns for
+``write_enable`` and the data, clear 0.799 ns). Every input pin was driven
+by a kit buffer with 100 ps edges, each dout and ``late`` carried 20 fF,
+and each write flipped all 16 bits. In each of its four writes (0xFFFF and
+0x0000 to word 0 in fast mode and to word 15 in robust mode)
+``sense_enable`` fired and dout took the written word, 48 dout edges in
+all. The writes completed and every read was right. The replica amplifier
+decided 0.24 ns after the write flag was up, so ``done`` still followed the
+write-drag replica. The critical-path column alone (column 0 of schematic
+cells, the rest of the macro as its loads) did the same in every write at
+fs_hot, and also at ss_hot and at several crossings, each with the routed
+delays of the nearest Liberty.
+
+No row of the specification is missed, and no circuit fix is carried. The
+datasheet's dout pin and its section 3 state that a write can replace dout
+with the word written.
+
+7.9 A single late address bit raised the old row
+------------------------------------------------
+
+The rowdec bench, which holds the row late_address_glitch, steps from row
+10 to row 5 with the address 0.15 ns after ``wordline_enable``, and every
+address bit changes there. A falling bit deselects its old row only through
+the complement inverter and the predecode NOR, which at ff_hot and tt are
+slower than the enable replica's gates, so a single falling bit is covered
+for less.
+
+A copy of the rowdec deck, not committed, held the decoder and the pin
+buffers from their top-level instance lines, rows 0 and 1 loaded by four
+2 x 4 tiles each and the other rows by 68 fF, and stepped the address and
+``wordline_enable`` with 100 ps edges at the buffers' sequencer side. With a
+single falling bit 0.15 ns late at ff_hot, the old row rose to 1.66 V going
+from row 2 to row 0 and to 0.50 V from row 3 to row 2, while row 10 to row 5
+stayed at 7 mV. At tt, row 2 to row 0 rose to 0.33 V. With the bit 0.10 ns
+late the old row still rose 85 mV at ff_hot and 0.38 V at ff, 1.98 V and
+-40 C. At the routed skew of 0.060 ns it stayed below 10 mV at ff_hot, tt
+and ff at -40 C, so no access is at risk with the routed block as it is.
+
+No fix is carried. The row late_address_glitch and the skew margin are
+named for the every-bit case, and the decoder's netlist and the README
+state that a single falling bit is covered for less.
 
 8. Real-number model
 ====================

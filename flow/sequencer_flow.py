@@ -24,7 +24,7 @@ CORES         = 2
 # At 1.60 V the cold one is the slower for a register's clock to output.
 LIBRARIES     = ["ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95"]
 
-# Row late_address_glitch holds the decoder with the address this late
+# Row late_address_glitch holds the decoder with every address bit this late
 ADDRESS_LATE_NS = 0.15
 
 # A write driver drives the previous word until its data arrive. Its enable

@@ -68,7 +68,7 @@ clear-to-output. Two figures in one cell are fast mode, then robust mode.
 | Checkerboard, robust mode, 50 MHz (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Address-unique words, fast mode (errors) | 0 | 0 | | | | | met |
 | Model fast-mode access against the transistors (%) | 15 | 2.26 | 0.68 | 3.44 | 3.58 | 2.72 | met |
-| Unselected word line, address 0.15 ns late (mV) | 300 | 3.1 | 2.9 | 2.7 | 9.7 | 3.0 | met |
+| Unselected word line, address 0.15 ns late, every bit changing (mV) | 300 | 3.1 | 2.9 | 2.7 | 9.7 | 3.0 | met |
 | Array hold leakage per bit (nA) | 25 | | | | 2.17 | | met |
 | Supply current, 100 MHz, writes and reads alternating, every write flipping 16 bits (mA) | 0.5 | 1.353 | | | | | out of reach after four attempts |
 | Drawn sense amplifier, sense_enable to dout, 150 mV split (ns) | 0.40 | 0.241 | 0.335 | 0.361 | 0.200 | 0.322 | met |
@@ -117,8 +117,11 @@ the read times and completion margins add.
 | Routing and antenna violations (count) | 0 | 0 | met |
 | Recovery slack of `done` (ns) | 0 min | 0.340 | met |
 | Removal slack of `done` (ns) | 0 min | 0.557 | met |
-| Address skew margin, 0.15 ns less the skew (ns) | 0 min | 0.091 (skew 0.060) | met |
+| Address skew margin against the every-bit case, 0.15 ns less the skew (ns) | 0 min | 0.091 (skew 0.060) | met |
 | Data skew margin, lateness the write driver covers less the skew to `write_enable` (ns) | 0 min | 0.051 (skew 0.119) | met |
+
+A single falling address bit is covered for less, and 0.15 ns late it
+raises the old row at ff_hot and tt.
 
 The routed delays at each corner are below. Clock to output is the latest
 launch output (precharge release, word line, tap, address), write to output
@@ -226,7 +229,7 @@ around the model.
 
 `python3 doc/plots.py read`, `split` and `strike` draw the datasheet's
 plots, and `python3 doc/results_table.py` writes its results table, from a
-sign-off run's output (`--runs` and `--folder` name it). They need
+sign-off run's output (`--run` and `--folder` name it). They need
 matplotlib, which `.ci/run` does not install, because CI does not run them.
 
 `make flow` takes the sequencer through the stock OpenROAD flow under
