@@ -336,23 +336,33 @@ model bench now joins the continuation lines too, and a test writes the
 view under a root with capitals. Rerun by hand in that clone, the bench
 gave the committed typical parameter set unchanged.
 
-5.9 The column I/O bench timed out on a slower machine
-------------------------------------------------------
+5.9 Two benches timed out on a slower machine
+---------------------------------------------
 
 The drawn column I/O's configuration gave its bench 2 minutes a run, from
-runs of about 85 s in the clean-clone run of commit f359c25. That was
+runs of about 85 s in the clean-clone run of commit f359c25, which was
 already under the 1.5 times the measured time that the macro's
 configuration allows its benches. The clean-clone ``.ci/run`` of commit
-a3b89d1 on 2026-12-26 met a machine on which ngspice ran 1.5 to 1.7 times
+a3b89d1 on 2026-12-26 met a machine on which ngspice ran 1.5 to 1.9 times
 slower (column runs of 63 to 74 s against a mean of 42 s, fast-mode macro
 runs of 978 to 1,096 s against 562 to 653 s). Every column I/O run was
 stopped at its time-out, that configuration ended in ``SIGNOFF FAIL``, and
-the whole run took 91.9 minutes. The macro's, the tile's and the sense
-amplifier's configurations ended as before. Run alone at ``-j 2`` on the
-same machine (``signoff run --only spec`` in that clone with a longer
-time-out), the bench took up to 157 s a run and met its row with 0.228 to
-0.428 ns. Its time-out is now 5 minutes, 1.5 times that run rounded up with
-a minute for the macro's runs beside it.
+the whole run took 91.9 minutes. Run alone at ``-j 2`` on the same machine
+(``signoff run --only spec`` in that clone with a longer time-out), the
+bench took up to 157 s a run and met its row with 0.228 to 0.428 ns.
+
+With a 5-minute time-out, the clean-clone run of commit d5345b5 ended in
+``SIGNOFF PASS`` for the column I/O, whose runs took up to 206 s beside the
+macro's, and in ``SIGNOFF OPEN`` for the macro. Its supply run, though, had
+stopped at its 13-minute time-out, and the supply row, already open as out
+of reach, printed no figure. Run alone in that clone (``signoff sim
+signoff/cirhold.toml supply --corner tt`` with a longer time-out) it took
+816 s, against 430 s in the run of commit f359c25, and gave the same
+1.353 mA. The time-outs are now 6 minutes for the column I/O bench and
+25 minutes for the supply bench, 1.5 times these runs rounded up, the
+supply's with room for the macro's runs beside it. The whole run of commit
+d5345b5 took 99.4 minutes, over the 60 minutes planned for it and inside
+CI's 120. No deck was changed to win that time back.
 
 6. Timer
 ========
