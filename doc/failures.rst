@@ -343,7 +343,7 @@ The drawn column I/O's configuration gave its bench 2 minutes a run, from
 runs of about 85 s in the clean-clone run of commit f359c25, which was
 already under the 1.5 times the measured time that the macro's
 configuration allows its benches. The clean-clone ``.ci/run`` of commit
-a3b89d1 on 2026-12-26 met a machine on which ngspice ran 1.5 to 1.9 times
+a3b89d1 on 2026-12-26 met a machine on which ngspice ran 1.5 to 1.8 times
 slower (column runs of 63 to 74 s against a mean of 42 s, fast-mode macro
 runs of 978 to 1,096 s against 562 to 653 s). Every column I/O run was
 stopped at its time-out, that configuration ended in ``SIGNOFF FAIL``, and
@@ -360,9 +360,11 @@ signoff/cirhold.toml supply --corner tt`` with a longer time-out) it took
 816 s, against 430 s in the run of commit f359c25, and gave the same
 1.353 mA. The time-outs are now 6 minutes for the column I/O bench and
 25 minutes for the supply bench, 1.5 times these runs rounded up, the
-supply's with room for the macro's runs beside it. The whole run of commit
-d5345b5 took 99.4 minutes, over the 60 minutes planned for it and inside
-CI's 120. No deck was changed to win that time back.
+supply's with room for the macro's runs beside it. With them the
+clean-clone run of commit fc85f6a ended as before and printed 1.353 mA for
+the supply row, with the supply run taking 540 s. The whole runs of commits
+d5345b5 and fc85f6a took 99.4 and 72.9 minutes, over the 60 minutes planned
+for them and inside CI's 120. No deck was changed to win that time back.
 
 6. Timer
 ========

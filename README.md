@@ -37,7 +37,8 @@ The figures below are from the clean-clone run of `.ci/run` on 2026-12-25
 failing, and `SIGNOFF PASS` for `signoff/cirhold_tile.toml`,
 `signoff/cirhold_sense.toml` and `signoff/cirhold_column_io.toml`. The datasheet
 (`doc/datasheet.rst`, section 4) gives every row at every corner, generated
-from that run's output by `doc/results_table.py`. The column, macro,
+by `doc/results_table.py` from the output of the clean-clone run of commit
+fc85f6a on 2026-12-26, which gave the same figures. The column, macro,
 supply and model decks hold the drawn column from the cells to dout as
 extracted (capacitance only): the 2 x 4 tiles, the column I/O and the sense
 amplifier. The row decoder, the timer and the buffers are still schematics.
@@ -205,6 +206,14 @@ macro's run. The drawn column adds 14 devices a column (fingers and the
 amplifier's dummies), and the macro runs were still a little shorter than in
 the run of commit b7d64c3 (57.8 minutes), so the run time moves by a few
 minutes from run to run with the machine's load.
+
+The clean-clone runs of 2026-12-26 met slower machines. The run of commit
+d5345b5 took 99.4 minutes, with fast-mode macro runs of 1,050 to 1,131 s,
+and its supply run reached its time-out. The time-outs of the supply and
+column I/O benches were then raised (*cirhold design failures*, section
+5.9). The run of commit fc85f6a took 72.9 minutes (19,895 s of CPU, 69% of
+the budget), with fast-mode macro runs of 723 to 832 s and column runs of
+44 to 91 s. Both are over the 60 minutes planned and inside CI's 120.
 
 The decks' simulator tolerances and time-step limit, the trials that chose
 them and the CPU of whole-macro runs made alone are given in *cirhold
