@@ -133,7 +133,8 @@ Every row of the specification is given below at each corner, from the
 clean-clone run of ``.ci/run`` on 2026-12-26 (commit fc85f6a), which ended in
 ``SIGNOFF OPEN`` for the macro, with only the rows of ``signoff/pending``
 failing, and ``SIGNOFF PASS`` for the tile, the sense amplifier and the column
-I/O. Its figures are those of the run of commit f359c25 on 2026-12-25. Signoff calls a figure schematic when any block of its deck is a
+I/O. Its figures are those of the run of commit f359c25 on 2026-12-25.
+Signoff calls a figure schematic when any block of its deck is a
 schematic. The column, supply, macro and model benches hold the drawn
 column from the cells to dout as extracted (capacitance only): the tiles,
 the column I/O and the sense amplifier. The sense_offset bench holds the

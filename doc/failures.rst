@@ -362,9 +362,9 @@ signoff/cirhold.toml supply --corner tt`` with a longer time-out) it took
 25 minutes for the supply bench, 1.5 times these runs rounded up, the
 supply's with room for the macro's runs beside it. With them the
 clean-clone run of commit fc85f6a ended as before and printed 1.353 mA for
-the supply row, with the supply run taking 540 s. The whole runs of commits
-d5345b5 and fc85f6a took 99.4 and 72.9 minutes, over the 60 minutes planned
-for them and inside CI's 120. No deck was changed to win that time back.
+the supply row, with the supply run taking 540 s. Both whole runs were over
+the 60 minutes planned (README, Run time), and no deck was changed to win
+that time back.
 
 6. Timer
 ========
